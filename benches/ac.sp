@@ -1,0 +1,53 @@
+* ac transimpedance, bandwidth and input impedance
+.include ../cells/tia.spice
+
+* supply and bias
+vdd vdd 0 {vdd}
+iib vdd ibias dc 20u
+vcm vcmsrc 0 0.4
+rcm vcmsrc vcm 1k noisy=0
+
+* mixer model, 200 ohm and 20 pF per side, Norton current from inn to inp
+iin sn sp dc 0 ac 1
+rsp sp mid 200 noisy=0
+rsn sn mid 200 noisy=0
+csp sp 0 20p
+csn sn 0 20p
+vip sp inp 0
+vin sn inn 0
+
+* amplifier
+xdut inp inn outp outn vcm ibias vdd 0 tia
+
+* load, 2 kohm differential and 2 pF per side
+rl outp outn 2k noisy=0
+clp outp 0 2p
+cln outn 0 2p
+
+* feedback resistance in the same run
+xfbref fa 0 0 tia_fb
+vfa fa 0 1
+
+.control
+set num_threads=1
+op
+let rf_dc = -1/i(vfa)
+set rf_value = $&rf_dc
+ac dec 40 10k 1g
+let zt = v(outp,outn)/2
+let ztmag = mag(zt)
+let ztdb = db(zt)
+let zin = mag(v(inp,inn)/i(vip))
+meas ac zt100k find ztmag at=100k
+meas ac ztdb100k find ztdb at=100k
+let ztcut = ztdb100k - 3
+meas ac fcut when ztdb=$&ztcut fall=1
+meas ac zin1m find zin at=1meg
+let zt_db = ztdb100k
+let rf_ohm = $rf_value
+let zt_err_pct = 100*(zt100k/rf_ohm - 1)
+let bw_mhz = fcut/1e6
+let zin_ohm = zin1m
+print rf_ohm zt_db zt_err_pct bw_mhz zin_ohm
+.endc
+.end

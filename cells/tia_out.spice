@@ -1,0 +1,57 @@
+* tia_out class-AB output stage
+.subckt tia_out vi vo vs vr nb pb vdd vddo vss
+
+* output devices
+* Iq 200 uA each at gm/ID about 14, L = 0.3 um; MP alone on vddo
+xmp vo gp vddo vddo sg13_lv_pmos w=144u l=0.3u ng=16
+xmn vo gn vss vss sg13_lv_nmos w=44u l=0.3u ng=8
+
+* divider, G = 1 + R1/R2 = 5
+* R1 16 kohm from the sensed output, R2 4 kohm to vr
+xr1 vs x vss rppd w=1u l=62u
+xr2 x vr vss rppd w=1u l=15.3u
+
+* pmos-side error amplifier
+* nmos pair at the 0.65 V interface level, 30 uA each, WL = 20 um2 for offset
+* the pmos mirror sits at the MP gate level, so no folding is needed
+xpt pt nb vss vss sg13_lv_nmos w=12u l=1u ng=6
+xpa pd x pt vss sg13_lv_nmos w=20u l=1u ng=4
+xpb gp vi pt vss sg13_lv_nmos w=20u l=1u ng=4
+xpc pd pd vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4
+xpe gp pd vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4
+
+* nmos-side error amplifier
+* the same pair, folded through two pmos mirrors and an nmos mirror to the MN gate level
+xnt nt nb vss vss sg13_lv_nmos w=12u l=1u ng=6
+xna na x nt vss sg13_lv_nmos w=20u l=1u ng=4
+xnb nc vi nt vss sg13_lv_nmos w=20u l=1u ng=4
+xnc na na vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4
+xnd nc nc vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4
+xne gn na vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4
+xnf nm nc vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4
+xng nm nm vss vss sg13_lv_nmos w=6u l=1u ng=3
+xnh gn nm vss vss sg13_lv_nmos w=6u l=1u ng=3
+
+* gain resistors
+* mu = gm_EA Rmu, about 0.55 mS times 9.1 kohm = 5
+xrmp gp gpr vss rppd w=1u l=35.15u
+xrmn gn gnr vss rppd w=1u l=35.15u
+
+* pmos replica, k = 4
+* 50 uA; 10 uA through 35 kohm lifts the gate 0.35 V over the drain, so the
+* replica sees VSD = VSG + 0.35 V, the 0.8 V of MP at idle and typical supply
+xmpr ap gpr vdd vdd sg13_lv_pmos w=36u l=0.3u ng=4
+xpls gpr pb vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3
+xrls gpr ap vss rppd w=0.5u l=68.6u
+xpsk ap nb vss vss sg13_lv_nmos w=10u l=1u ng=5
+
+* nmos replica, k = 4
+* 50 uA in a diode: VDS = VGS, about the 0.4 V of MN at idle
+xmnr gnr gnr vss vss sg13_lv_nmos w=11u l=0.3u ng=2
+xnsr gnr pb vdd vdd sg13_lv_pmos w=26u l=0.5u ng=13
+
+* miller capacitors
+* 0.35 pF each sets the local loop crossover near 100 MHz
+xcmp gp vo cap_cmim w=8u l=8u
+xcmn gn vo cap_cmim w=8u l=8u
+.ends tia_out

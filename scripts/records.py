@@ -1,0 +1,70 @@
+# Readers of ngspice records
+import math
+import os
+import re
+
+import numpy
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NON_FINITE = ("nan", "-nan", "+nan", "inf", "-inf", "+inf", "infinity", "-infinity")
+
+
+class RecordError(Exception):
+    """A record that is missing, garbled or not the one asked for."""
+
+
+def lines_of(path):
+    """Non-blank lines of a file as (line number, fields)."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: missing file")
+    with open(path) as handle:
+        lines = [(number, line.split()) for number, line in enumerate(handle, 1) if line.strip()]
+    if not lines:
+        raise RecordError(f"{path}: empty file")
+    return lines
+
+
+def number(path, line_number, text):
+    """One finite number as ngspice prints it."""
+    if text.lower() in NON_FINITE:
+        raise RecordError(f"{path}:{line_number}: non-finite number {text!r}")
+    if not NUMBER.fullmatch(text):
+        raise RecordError(f"{path}:{line_number}: not a number: {text!r}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise RecordError(f"{path}:{line_number}: non-finite number {text!r}")
+    return value
+
+
+def read_table(path, names):
+    """Columns of a wrdata record (wr_singlescale, wr_vecnames) whose header is exactly names."""
+    (_, header), *rows = lines_of(path)
+    # check header
+    if header != list(names):
+        raise RecordError(f"{path}: columns {' '.join(header)!r}, expected {' '.join(names)!r}")
+    if not rows:
+        raise RecordError(f"{path}: empty record, header only")
+    # parse rows
+    table = []
+    for line_number, fields in rows:
+        if len(fields) != len(names):
+            raise RecordError(f"{path}:{line_number}: {len(fields)} columns, expected {len(names)}")
+        table.append([number(path, line_number, field) for field in fields])
+    return numpy.array(table).T
+
+
+def read_prints(path, names):
+    """Values of a 'print a b > FILE' record holding exactly the names asked for."""
+    values = {}
+    for line_number, fields in lines_of(path):
+        # parse name = number
+        if len(fields) != 3 or fields[1] != "=":
+            raise RecordError(f"{path}:{line_number}: not a 'name = number' line: {' '.join(fields)!r}")
+        name, _, text = fields
+        if name in values:
+            raise RecordError(f"{path}:{line_number}: {name} given twice")
+        values[name] = number(path, line_number, text)
+    # check names
+    if sorted(values) != sorted(names):
+        raise RecordError(f"{path}: holds {' '.join(values)!r}, expected {' '.join(names)!r}")
+    return values

@@ -1,0 +1,106 @@
+# Generator of the measurement test records in tests/cases
+import pathlib
+
+import numpy
+
+CASES = pathlib.Path(__file__).resolve().parent
+F0 = 1e6
+VREF = 0.2
+
+
+def table(header, *columns):
+    """Lines of a record as ngspice wrdata writes it with wr_singlescale and wr_vecnames."""
+    lines = ["".join(f" {name:<15}" for name in header)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
+    return lines
+
+
+def write(folder, name, lines):
+    path = CASES / folder / name
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"# wrote {path.relative_to(CASES)}, {len(lines)} lines")
+
+
+def thd_record(amplitudes, periods=3, per_period=64, step_jitter=0.0):
+    """Sum of harmonics of F0 (h: peak volts) over whole periods, offset 3 mV."""
+    index = numpy.arange(round(periods * per_period))
+    time = (index + step_jitter * (index % 2)) / (per_period * F0)
+    vod = 3e-3 + sum(amplitude * numpy.sin(2 * numpy.pi * h * F0 * time + 0.7 * h)
+                     for h, amplitude in amplitudes.items())
+    return table(["time", "vod"], time, vod)
+
+
+def thd_reference(periods, vref=VREF):
+    """Lines of the reference print of a THD run."""
+    return [f"f0 = {F0:.6e}", f"periods = {periods:.6e}", f"vref = {vref:.6e}"]
+
+
+def loop_case(name, frequency, gain=1e3, poles=(1e3, 2e6), resonance=None):
+    """Loop gain T of poles (Hz), optionally with a resonance (Hz, Q), as frequency t t."""
+    loop = gain / numpy.prod([1 + 1j * frequency / pole for pole in poles], axis=0)
+    if resonance:
+        centre, quality = resonance
+        loop = loop / (1 - (frequency / centre) ** 2 + 1j * frequency / (centre * quality))
+    write("loop", name, table(["frequency", "t", "t"], frequency, loop.real, loop.imag))
+
+
+def iq_record(final, settle=None):
+    """Supply current of a power-up settling to final (A) with time constant settle (s), else a ramp."""
+    steps = numpy.minimum(1e-9 * 1.05 ** numpy.arange(400), 1e-6)
+    time = numpy.concatenate(([0], numpy.cumsum(steps)))
+    time = numpy.union1d(time[time < 100e-6], numpy.append(numpy.linspace(95e-6, 96e-6, 21), 100e-6))
+    current = final * (1 - numpy.exp(-time / settle)) if settle else final * time / 100e-6
+    return table(["time", "i_vddo"], time, current)
+
+
+def main():
+    # write THD records, h2 at -40 dBc, h3 at -50 dBc, h11 outside the sum
+    distorted = thd_record({1: -VREF, 2: VREF * 1e-2, 3: VREF * 10 ** -2.5, 11: VREF * 10 ** -1.5})
+    short = {"periods": 2, "per_period": 24}
+    thd_cases = {
+        "thd_distorted": (distorted, thd_reference(3)),
+        "thd_pure": (thd_record({1: -VREF}), thd_reference(3)),
+        "thd_gain": (thd_record({1: -1.015 * VREF, 10: 1.015 * VREF * 1e-2}), thd_reference(3)),
+        "thd_fraction": (thd_record({1: -VREF}, periods=2.5, per_period=24), thd_reference(2.5)),
+        "thd_span": (thd_record({1: -VREF}, periods=3, per_period=24), thd_reference(2)),
+        "thd_nonuniform": (thd_record({1: -VREF}, step_jitter=0.2, **short), thd_reference(2)),
+        "thd_largest": (thd_record({1: -VREF, 2: 1.5 * VREF}, **short), thd_reference(2)),
+        "thd_garbled": (distorted[:50] + [" 7.65625000e-07 -1.9x3e-01 "] + distorted[51:],
+                        thd_reference(3)),
+        "thd_missing": (None, thd_reference(2)),
+        "thd_badref": (thd_record({1: -VREF}, **short), thd_reference(2)[:2] + [f"vref {VREF:.6e}"]),
+    }
+    for folder, (record, reference) in thd_cases.items():
+        if record:
+            write(folder, "thd_vod.dat", record)
+        write(folder, "thd_ref.txt", reference)
+    # write loop records, 100 Hz to 10 GHz at 40 points a decade
+    frequency = numpy.logspace(2, 10, 321)
+    loop_case("fast.dat", frequency)
+    loop_case("slow.dat", frequency, poles=(1e3, 0.5e6))
+    loop_case("peaked.dat", frequency, resonance=(3e6, 8))
+    loop_case("positive.dat", frequency, gain=-1e3)
+    loop_case("open_end.dat", frequency[:121])
+    loop_case("no_gain.dat", frequency, gain=0.5)
+    loop_case("short.dat", frequency[::40])
+    loop_case("reversed.dat", frequency[::-1])
+    magnitude = numpy.abs(1e3 / (1 + 1j * frequency / 1e3))
+    write("loop", "columns.dat", table(["frequency", "t"], frequency, magnitude))
+    # write quiescent records
+    ramp = iq_record(137.5e-6)
+    iq_cases = {
+        "iq_settled": iq_record(137.5e-6, 15e-6),
+        "iq_typical": iq_record(125e-6, 5e-6),
+        "iq_negative": iq_record(-40e-6, 5e-6),
+        "iq_ramp": ramp,
+        "iq_garbled": ramp[:30] + [ramp[30].split()[0]] + ramp[31:],
+        "iq_empty": ramp[:1],
+        "iq_nan": ramp[:30] + [ramp[30].split()[0] + " nan"] + ramp[31:],
+    }
+    for folder, record in iq_cases.items():
+        write(folder, "iq.dat", record)
+
+
+if __name__ == "__main__":
+    main()
