@@ -48,6 +48,9 @@ let rf_ohm = $rf_value
 let zt_err_pct = 100*(zt100k/rf_ohm - 1)
 let bw_mhz = fcut/1e6
 let zin_ohm = zin1m
+set wr_singlescale
+set wr_vecnames
+wrdata ac_zt.dat zt
 print rf_ohm zt_db zt_err_pct bw_mhz zin_ohm
 .endc
 .end

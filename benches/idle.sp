@@ -1,0 +1,38 @@
+* idle supply power and output common mode after power-up
+.include ../cells/tia.spice
+
+* supply and bias, ramped from zero
+vdd vdd 0 pwl(0 0 1u {vdd})
+iib vdd ibias pwl(0 0 1u 20u)
+vcm vcmsrc 0 pwl(0 0 1u 0.4)
+rcm vcmsrc vcm 1k noisy=0
+
+* mixer model, 200 ohm and 20 pF per side, no signal
+rsp inp mid 200 noisy=0
+rsn inn mid 200 noisy=0
+csp inp 0 20p
+csn inn 0 20p
+
+* amplifier
+xdut inp inn outp outn vcm ibias vdd 0 tia
+
+* load, 2 kohm differential and 2 pF per side
+rl outp outn 2k noisy=0
+clp outp 0 2p
+cln outn 0 2p
+
+.control
+set num_threads=1
+tran 5n 30u
+
+* average the last 5 us; the bias current is drawn from vdd too
+meas tran idd avg i(vdd) from=25u to=30u
+meas tran vsupply avg v(vdd) from=25u to=30u
+let vocm_node = (v(outp)+v(outn))/2
+meas tran vocm avg vocm_node from=25u to=30u
+meas tran vref avg v(vcmsrc) from=25u to=30u
+let p_mw = -idd*vsupply*1e3
+let vocm_err_mv = (vocm - vref)*1e3
+print p_mw vocm_err_mv
+.endc
+.end

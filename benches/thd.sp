@@ -1,0 +1,51 @@
+* thd 1 MHz sine at 1.0 Vpp differential output
+.include ../cells/tia.spice
+.param fsig=1meg ipeak=125u
+
+* supply and bias, ramped from zero
+vdd vdd 0 pwl(0 0 1u {vdd})
+iib vdd ibias pwl(0 0 1u 20u)
+vcm vcmsrc 0 pwl(0 0 1u 0.4)
+rcm vcmsrc vcm 1k noisy=0
+
+* mixer model, 200 ohm and 20 pF per side, Norton current from inn to inp
+* 125 uA peak is Id = 250 uA, so 0.5 V peak across 2 kohm of Vod; starts at 4 us
+iin inn inp dc 0 sin(0 {ipeak} {fsig} 4u 0 0)
+rsp inp mid 200 noisy=0
+rsn inn mid 200 noisy=0
+csp inp 0 20p
+csn inn 0 20p
+
+* amplifier
+xdut inp inn outp outn vcm ibias vdd 0 tia
+
+* load, 2 kohm differential and 2 pF per side
+rl outp outn 2k noisy=0
+clp outp 0 2p
+cln outn 0 2p
+
+* feedback resistance in the same run
+xfbref fa 0 0 tia_fb
+vfa fa 0 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* record ten whole periods after six microseconds, one step short of the last
+tran 1n 15.999u 6u 1n
+meas tran ifa avg i(vfa) from=6u to=15.999u
+let rf_ohm = 1/abs(ifa)
+set rf_value = $&rf_ohm
+linearize v(outp) v(outn)
+let vod = v(outp) - v(outn)
+wrdata thd_vod.dat vod
+
+* reference: Norton current Id times the feedback resistance
+let f0 = 1e6
+let periods = 10
+let vref = 2*125e-6*$rf_value
+print f0 periods vref > thd_ref.txt
+.endc
+.end

@@ -1,0 +1,61 @@
+"""Quiescent current at a corner, and against the mismatch-free typical run."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches/iq.sp"
+
+# mismatch-free typical: tt models and passives, 27 C, 1.20 V, the corner's solver options
+TYPICAL = """.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+{options}
+.temp 27
+.param vdd=1.2
+"""
+
+
+def deck_body():
+    """The iq deck without its title line and .end, to follow a header."""
+    lines = DECK.read_text().split("\n")
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def simulate(folder, name, header, netlist, record):
+    """Write one deck, run ngspice on it, and fail on any error."""
+    body = deck_body().replace("wrdata iq.dat", f"wrdata {record}")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* iq {name}\n{header}\n.include {netlist}\n{body}\n.end\n")
+    print(f"# running ngspice on {deck.name}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    failed = [line for line in (done.stdout + done.stderr).split("\n")
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode or failed or not (folder / record).is_file():
+        sys.exit(f"ngspice failed on {deck}: {failed[:2] or done.returncode}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
+
+    # run the corner's sample, then the typical reference
+    simulate(folder, "corner", header, netlist, "iq.dat")
+    options = "\n".join(line for line in header.split("\n") if line.lower().startswith(".option"))
+    simulate(folder, "typical", TYPICAL.format(models=models, options=options), netlist, "iq_typical.dat")
+
+    # extract both currents and their ratio
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/quiescent.py"), "--dir", str(folder),
+                           "--typical", "iq_typical.dat"], capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    sys.stderr.write(done.stderr)
+    sys.exit(done.returncode)
+
+
+if __name__ == "__main__":
+    main()

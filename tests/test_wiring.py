@@ -1,0 +1,78 @@
+"""Probed benches wire the leaves exactly as the top does."""
+
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+PROBED = ["loop", "ealoop", "cmloop"]
+
+
+def elements(text):
+    """Element lines of a deck or a subcircuit body, continuations joined, control and comments dropped."""
+    lines, control = [], False
+    for raw in text.split("\n"):
+        line = raw.strip()
+        if line.lower().startswith(".control"):
+            control = True
+        if control or not line or line.startswith("*"):
+            control = control and not line.lower().startswith(".endc")
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return [line.split() for line in lines if not line.startswith(".")]
+
+
+def top_instances():
+    text = (ROOT / "cells/tia.spice").read_text()
+    body = text.split(".subckt tia ", 1)[1].split(".ends", 1)[0]
+    found = {}
+    for words in elements("\n".join(body.split("\n")[1:])):
+        assert words[0].lower().startswith("x"), f"the top holds a non-instance element: {words}"
+        found[words[0]] = ([{"vss": "0"}.get(node, node) for node in words[1:-1]], words[-1])
+    return found
+
+
+def bench_instances(name):
+    """Leaf instances of a bench with its probe taken out: each probe source joins two nodes again."""
+    joined, found = {}, {}
+
+    def root(node):
+        while node in joined:
+            node = joined[node]
+        return node
+
+    words_list = elements((ROOT / f"benches/{name}.sp").read_text())
+    for words in words_list:
+        tag = words[0].lower()
+        if tag.startswith("vpr"):
+            assert words[3:5] == ["dc", "0"], f"{name}: probe source {words[0]} is not a 0 V source"
+            joined[root(words[1])] = root(words[2])
+        elif tag.startswith("ipr") or (tag.startswith("c") and words[3] == "1"):
+            continue
+    for words in words_list:
+        if words[0].lower().startswith("x") and words[-1].startswith("tia_"):
+            found[words[0]] = ([root(node) for node in words[1:-1]], words[-1])
+    top = {name: ([root(node) for node in nodes], cell) for name, (nodes, cell) in top_instances().items()}
+    return found, top
+
+
+@pytest.mark.parametrize("name", PROBED)
+def test_probed_bench_is_wired_as_the_top(name):
+    print(f"comparing benches/{name}.sp with cells/tia.spice")
+    found, top = bench_instances(name)
+    assert found == top
+
+
+def test_a_miswired_copy_is_caught(tmp_path, monkeypatch):
+    text = (ROOT / "benches/loop.sp").read_text().replace("xfbn inn fbn 0 tia_fb", "xfbn inp fbn 0 tia_fb")
+    assert "xfbn inp fbn" in text
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/loop.sp").write_text(text)
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/tia.spice").write_text((ROOT / "cells/tia.spice").read_text())
+    monkeypatch.setattr(__import__(__name__), "ROOT", tmp_path)
+    found, top = bench_instances("loop")
+    assert found != top
