@@ -2,9 +2,10 @@
 .subckt tia_out vi vo vs vr nb pb vdd vddo vss
 
 * output devices
-* Iq 200 uA each at gm/ID about 14, L = 0.3 um; MP alone on vddo
-xmp vo gp vddo vddo sg13_lv_pmos w=144u l=0.3u ng=16
-xmn vo gn vss vss sg13_lv_nmos w=44u l=0.3u ng=8
+* Iq 200 uA each at gm/ID about 17, L = 0.3 um, so T = mu (gmp + gmn) RL / G reaches 4;
+* MP alone on vddo
+xmp vo gp vddo vddo sg13_lv_pmos w=216u l=0.3u ng=24
+xmn vo gn vss vss sg13_lv_nmos w=66u l=0.3u ng=12
 
 * divider, G = 1 + R1/R2 = 5
 * R1 16 kohm from the sensed output, R2 4 kohm to vr
@@ -33,25 +34,26 @@ xng nm nm vss vss sg13_lv_nmos w=6u l=1u ng=3
 xnh gn nm vss vss sg13_lv_nmos w=6u l=1u ng=3
 
 * gain resistors
-* mu = gm_EA Rmu, about 0.55 mS times 9.1 kohm = 5
-xrmp gp gpr vss rppd w=1u l=35.15u
-xrmn gn gnr vss rppd w=1u l=35.15u
+* mu = gm_EA Rmu, about 0.5 mS times 10.5 kohm = 5 at tt, 4 to 6 over the corners
+xrmp gp gpr vss rppd w=1u l=40.6u
+xrmn gn gnr vss rppd w=1u l=40.6u
 
 * pmos replica, k = 4
-* 50 uA; 10 uA through 35 kohm lifts the gate 0.35 V over the drain, so the
+* about 45 uA less the 10 uA shift current; 10 uA through 35 kohm lifts the gate 0.35 V over the drain, so the
 * replica sees VSD = VSG + 0.35 V, the 0.8 V of MP at idle and typical supply
-xmpr ap gpr vdd vdd sg13_lv_pmos w=36u l=0.3u ng=4
+xmpr ap gpr vdd vdd sg13_lv_pmos w=54u l=0.3u ng=6
 xpls gpr pb vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3
 xrls gpr ap vss rppd w=0.5u l=68.6u
-xpsk ap nb vss vss sg13_lv_nmos w=10u l=1u ng=5
+xpsk ap nb vss vss sg13_lv_nmos w=8u l=1u ng=4
 
 * nmos replica, k = 4
-* 50 uA in a diode: VDS = VGS, about the 0.4 V of MN at idle
-xmnr gnr gnr vss vss sg13_lv_nmos w=11u l=0.3u ng=2
-xnsr gnr pb vdd vdd sg13_lv_pmos w=26u l=0.5u ng=13
+* about 40 uA in a diode: VDS = VGS, about the 0.4 V of MN at idle
+xmnr gnr gnr vss vss sg13_lv_nmos w=16.5u l=0.3u ng=3
+xnsr gnr pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10
 
 * miller capacitors
-* 0.35 pF each sets the local loop crossover near 100 MHz
-xcmp gp vo cap_cmim w=8u l=8u
-xcmn gn vo cap_cmim w=8u l=8u
+* 0.13 pF each: the local loops keep 45 deg at ff_cold, and the closed stage stays
+* fast enough for the main loop
+xcmp gp vo cap_cmim w=9.3u l=9.3u
+xcmn gn vo cap_cmim w=9.3u l=9.3u
 .ends tia_out

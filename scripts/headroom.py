@@ -142,16 +142,22 @@ def read_record(path, devices):
     return vod, {key: (entry["vds"], entry["vdss"]) for key, entry in values.items()}
 
 
-def headroom(folder):
-    """Vod by point, and VDS - vdss (mV) of each device at each point, in netlist order."""
+def operating_points(folder):
+    """Devices of a run folder in netlist order, Vod by point, and (VDS, vdss) by device and point."""
     cells, top = netlist([os.path.join(folder, "cells.spice"), os.path.join(folder, "run.sp")])
     devices = mos_devices(cells, top)
     if not devices:
         raise HeadroomError(f"{folder}: no MOS device in the netlist")
     vod, values = read_record(os.path.join(folder, RECORD), devices)
+    return [device for device, _ in devices], vod, values
+
+
+def headroom(folder):
+    """Vod by point, and VDS - vdss (mV) of each device at each point, in netlist order."""
+    devices, vod, values = operating_points(folder)
     table = {device: {point: 1e3 * (values[device, point][0] - values[device, point][1])
                       for point in POINTS}
-             for device, _ in devices}
+             for device in devices}
     return vod, table
 
 
