@@ -29,5 +29,9 @@ set num_threads=1
 noise v(outp,outn) iin lin 1 1meg 1meg 1
 setplot noise1
 print all > noise_parts.txt
+
+* refer to Id: the floating source is Id/2, so Id noise is twice inoise
+let in_pa = 2*inoise_spectrum*1e12
+print in_pa
 .endc
 .end

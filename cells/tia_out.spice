@@ -34,9 +34,9 @@ xng nm nm vss vss sg13_lv_nmos w=6u l=1u ng=3
 xnh gn nm vss vss sg13_lv_nmos w=6u l=1u ng=3
 
 * gain resistors
-* mu = gm_EA Rmu, about 0.5 mS times 10.5 kohm = 5 at tt, 4 to 6 over the corners
-xrmp gp gpr vss rppd w=1u l=40.6u
-xrmn gn gnr vss rppd w=1u l=40.6u
+* mu = gm_EA Rmu, about 0.45 mS times 11.2 kohm = 5 at tt; gm_EA falls with temperature
+xrmp gp gpr vss rppd w=1u l=43.3u
+xrmn gn gnr vss rppd w=1u l=43.3u
 
 * pmos replica, k = 4
 * about 45 uA less the 10 uA shift current; 10 uA through 35 kohm lifts the gate 0.35 V over the drain, so the

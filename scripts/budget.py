@@ -14,7 +14,7 @@ import numpy
 
 import gmid
 import headroom
-from records import RecordError, read_table
+from records import RecordError, number, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/tia.toml"
@@ -38,6 +38,8 @@ FREQUENCY = 1e6
 FLAG_MV = 30.0
 IQ_WINDOW_PCT = 30.0
 NOISE_CORNERS = ("tt", "ss_hot")
+IQ_SUPPLIES = (1.08, 1.20, 1.32)
+OUTPUT_LEVEL = 0.4
 NOMINAL_VDS = 0.4
 
 # rppd and cap_cmim: sheet ohm/sq, ohm um of the two heads, F/um2
@@ -61,7 +63,9 @@ NOISE_BLOCKS = (
     ("cmfb", ("xcmfb",), None),
     ("bias", ("xbias",), None),
 )
-STAGE_ONE = NOISE_BLOCKS[0][0], NOISE_BLOCKS[1][0], NOISE_BLOCKS[2][0], NOISE_BLOCKS[3][0], NOISE_BLOCKS[4][0]
+NOISE_ROWS = tuple(row for row, _, _ in NOISE_BLOCKS)
+STAGE_ONE = NOISE_ROWS[:5]
+REST = NOISE_ROWS[6:]
 NOISE_BUDGET = {"stage 1": 16.4, "feedback resistors": 4.7, "rest": 3.0, "total": 17.3}
 
 
@@ -69,7 +73,7 @@ class BudgetError(Exception):
     """A missing table, run or record."""
 
 
-# ---- arithmetic
+# arithmetic
 
 def parallel(*resistances):
     return 1 / sum(1 / value for value in resistances)
@@ -111,7 +115,7 @@ def rppd(w_um, l_um):
     return RPPD_SHEET * l_um / w_um + RPPD_HEADS / w_um
 
 
-# ---- netlist and gm/ID tables
+# netlist and gm/ID tables
 
 def spice_number(text):
     match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?", text)
@@ -229,7 +233,7 @@ def at_density(rows, density):
             for name in gmid.COLUMNS}
 
 
-# ---- runs
+# runs
 
 def run_folder(bench, corner, simulate, failures):
     """Run folder of a bench at a corner: run now, or else the newest that exists."""
@@ -269,6 +273,8 @@ def name(folder):
 
 def printed(path, figure):
     """Last 'figure = number' line of a log."""
+    if not path.is_file():
+        raise BudgetError(f"{path}: missing file")
     values = re.findall(rf"^{figure} = (\S+)$", path.read_text(), re.MULTILINE)
     if not values:
         raise BudgetError(f"{path}: no {figure}")
@@ -288,14 +294,20 @@ def idle_vds(folder):
 
 def noise_parts(folder):
     """Output noise (V/rtHz) by device, total, and the factor that refers it to Id."""
+    path = folder / "noise_parts.txt"
+    if not path.is_file():
+        raise BudgetError(f"{path}: missing file")
     values = {}
-    for number, line in enumerate((folder / "noise_parts.txt").read_text().splitlines(), 1):
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
         key, equals, text = line.rpartition(" = ")
         if not equals:
-            raise BudgetError(f"{folder}/noise_parts.txt:{number}: unparsed line {line!r}")
-        values.setdefault(key.strip(), []).append(float(text))
+            raise BudgetError(f"{path}:{line_number}: unparsed line {line!r}")
+        values.setdefault(key.strip(), []).append(number(path, line_number, text.strip()))
+    if not all(key in values for key in ("frequency", "onoise_spectrum", "inoise_spectrum")):
+        raise BudgetError(f"{path}: no frequency, onoise_spectrum or inoise_spectrum")
     total, inoise = values.pop("onoise_spectrum")[0], values.pop("inoise_spectrum")[0]
     values.pop("frequency")
+    # keep device totals; their parts follow each as DEVICE_PART
     devices = {}
     for key in sorted(values):
         if not any(key.startswith(device + "_") for device in devices):
@@ -308,15 +320,14 @@ def noise_parts(folder):
 
 def noise_row(device):
     """Noise row of an ngspice device name such as onoise_n.xdut.xinp.xm1.nsg13_lv_pmos."""
-    parts = device.split(".")
-    block, instance = parts[2], parts[3]
+    block, instance = (device.split(".") + ["", "", "", ""])[2:4]
     for row, blocks, instances in NOISE_BLOCKS:
         if block in blocks and (instances is None or instance in instances):
             return row
     raise BudgetError(f"device {device} is in no noise row")
 
 
-# ---- hand estimates
+# hand estimates
 
 def stage_one(corner, vds, sweep):
     """Stage-1 devices at their mirror currents, and the output-stage devices."""
@@ -365,7 +376,7 @@ def noise_estimate(devices, corner):
                "top sources": 2 * top.noise() / pair.gm ** 2,
                "cascodes": 2 * cascode / pair.gm ** 2,
                "output stage": 2 * 2 * 2 * amplifier.noise() / amplifier.gm ** 2 / a1 ** 2}
-    rows = {row: 0.0 for row, _, _ in NOISE_BLOCKS}
+    rows = dict.fromkeys(NOISE_ROWS, 0.0)
     rows.update({row: math.sqrt(value) * NOISE_TRANSCONDUCTANCE for row, value in voltage.items()})
     rows["feedback resistors"] = math.sqrt(2 * 4 * BOLTZMANN * kelvin / RF)
     return rows
@@ -412,14 +423,14 @@ def iq_terms(devices, vdd_values):
                   100 * mirror_sigma("nmos", gm_id("xbias.xmn0", IBIAS), size["xbias.xmn1"],
                                      size["xbias.xmn0"]),
                   "xmn1 against xmn0, both sides alike"))
-    # replica VDS against the output device's at a 0.4 V output
+    # replica VDS against the output device's at the output level
     drop = IBIAS * ratio("xoutp.xpls") / ratio("xbias.xmp0") * rppd(*size["xoutp.xrls"])
     replica_p = Device("xoutp.xmpr", IQ / 4, 0.8, corner, sweep)
-    replica_n = Device("xoutp.xmnr", IQ / 4, 0.4, corner, sweep)
-    error_n = (0.4 - replica_n.vgs) * mn.gds / mn.gm * gn
+    replica_n = Device("xoutp.xmnr", IQ / 4, OUTPUT_LEVEL, corner, sweep)
+    error_n = (OUTPUT_LEVEL - replica_n.vgs) * mn.gds / mn.gm * gn
     worst, notes = 0.0, []
     for vdd in vdd_values:
-        step = (vdd - 0.4) - (replica_p.vgs + drop)
+        step = (vdd - OUTPUT_LEVEL) - (replica_p.vgs + drop)
         value = 100 * shared(step * mp.gds / mp.gm * gp, error_n, gp, gn)
         silicon = 100 * shared(step * mp.nmos_gds() / mp.gm * gp, error_n, gp, gn)
         notes.append(f"{vdd:g} V {value:+.1f} ({silicon:+.1f})")
@@ -429,7 +440,7 @@ def iq_terms(devices, vdd_values):
     return terms
 
 
-# ---- tables
+# tables
 
 def gain_table(corner_names, runs, sweep):
     print("\nGain: A0 = A1 G T / (1 + T), zt error 11/A0; the ac bench's zt_err_pct beside it")
@@ -481,7 +492,7 @@ def noise_table(runs, sweep):
         simulated, split = runs.get(("noisesplit", corner)), None
         if simulated:
             parts, _, refer = noise_parts(simulated)
-            split = {row: 0.0 for row, _, _ in NOISE_BLOCKS}
+            split = dict.fromkeys(NOISE_ROWS, 0.0)
             for device, value in parts.items():
                 split[noise_row(device)] += (value * refer) ** 2
             split = {row: math.sqrt(value) for row, value in split.items()}
@@ -493,16 +504,12 @@ def noise_table(runs, sweep):
     def total(column, rows):
         return math.sqrt(sum(column[row] ** 2 for row in rows)) if column else None
 
-    lines = [(row, [column[row] if column else None for column in columns], "") for row, _, _ in NOISE_BLOCKS]
-    rest = [row for row, _, _ in NOISE_BLOCKS if row not in STAGE_ONE and row != "feedback resistors"]
-    lines += [("stage 1", [total(column, STAGE_ONE) for column in columns], NOISE_BUDGET["stage 1"]),
-              ("rest", [total(column, rest) for column in columns], NOISE_BUDGET["rest"]),
-              ("total", [total(column, [row for row, _, _ in NOISE_BLOCKS]) for column in columns],
-               NOISE_BUDGET["total"])]
-    for row, values, budget in lines:
-        budget = budget or NOISE_BUDGET.get(row, "")
+    lines = [(row, [column[row] if column else None for column in columns]) for row in NOISE_ROWS]
+    lines += [(row, [total(column, rows) for column in columns])
+              for row, rows in (("stage 1", STAGE_ONE), ("rest", REST), ("total", NOISE_ROWS))]
+    for row, values in lines:
         print(f"{row:22}" + "".join("      not run" if value is None else f"{1e12 * value:13.2f}"
-                                    for value in values) + f"{budget:>9}")
+                                    for value in values) + f"{NOISE_BUDGET.get(row, ''):>9}")
     print("\n".join(runs_used))
     print("# hand: tail, cmfb and bias move only the common mode and count 0; budget column at ss_hot")
 
@@ -532,11 +539,12 @@ def headroom_table(corner_names, runs):
             print(f"# {corner}: headroom not run")
 
 
-def iq_table(sweep):
+def iq_table(runs, sweep):
     print(f"\nIq of one output stage at tt, % of its value (within +-{IQ_WINDOW_PCT:g} % at 3 sigma)")
+    folder = runs.get(("headroom", "tt"))
     try:
-        devices = stage_one("tt", {}, sweep)
-        terms = iq_terms(devices, (1.08, 1.20, 1.32))
+        devices = stage_one("tt", idle_vds(folder) if folder else {}, sweep)
+        terms = iq_terms(devices, IQ_SUPPLIES)
     except (BudgetError, gmid.GmidError) as error:
         print(f"# no hand estimate: {error}")
         return
@@ -549,26 +557,33 @@ def iq_table(sweep):
     print(f"{'hand   3 sigma sum':24}{'':>12}{total:10.2f}  {verdict} +-{IQ_WINDOW_PCT:g} %")
     print("# Pelgrom terms from the kit's lv MOS mismatch parameters (delvto 3.9 and 2.2 mV um, "
           "factuo 0.5 and 0.33 % um, NMOS and PMOS, one device); gm/ID from the tables, "
-          f"output devices at Iq {1e6 * IQ:g} uA, replicas at Iq/4")
-    # simulated Iq: every iq run at tt
-    logs = glob.glob(str(SIGNOFF_RUNS / "*" / "spec" / "iq" / "tt*" / "post.log"))
+          f"output devices at Iq {1e6 * IQ:g} uA and the idle VDS of {name(folder)}, replicas at Iq/4")
+    # simulated Iq: the newest iq run of each tt point; a post or a command prints iq_ua
+    logs = [path for pattern in ("post.log", "command.log")
+            for path in glob.glob(str(SIGNOFF_RUNS / "*" / "spec" / "iq" / "tt*" / pattern))]
     newest = {}
     for log in sorted(logs, key=os.path.getmtime):
         newest[pathlib.Path(log).parent.name] = pathlib.Path(log)
     if not newest:
         print("sim    Iq at tt: no iq run in build/signoff")
         return
-    samples = []
+    samples, folders = [], set()
     for point, log in sorted(newest.items()):
-        value = printed(log, "iq_ua")
+        try:
+            value = printed(log, "iq_ua")
+        except BudgetError as error:
+            print(f"{'sim    Iq ' + point:24}{'':>12}{'none':>10}  {error} (running or failed)")
+            continue
         if "_sample_" in point:
             samples.append(value)
+            folders.add(name(log.parent).replace(point, "tt_sample_*"))
         else:
             print(f"{'sim    Iq ' + point:24}{'':>12}{value:10.1f}  uA, {name(log.parent)}")
     if samples:
         mean, sigma = numpy.mean(samples), numpy.std(samples, ddof=1)
-        print(f"{'sim    Iq mismatch':24}{'':>12}{100 * 3 * sigma / mean:10.2f}  3 sigma %, "
-              f"{len(samples)} samples, mean {mean:.1f} uA, {min(samples):.1f} to {max(samples):.1f} uA")
+        print(f"{'sim    Iq mismatch':24}{'random':>12}{100 * sigma / mean:10.2f}  1 sigma %, "
+              f"3 sigma {300 * sigma / mean:.1f} %, {len(samples)} samples, mean {mean:.1f} uA, "
+              f"{min(samples):.1f} to {max(samples):.1f} uA, {', '.join(sorted(folders))}")
 
 
 def main():
@@ -589,8 +604,8 @@ def main():
         noise_table(runs, simulate)
         gain_table(corner_names, runs, simulate)
         headroom_table(corner_names, runs)
-        iq_table(simulate)
-    except (BudgetError, RecordError, headroom.HeadroomError) as error:
+        iq_table(runs, simulate)
+    except (BudgetError, RecordError, headroom.HeadroomError, gmid.GmidError) as error:
         failures.append(str(error))
     if failures:
         sys.exit("budget: " + "\nbudget: ".join(failures))

@@ -20,8 +20,8 @@ def bode(axes_mag, axes_phase, frequency, value, label):
 
 
 def loop_plot(record, out):
-    data = read_table(record, ["frequency", "t", "t"])
-    frequency, gain = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    frequency, real, imaginary = read_table(record, ["frequency", "t", "t"])
+    gain = real + 1j * imaginary
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
     bode(top, bottom, frequency, gain, "T")
     top.axhline(0, color="grey", lw=0.5)
@@ -35,8 +35,8 @@ def loop_plot(record, out):
 
 
 def zt_plot(record, out):
-    data = read_table(record, ["frequency", "zt", "zt"])
-    frequency, zt = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    frequency, real, imaginary = read_table(record, ["frequency", "zt", "zt"])
+    zt = real + 1j * imaginary
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
     bode(top, bottom, frequency, zt, "Zt")
     top.set_ylabel("|Zt| (dBohm)")

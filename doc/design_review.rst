@@ -1,0 +1,93 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any circuit was drawn, by reading the specification and the plan
+side by side and working concrete cases through them by hand. A second reading of the plan
+followed the first circuits. Each case below held for the plan as it then stood. The table
+gives the failing case, its severity, the fix, and the test or run that covers it. How each
+case was closed in the circuit, with its figure, is in ``docs/review.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case in the plan
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - An error amplifier loaded by a diode replica caps each output device at twice Iq,
+       0.26 mA at Iq = 130 uA, under the 0.39 mA peak; THD near -35 dB.
+     - high
+     - High-impedance EA output tied through Rmu to a replica bias node.
+     - ``outblock`` bench, peak currents at Iq = 130 uA; thd and function rows.
+   * - DR2
+     - The same diode load gives mu of 0.5 to 2.5, a local loop gain of -2 to +5 dB and an
+       interface swing of 120 to 160 mV.
+     - high
+     - mu = gm_EA Rmu of 4 to 6 and T of 4 or more.
+     - ``outblock`` bench: mu, T at 1 MHz, closed-loop gain.
+   * - DR3
+     - A PMOS-input EA at a 0.4 V interface cannot hold the PMOS output gate near 0.75 V.
+     - high
+     - EA input type set by the interface level; an EA whose output level differs from its
+       gate is folded.
+     - headroom bench; ea_pm_source row.
+   * - DR4
+     - A telescopic stage 1 between a 0.4 V input and a 0.4 V output has no window for the
+       interface level at ff_hot, and too little gain.
+     - high
+     - R2 returned to a reference vr that places the interface level; stage 1 chosen by a
+       headroom table.
+     - headroom bench at the five corners; zt row.
+   * - DR5
+     - Bandwidth taken from Rf Cf alone, with the pair's Cgg left out: 9.2 MHz at ss_hot.
+     - medium
+     - Cf = 3 pF, bandwidth from the closed loop, GBW kept at ss_hot.
+     - bw and pm rows at every corner.
+   * - DR6
+     - Small replicas, a replica VDS far from the output device's and a large mu use up the
+       whole Iq tolerance; a third of the mismatch samples fail.
+     - high
+     - Every Iq term budgeted; replicas VDS-matched, k of 4 or less, L of 0.3 um or more.
+     - iq and iq_mismatch rows; the error budget's Iq table.
+   * - DR7
+     - With R2 returned to the other side's midpoint, the common-mode local loop has three and
+       a half times the differential feedback and about 25 deg of margin.
+     - high
+     - R2 returned to the decoupled vr, both modes probed.
+     - ealoop bench, differential and common drive.
+   * - DR8
+     - Stage-1 loads sized for headroom give 18 to 19 pA/rtHz before flicker.
+     - medium
+     - gm1 of 8 mS or more at ss_hot, loads at low gm/ID, flicker counted.
+     - noise row; noise table of the error budget.
+   * - DR9
+     - Zin taken as V/Id rather than V/I, and I(vddo) counted as Iq with other devices on
+       vddo: factors of 2.
+     - low
+     - Definitions fixed; MP alone on vddo.
+     - pytest cases of the measurement code; the iq bench's netlist.
+   * - R2-1
+     - The local-loop bench keeps the main and common-mode loops closed, so the probe at vs
+       reads about -47 dB at low frequency and crosses unity twice; the rows could pass with
+       an unstable local loop.
+     - high
+     - 1 F from each stage-1 output to ground in the local-loop bench alone, counted as part
+       of the probe in the wiring comparison.
+     - ealoop bench; tests/test_wiring.py.
+   * - R2-2
+     - No configuration holds the binding rows with the extracted output stage; extracted
+       wiring could lower the margins at ff_cold with sign-off still green.
+     - high
+     - A configuration of kind analog that places the extracted tia_out in the whole circuit
+       at every corner, once tia_out is drawn.
+     - not built yet; listed in signoff/pending.
+   * - R2-3
+     - The Iq rows hold 130 to 270 uA, which is ±35 % only of a 200 uA typical value: 170 uA
+       at tt and 265 uA at ff_hot pass while 56 % apart.
+     - medium
+     - The iq bench also prints each current over the mismatch-free typical value, and two
+       project rows hold that ratio to 0.65 to 1.35.
+     - iq_ratio and iq_ratio_mismatch rows.
