@@ -2,11 +2,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tia.toml
-CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCHES := ac loop ealoop cmloop noise thd idle iq
 SIM := build/signoff/tia.sim
 
-.PHONY: all typical plots test signoff gmid budget headroom outblock corners clean
+.PHONY: all typical plots test signoff gmid budget headroom outblock clean
 
 # main job: every bench at typical, then the plots
 all: typical plots
@@ -35,15 +35,12 @@ gmid:
 budget:
 	$(PYTHON) scripts/budget.py
 
+# design benches at every corner, each corner in its own folder under spec/BENCH/
 headroom:
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) headroom --corner $$corner || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) headroom --corner $(CORNERS)
 
 outblock:
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) outblock --corner $$corner || exit 1; done
-
-# every bench at every corner, one corner at a time; results go to docs/corners.md by hand
-corners:
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $$corner; done
+	$(SIGNOFF) sim $(CONFIG) outblock --corner $(CORNERS)
 
 clean:
 	rm -rf build

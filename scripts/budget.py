@@ -241,9 +241,12 @@ def run_folder(bench, corner, simulate, failures):
     expected = RECORDS[bench]
     if simulate:
         print(f"# running {bench} at {corner}", flush=True)
-        result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
-                                 "--out", str(own), "-j", "1"], cwd=ROOT, capture_output=True,
-                                text=True)
+        try:
+            result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
+                                     "--out", str(own), "-j", "1"], cwd=ROOT,
+                                    capture_output=True, text=True)
+        except FileNotFoundError:
+            raise BudgetError("signoff not found; --no-sim uses the runs that exist") from None
         folder = own / "spec" / bench / corner
         output = (result.stdout + result.stderr).splitlines()
         if not (folder / expected).is_file():
@@ -266,8 +269,9 @@ def name(folder):
     """Run folder as printed, marked when its cells are not the ones in cells/ now."""
     if not folder:
         return "not run"
-    leaves = [str(ROOT / "cells" / f"{cell}.spice") for cell in LEAVES]
-    current = headroom.netlist(leaves)[0] == headroom.netlist([str(folder / "cells.spice")])[0]
+    leaves = headroom.netlist([str(ROOT / "cells" / f"{cell}.spice") for cell in LEAVES])[0]
+    ran = headroom.netlist([str(folder / "cells.spice")])[0]
+    current = all(leaves.get(cell) == body for cell, body in ran.items())
     return str(folder.relative_to(ROOT)) + ("" if current else " (older cells)")
 
 
@@ -278,7 +282,7 @@ def printed(path, figure):
     values = re.findall(rf"^{figure} = (\S+)$", path.read_text(), re.MULTILINE)
     if not values:
         raise BudgetError(f"{path}: no {figure}")
-    return float(values[-1])
+    return number(path, 0, values[-1])
 
 
 def low_frequency_loop_gain(folder):
@@ -598,9 +602,9 @@ def main():
     plan = [("headroom", corner) for corner in corner_names]
     plan += [("ac", corner) for corner in corner_names] + [("ealoop", corner) for corner in corner_names]
     plan += [("noisesplit", corner) for corner in NOISE_CORNERS]
-    for bench, corner in plan:
-        runs[bench, corner] = run_folder(bench, corner, simulate, failures)
     try:
+        for bench, corner in plan:
+            runs[bench, corner] = run_folder(bench, corner, simulate, failures)
         noise_table(runs, simulate)
         gain_table(corner_names, runs, simulate)
         headroom_table(corner_names, runs)
