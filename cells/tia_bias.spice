@@ -2,7 +2,7 @@
 .subckt tia_bias ibias nb pb nbi pbi ncas pcas vr vdd vss
 
 * input diode, kept off the bias lines
-* 20 uA at 5 A/m, gm/ID about 9 at L = 1 um
+* 20 uA at 5 A/m, gm/ID 10 at L = 1 um
 xmn0 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 xmn1 pb ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 xmn3 pbi ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
@@ -37,12 +37,17 @@ xmn2 pcas nb vss vss sg13_lv_nmos w=4u l=1u ng=2
 xmpc pcas pcas vdd vdd sg13_lv_pmos w=1.4u l=0.5u ng=1
 
 * divider reference vr
-* 100 uA in, 35 uA leaves through the two dividers; VGS plus the drop tracks the EA pairs
+* 109 uA in, 33 uA leaves through the two dividers; the diode at gm/ID 11 plus the
+* drop puts vr at 0.73 V and tracks the VGS of the EA pairs
 xmp3 vr pb vdd vdd sg13_lv_pmos w=60u l=0.5u ng=30
 xmnr vr vr nr vss sg13_lv_nmos w=20u l=1u ng=4
 xrr nr vss vss rppd w=1u l=16.1u
 * 20 pF decoupling
 xcr vr vss cap_cmim w=115u l=115u
+
+* estimated wire load, until the block is drawn
+* vr runs to both output stages
+cwvr vr vss 50f
 
 * bias line decoupling
 * the lines feed drains that swing with the outputs; without these the common-mode

@@ -2,16 +2,16 @@
 .subckt tia_inp inp inn o1p o1n cmc nb pb ncas pcas vdd vss
 
 * tail
-* 1 mA, 50 units of the stage-1 pmos line; VSD down to 0.13 V at ss_cold
+* 1.08 mA, 50 units of the stage-1 pmos line at gm/ID 12; VSD down to 0.13 V at ss_cold
 xmt ts pb vdd vdd sg13_lv_pmos w=1200u l=1u ng=300
 
 * pmos pair
-* 500 uA each at about 0.6 A/m, gm/ID about 16, gm about 8 mS; 480 um2 each for flicker
+* 540 uA each at 0.67 A/m and gm/ID 15.6, so gm1 = 8.4 mS; 480 um2 each for flicker
 xm1 f1 inp ts vdd sg13_lv_pmos w=800u l=0.6u ng=80
 xm2 f2 inn ts vdd sg13_lv_pmos w=800u l=0.6u ng=80
 
 * folding sinks
-* 600 uA each at gm/ID about 10, L = 2 um for flicker: 450 uA fixed and about 150 uA
+* 645 uA each at gm/ID 10, L = 2 um for flicker: 485 uA fixed and about 160 uA
 * steered by cmc; mirrors keep the 2 um finger of the reference, since narrow-width
 * effects move VT
 xms1 f1 nb vss vss sg13_lv_nmos w=180u l=2u ng=90
@@ -20,17 +20,17 @@ xmk1 f1 cmc vss vss sg13_lv_nmos w=72u l=2u ng=36
 xmk2 f2 cmc vss vss sg13_lv_nmos w=72u l=2u ng=36
 
 * nmos cascodes
-* 100 uA, gm/ID about 13 at L = 0.5 um
+* 107 uA at gm/ID 12.6, L = 0.5 um
 xmc1 o1p ncas f1 vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmc2 o1n ncas f2 vss sg13_lv_nmos w=20u l=0.5u ng=4
 
 * pmos cascodes
-* 100 uA, gm/ID about 13 at L = 0.5 um
+* 107 uA at gm/ID 12.5, L = 0.5 um
 xmd1 o1p pcas t1 vdd sg13_lv_pmos w=80u l=0.5u ng=8
 xmd2 o1n pcas t2 vdd sg13_lv_pmos w=80u l=0.5u ng=8
 
 * top sources
-* 100 uA, 5 units; a low gm/ID keeps their noise under the pair's
+* 107 uA, 5 units of the stage-1 pmos line at gm/ID 12, L = 1 um
 xmu1 t1 pb vdd vdd sg13_lv_pmos w=120u l=1u ng=30
 xmu2 t2 pb vdd vdd sg13_lv_pmos w=120u l=1u ng=30
 
@@ -38,4 +38,13 @@ xmu2 t2 pb vdd vdd sg13_lv_pmos w=120u l=1u ng=30
 * 16 pF per side sets the main-loop crossover near 30 MHz
 xcc1 o1p vss cap_cmim w=103u l=103u
 xcc2 o1n vss cap_cmim w=103u l=103u
+
+* estimated wire loads, until the block is drawn
+* inputs across the pair, folding nodes across pair and sinks, outputs to tia_out
+cwip inp vss 40f
+cwin inn vss 40f
+cwf1 f1 vss 20f
+cwf2 f2 vss 20f
+cwo1p o1p vss 30f
+cwo1n o1n vss 30f
 .ends tia_inp

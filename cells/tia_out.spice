@@ -2,8 +2,8 @@
 .subckt tia_out vi vo vs vr nb pb vdd vddo vss
 
 * output devices
-* Iq 200 uA each at gm/ID about 17, L = 0.3 um, so T = mu (gmp + gmn) RL / G reaches 4;
-* MP alone on vddo
+* Iq about 215 uA each at gm/ID 17 (MP 1.0 A/m, MN 3.5 A/m, L = 0.3 um), so that
+* T = mu (gmp + gmn) RL / G reaches 4 at tt; MP alone on vddo
 xmp vo gp vddo vddo sg13_lv_pmos w=216u l=0.3u ng=24
 xmn vo gn vss vss sg13_lv_nmos w=66u l=0.3u ng=12
 
@@ -13,8 +13,8 @@ xr1 vs x vss rppd w=1u l=62u
 xr2 x vr vss rppd w=1u l=15.3u
 
 * pmos-side error amplifier
-* nmos pair at the 0.65 V interface level, 30 uA each, WL = 20 um2 for offset
-* the pmos mirror sits at the MP gate level, so no folding is needed
+* nmos pair at the 0.67 V interface level, 32 uA each at gm/ID 15.5, WL = 20 um2 for
+* offset; its pmos mirror (gm/ID 10) sits near the MP gate level, so it needs no folding
 xpt pt nb vss vss sg13_lv_nmos w=12u l=1u ng=6
 xpa pd x pt vss sg13_lv_nmos w=20u l=1u ng=4
 xpb gp vi pt vss sg13_lv_nmos w=20u l=1u ng=4
@@ -22,7 +22,8 @@ xpc pd pd vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4
 xpe gp pd vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4
 
 * nmos-side error amplifier
-* the same pair, folded through two pmos mirrors and an nmos mirror to the MN gate level
+* the same pair, folded through two pmos mirrors and an nmos mirror (all gm/ID 10)
+* down to the MN gate level
 xnt nt nb vss vss sg13_lv_nmos w=12u l=1u ng=6
 xna na x nt vss sg13_lv_nmos w=20u l=1u ng=4
 xnb nc vi nt vss sg13_lv_nmos w=20u l=1u ng=4
@@ -39,15 +40,15 @@ xrmp gp gpr vss rppd w=1u l=43.3u
 xrmn gn gnr vss rppd w=1u l=43.3u
 
 * pmos replica, k = 4
-* about 45 uA less the 10 uA shift current; 10 uA through 35 kohm lifts the gate 0.35 V over the drain, so the
-* replica sees VSD = VSG + 0.35 V, the 0.8 V of MP at idle and typical supply
+* 37 uA at gm/ID 19; 11 uA through 35 kohm lifts the gate 0.33 V over the drain, so the
+* replica sees VSD = VSG + 0.33 V, the 0.8 V of MP at idle and typical supply
 xmpr ap gpr vdd vdd sg13_lv_pmos w=54u l=0.3u ng=6
 xpls gpr pb vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3
 xrls gpr ap vss rppd w=0.5u l=68.6u
 xpsk ap nb vss vss sg13_lv_nmos w=8u l=1u ng=4
 
 * nmos replica, k = 4
-* about 40 uA in a diode: VDS = VGS, about the 0.4 V of MN at idle
+* 40 uA at gm/ID 18 in a diode: VDS = VGS, 0.35 V against the 0.4 V of MN at idle
 xmnr gnr gnr vss vss sg13_lv_nmos w=16.5u l=0.3u ng=3
 xnsr gnr pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10
 
@@ -56,4 +57,10 @@ xnsr gnr pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10
 * fast enough for the main loop
 xcmp gp vo cap_cmim w=9.3u l=9.3u
 xcmn gn vo cap_cmim w=9.3u l=9.3u
+
+* estimated wire loads, until the block is drawn
+* gate lines across the output devices, and the output to its pin
+cwgp gp vss 20f
+cwgn gn vss 20f
+cwvo vo vss 50f
 .ends tia_out
