@@ -35,9 +35,9 @@ xmu1 t1 pb vdd vdd sg13_lv_pmos w=120u l=1u ng=30
 xmu2 t2 pb vdd vdd sg13_lv_pmos w=120u l=1u ng=30
 
 * compensation
-* 16 pF per side sets the main-loop crossover near 30 MHz
-xcc1 o1p vss cap_cmim w=103u l=103u
-xcc2 o1n vss cap_cmim w=103u l=103u
+* 18 pF per side sets the main-loop crossover near 24 MHz at tt
+xcc1 o1p vss cap_cmim w=109.3u l=109.3u
+xcc2 o1n vss cap_cmim w=109.3u l=109.3u
 
 * estimated wire loads, until the block is drawn
 * inputs across the pair, folding nodes across pair and sinks, outputs to tia_out

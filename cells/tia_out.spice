@@ -53,10 +53,10 @@ xmnr gnr gnr vss vss sg13_lv_nmos w=16.5u l=0.3u ng=3
 xnsr gnr pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10
 
 * miller capacitors
-* 0.13 pF each: the local loops keep 45 deg at ff_cold, and the closed stage stays
+* 0.15 pF each: the local loops keep 45 deg at ff_cold, and the closed stage stays
 * fast enough for the main loop
-xcmp gp vo cap_cmim w=9.3u l=9.3u
-xcmn gn vo cap_cmim w=9.3u l=9.3u
+xcmp gp vo cap_cmim w=10u l=10u
+xcmn gn vo cap_cmim w=10u l=10u
 
 * estimated wire loads, until the block is drawn
 * gate lines across the output devices, and the output to its pin

@@ -1,31 +1,19 @@
 # Tests of the phase-margin readout
 import math
-import os
 import pathlib
 import re
-import subprocess
 
 import numpy
 import pytest
+
+from scripts_run import figures, run_script
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOOPS = ROOT / "tests" / "cases" / "loop"
 
 
 def run(*arguments, folder=LOOPS):
-    """Run phase_margin.py from the project root, with SIGNOFF_DIR set to folder if given."""
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if folder:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run(["python3", "scripts/phase_margin.py", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def figures(result):
-    """Figures of a run that passed; every other line must be a '# ' comment."""
-    assert result.returncode == 0, result.stderr
-    lines = [line for line in result.stdout.splitlines() if not line.startswith("# ")]
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    return run_script("phase_margin.py", *arguments, folder=folder)
 
 
 def two_pole(gain, low, high):

@@ -1,29 +1,17 @@
 # Tests of the THD measurement
 import math
-import os
 import pathlib
-import subprocess
 
 import pytest
+
+from scripts_run import figures, run_script
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
 def run(*arguments, folder=None):
-    """Run thd.py from the project root, with SIGNOFF_DIR set to folder if given."""
-    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if folder:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run(["python3", "scripts/thd.py", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-def figures(result):
-    """Figures of a run that passed; every other line must be a '# ' comment."""
-    assert result.returncode == 0, result.stderr
-    lines = [line for line in result.stdout.splitlines() if not line.startswith("# ")]
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    return run_script("thd.py", *arguments, folder=folder)
 
 
 def test_distorted_sine():

@@ -33,22 +33,22 @@ closest to the limit.
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
 | zt: transimpedance error at 100 kHz | within ±1 % | -0.45 % | -0.95 % (ss_hot) | met |
-| bw: -3 dB bandwidth | ≥ 10 MHz | 26.8 MHz | 15.8 MHz (ss_hot) | met |
-| pm: main-loop phase margin | ≥ 50 deg | 60.4 deg | 51.8 deg (ff_cold) | met |
+| bw: -3 dB bandwidth | ≥ 10 MHz | 25.3 MHz | 14.7 MHz (ss_hot) | met |
+| pm: main-loop phase margin | ≥ 50 deg | 62.4 deg | 54.1 deg (ff_cold) | met |
 | iq: output-stage Iq, 1.08 / 1.32 V | 130 to 270 uA | 203.1 / 229.3 uA | 264.1 uA (ff_hot, 1.32 V) | met |
 | iq_mismatch: Iq over 30 samples at tt | 130 to 270 uA | 180.8 to 256.3 uA | 256.3 uA | met |
-| thd: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -76.5 dB | -55.8 dB (ss_hot) | met |
-| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 19.7 pA/rtHz | 24.8 pA/rtHz (ss_hot) | pending: missed at ss_hot and ff_hot (23.8) |
+| thd: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -75.5 dB | -54.9 dB (ss_hot) | met |
+| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 19.7 pA/rtHz | 24.9 pA/rtHz (ss_hot) | pending: missed at ss_hot and ff_hot (23.8) |
 | power: supply power at typical | ≤ 3.6 mW | 3.15 mW | tt only | met |
-| thd_typ (stretch): THD at typical | ≤ -60 dB | -76.5 dB | tt only | met |
-| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.5 ohm | 25.5 ohm (ss_hot) | met |
+| thd_typ (stretch): THD at typical | ≤ -60 dB | -75.5 dB | tt only | met |
+| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 16.3 ohm | 28.7 ohm (ss_hot) | met |
 | function_typ: transimpedance at tt | 65.8 to 66.2 dBohm | 65.98 dBohm | tt only | met |
-| function: fundamental against Id·Rf | within ±3 % | -0.54 % | -1.22 % (ss_hot) | met |
+| function: fundamental against Id·Rf | within ±3 % | -0.54 % | -1.25 % (ss_hot) | met |
 | vocm: output common mode | within ±20 mV | -1.9 mV | -4.3 mV (ff_hot) | met |
-| ea_pm_idle: local loops at idle | ≥ 45 deg | 56.5 deg | 47.5 deg (ff_cold) | met |
-| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 56.3 deg | 48.3 deg (ff_cold) | met |
-| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 55.8 deg | 46.2 deg (ff_cold) | met |
-| cm_pm: common-mode loop | ≥ 45 deg | 112.3 deg | 103.6 deg (ff_hot) | met |
+| ea_pm_idle: local loops at idle | ≥ 45 deg | 58.2 deg | 49.6 deg (ff_cold) | met |
+| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 57.8 deg | 50.1 deg (ff_cold) | met |
+| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 57.8 deg | 48.6 deg (ff_cold) | met |
+| cm_pm: common-mode loop | ≥ 45 deg | 106.9 deg | 101.6 deg (ff_hot) | met |
 | model: Verilog-A against transistors at 10 MHz | within ±0.5 dB | none | none | pending: no model yet |
 
 The project holds two rows of its own beside the locked ones. The Iq limit of the

@@ -51,3 +51,9 @@ loop crossed at 89 MHz at ff_cold with 41 deg. The Miller capacitors went from 0
 The larger output devices raised Iq to 310 uA at ff_hot and 1.32 V, since the same gate
 offsets from the replicas now move more current. The replica currents were cut by about a
 fifth: 168 to 260 uA over the corners and both supplies.
+
+## Margins of 1 deg left at ff_cold
+The estimated wire loads on the output gates (20 fF each) took the sinking local loop to
+45.6 deg and the main loop to 51.0 deg at ff_cold. The compensation at o1 went from 16 to
+18 pF, which lowers the main crossover, and that left room for Miller capacitors of 0.15 pF:
+48.6 and 54.1 deg at ff_cold.
