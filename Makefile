@@ -16,7 +16,7 @@ typical:
 
 plots:
 	$(SIGNOFF) sim $(CONFIG) ac loop --corner tt
-	$(PYTHON) scripts/plots.py $(SIM).ac+loop/spec --out docs
+	$(PYTHON) scripts/plots.py $(SIM).ac+loop/spec --out doc
 
 # what CI runs: the measurement tests, then the whole sign-off
 test:

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 side by side and working concrete cases through them by hand. A second reading of the plan
 followed the first circuits. Each case below held for the plan as it then stood. The table
 gives the failing case, its severity, the fix, and the test or run that covers it. How each
-case was closed in the circuit, with its figure, is in ``docs/review.md``.
+case was closed in the circuit, with its figure, is in ``doc/review.md``.
 
 .. list-table::
    :header-rows: 1

@@ -51,7 +51,7 @@ def zt_plot(record, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=Path, help="spec folder of a signoff sim of the ac and loop benches")
-    parser.add_argument("--out", type=Path, default=Path("docs"))
+    parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
 
     # draw each plot from its bench's record

@@ -58,7 +58,7 @@ mismatch-free value at tt, 27 C and 1.20 V (216.7 uA) and holds it to 0.65 to 1.
 
 The noise comes from `.noise`, with the source and load resistors noiseless. Offset is
 untrimmed. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
-The main curves at typical are `docs/loop_gain.png` and `docs/zt.png` (`make plots`).
+The main curves at typical are `doc/loop_gain.png` and `doc/zt.png` (`make plots`).
 
 ## Set-up
 
@@ -92,5 +92,4 @@ and `make outblock` run the design benches at every corner.
 | scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py), the iq command bench, gm/ID tables, error budget, plots |
 | tests/ | pytest cases of the measurement code and the bench wiring; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | tia.toml (the sign-off configuration), the locked limits and the pending list |
-| docs/ | plots, design review closure (review.md), design failures (failures.md) |
-| doc/ | design_review.rst, the review of the plan |
+| doc/ | plots, design review (design_review.rst) and its closure (review.md), design failures (failures.md) |
