@@ -40,6 +40,7 @@ IQ_WINDOW_PCT = 30.0
 NOISE_CORNERS = ("tt", "ss_hot")
 IQ_SUPPLIES = (1.08, 1.20, 1.32)
 OUTPUT_LEVEL = 0.4
+VR_LEVEL = 0.80      # divider reference vr at tt, from the iq bench's operating point
 NOMINAL_VDS = 0.4
 
 # rppd and cap_cmim: sheet ohm/sq, ohm um of the two heads, F/um2
@@ -428,13 +429,16 @@ def iq_terms(devices, vdd_values):
                                      size["xbias.xmn0"]),
                   "xmn1 against xmn0, both sides alike"))
     # replica VDS against the output device's at the output level
-    drop = IBIAS * ratio("xoutp.xpls") / ratio("xbias.xmp0") * rppd(*size["xoutp.xrls"])
+    # the replica drain sits one follower VGS under vr (body effect left out), MP's at the output
+    follower = Device("xoutp.xmlc", IBIAS * ratio("xoutp.xpls") / ratio("xbias.xmp0"),
+                      NOMINAL_VDS, corner, sweep)
+    drain_p = VR_LEVEL - follower.vgs
     replica_p = Device("xoutp.xmpr", IQ / 4, 0.8, corner, sweep)
     replica_n = Device("xoutp.xmnr", IQ / 4, OUTPUT_LEVEL, corner, sweep)
     error_n = (OUTPUT_LEVEL - replica_n.vgs) * mn.gds / mn.gm * gn
     worst, notes = 0.0, []
     for vdd in vdd_values:
-        step = (vdd - OUTPUT_LEVEL) - (replica_p.vgs + drop)
+        step = drain_p - OUTPUT_LEVEL
         value = 100 * shared(step * mp.gds / mp.gm * gp, error_n, gp, gn)
         silicon = 100 * shared(step * mp.nmos_gds() / mp.gm * gp, error_n, gp, gn)
         notes.append(f"{vdd:g} V {value:+.1f} ({silicon:+.1f})")
