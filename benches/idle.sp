@@ -1,4 +1,4 @@
-* idle supply power and output common mode after power-up
+* idle supply power, output common mode and differential offset after power-up
 .include ../cells/tia.spice
 
 * supply and bias, ramped from zero
@@ -31,8 +31,12 @@ meas tran vsupply avg v(vdd) from=25u to=30u
 let vocm_node = (v(outp)+v(outn))/2
 meas tran vocm avg vocm_node from=25u to=30u
 meas tran vref avg v(vcmsrc) from=25u to=30u
+let vod_node = v(outp)-v(outn)
+meas tran vod avg vod_node from=25u to=30u
 let p_mw = -idd*vsupply*1e3
 let vocm_err_mv = (vocm - vref)*1e3
-print p_mw vocm_err_mv
+* untrimmed differential output offset, with no input signal
+let offset_mv = vod*1e3
+print p_mw vocm_err_mv offset_mv
 .endc
 .end
