@@ -6,7 +6,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCHES := ac loop ealoop cmloop noise thd idle iq
 SIM := build/signoff/tia.sim
 
-.PHONY: all typical plots test signoff gmid budget headroom outblock clean
+.PHONY: all typical plots test signoff gmid budget headroom outblock rules crossings iqdesign clean
 
 # main job: every bench at typical, then the plots
 all: typical plots
@@ -41,6 +41,20 @@ headroom:
 
 outblock:
 	$(SIGNOFF) sim $(CONFIG) outblock --corner $(CORNERS)
+
+# the project's own layout rule check (LU.b and the wide-line spacing) on the drawn block
+rules: layout
+	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out
+
+# run once, outside CI: every bench at the crossings of the specification's ranges
+# (benches/crossings.toml adds their corners); the figures go to doc/crossings.md
+crossings:
+	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_sf,x_fs --samples 0
+
+# Iq design runs over the 30 fixed seeds at the corner of highest Iq and at that of lowest
+iqdesign:
+	$(SIGNOFF) sim $(CONFIG) iq --corner ff_hot --at vdd=1.32 --samples 30
+	$(SIGNOFF) sim $(CONFIG) iq --corner ss_cold --at vdd=1.08 --samples 30
 
 clean:
 	rm -rf build

@@ -3,7 +3,9 @@ Design review of the plan
 
 The plan was reviewed before any circuit was drawn, by reading the specification and the plan
 side by side and working concrete cases through them by hand. A second reading of the plan
-followed the first circuits. Each case below held for the plan as it then stood. The table
+followed the first circuits, and a third (R3) reviewed the first whole circuit: its netlists
+and benches read, its figures measured from a clean clone, and independent benches run beside
+its own. Each case below held for the plan as it then stood. The table
 gives the failing case, its severity, the fix, and the test or run that covers it. How each
 case was closed in the circuit, with its figure, is in ``doc/review.md``.
 
@@ -81,9 +83,10 @@ case was closed in the circuit, with its figure, is in ``doc/review.md``.
      - No configuration holds the binding rows with the extracted output stage; extracted
        wiring could lower the margins at ff_cold with sign-off still green.
      - high
-     - A configuration of kind analog that places the extracted tia_out in the whole circuit
-       at every corner, once tia_out is drawn.
-     - not built yet; listed in signoff/pending.
+     - tia_out drawn; its layout key in signoff/tia.toml puts the extracted stage in the
+       whole circuit at every corner, and signoff/tia_out.toml (kind analog) holds its DRC,
+       LVS and the block's own row.
+     - ``signoff run`` of both configurations.
    * - R2-3
      - The Iq rows hold 130 to 270 uA, which is ±35 % only of a 200 uA typical value: 170 uA
        at tt and 265 uA at ff_hot pass while 56 % apart.
@@ -91,3 +94,52 @@ case was closed in the circuit, with its figure, is in ``doc/review.md``.
      - The iq bench also prints each current over the mismatch-free typical value, and two
        project rows hold that ratio to 0.65 to 1.35.
      - iq_ratio and iq_ratio_mismatch rows.
+   * - R3-1
+     - Input noise 24.9 pA/rtHz at ss_hot and 23.8 at ff_hot against 20; the pair alone gives
+       19.2 at ss_hot, where gm1 falls to 6.8 mS, the folding sinks 11.7 and the top sources
+       8.7.
+     - high
+     - gm1 of 11.5 mS or more per device at ss_hot, the stage-1 budget set again at ss_hot,
+       the power taken from the bias distribution.
+     - noise row at every corner on the extracted tia_out; the error budget's noise table at
+       ss_hot, hand beside .noise.
+   * - R3-2
+     - Degenerating the sinks and the top sources needs 0.78 V above o1 at the high swing peak
+       at ss_hot, where 0.33 V is there; A1 then falls and the zt row fails.
+     - high
+     - No degeneration; the noise comes from gm1.
+     - headroom table at every corner; zt row at ss_hot.
+   * - R3-3
+     - A sink resistor shared by the fixed and the steered sinks lifts the cmc level at ss_hot
+       above what keeps the cmfb output device saturated and cuts the steering span to about a
+       quarter.
+     - high
+     - The steered sinks keep their own sources at vss.
+     - vocm and cm_pm rows at every corner; idle bench power-up at the corners and crossings.
+   * - R3-4
+     - Iq 264 uA at ff_hot and 1.32 V against 270; typical 216.7 uA; the PMOS replica's VSD
+       fixed at VSG + 0.33 V while MP's follows vdd.
+     - medium
+     - Typical Iq on 200 uA; the replica's VSD follows MP's; 30-sample design runs at ff_hot
+       1.32 V and at the corner of lowest Iq.
+     - iq, iq_mismatch and iq_ratio rows on the extracted tia_out; ``make iqdesign``, recorded.
+   * - R3-5
+     - Margins that extraction will eat: main loop 54.1 deg and sinking local loop 48.6 deg at
+       ff_cold on the schematic.
+     - high
+     - tia_out frozen for drawing only with local loops of 50 deg or more and the main loop
+       of 56 deg or more at every corner on the schematic.
+     - pm and ea_pm rows at every corner on the extracted tia_out.
+   * - R3-6
+     - Stage 1 lacks headroom at ss_hot: the PMOS cascode and top source up to 144 mV short
+       of saturation at the high peak, A1 51.5 dB against 54.
+     - medium
+     - Cascodes nearer weak inversion; a smaller o1 swing from a higher local loop gain at
+       125 C.
+     - headroom table; the error budget's gain table at every corner.
+   * - R3-7
+     - Mismatch run on Iq alone: offset, THD and output common mode over mismatch unknown.
+     - medium
+     - Project rows over the same 30 fixed seeds at tt for THD and the output common mode;
+       the offset's mean and sigma printed.
+     - thd_mismatch, vocm_mismatch, offset_mean and offset_sigma rows in CI.

@@ -57,3 +57,32 @@ The estimated wire loads on the output gates (20 fF each) took the sinking local
 45.6 deg and the main loop to 51.0 deg at ff_cold. The compensation at o1 went from 16 to
 18 pF, which lowers the main crossover, and that left room for Miller capacitors of 0.15 pF:
 48.6 and 54.1 deg at ff_cold.
+
+## Typical Iq of 216.7 uA, and a replica VSD fixed at VSG + 0.33 V
+The PMOS replica's drain hung a fixed 0.33 V under its gate through a resistor, so its VSD
+did not follow MP's (vdd less the 0.4 V output level), and Iq rose from 203 to 229 uA between
+the supplies at tt. The resistor gave way to a flipped follower: an NMOS from vr puts the
+replica drain one VGS under vr, 0.32 to 0.43 V over the corners, so both drains move with vdd
+alike. The replica sink was then trimmed to put typical Iq on 199.4 uA
+(`signoff sim signoff/tia.toml iq --corner tt --samples 0`, schematic).
+
+## Local loops and Iq mismatch pull the EA mirrors opposite ways
+To win margin at ff_cold the EA PMOS mirrors were shortened from 12u/0.5u to 7.2u/0.3u and a
+feed-forward capacitor put across R1: the sinking local loop went from 48.6 to 53.8 deg. An
+NMOS mirror shortened the same way (3u/0.5u) left the sinking loop with no gain at ss_cold,
+and went back. The small mirrors then failed the Iq mismatch row at tt: sample 3 at 276.8 uA
+against 270 (`signoff sim signoff/tia.toml iq --corner tt --samples 30`). Iq moves 8.5 uA per
+mV of offset between the two EAs (mu times half the output gm), and a sweep of 5 mV on each
+gate in turn showed every EA device at 6 to 9 uA per sigma, the folded NMOS side with eight
+of them. The mirrors went to 10.2u/0.42u (4.3 um2) and the NMOS mirror to 8.4u/1.4u, the
+feed-forward capacitor to 55 fF and the Miller capacitors to 90 fF: Iq 150.8 to 257.2 uA
+over the 30 samples (12.6 % at 1 sigma), local loops 52.5 deg and main loop 56.0 deg at
+ff_cold. Tried and dropped, each at ff_cold: mirrors four times larger (sigma about 10 %,
+local loops 43 deg), EA pairs twice as wide (local loops 38 deg), and pairs of 28u/1.4u with
+the feed-forward capacitor grown to keep the local loops (main loop 52 to 53 deg).
+
+## Iq over mismatch at the extreme corners
+Design runs over the 30 fixed seeds (`make iqdesign`, schematic): at ff_hot and 1.32 V Iq
+spreads 201.2 to 277.7 uA, three samples above 270 uA; at ss_cold and 1.08 V, 109.7 to
+232.8 uA, two under 130 uA. The specification's mismatch row is at tt, where all 30 hold. The
+cause is the spread above (EA offset times mu) on top of the corner drift of -19 to +20 %.
