@@ -6,7 +6,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCHES := ac loop ealoop cmloop noise thd idle iq
 SIM := build/signoff/tia.sim
 
-.PHONY: all typical plots test signoff gmid budget headroom outblock clean
+.PHONY: all typical plots test signoff gmid budget headroom outblock layout layout-png signoff-out clean
 
 # main job: every bench at typical, then the plots
 all: typical plots
@@ -18,13 +18,26 @@ plots:
 	$(SIGNOFF) sim $(CONFIG) ac loop --corner tt
 	$(PYTHON) scripts/plots.py $(SIM).ac+loop/spec --out doc
 
-# what CI runs: the measurement tests, then the whole sign-off
-test:
+# what CI runs: the measurement tests, then the whole sign-off and the drawn output stage's
+test: layout
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/tia_out.toml
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+
+# the drawn output stage (gdstk and klayout from pip), always redrawn from its script;
+# its picture for the docs, and its own sign-off (DRC, LVS, the iq row on the extracted block)
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/tia_out.py build/gds/tia_out.gds
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/gds/tia_out.gds doc/tia_out_layout.png
+
+signoff-out: layout
+	$(SIGNOFF) run signoff/tia_out.toml
 
 # design aids
 gmid:

@@ -1,5 +1,13 @@
-"""Quiescent current at a corner, and against the mismatch-free typical run."""
+"""Quiescent current at a corner, and against the mismatch-free typical run.
 
+    iq_bench.py [--include CELLS.spice ...] [--no-typical]
+
+--include adds a block's schematic that the sign-off netlist does not hold (a configuration
+that lists the drawn output stage alone); --no-typical runs the corner's deck alone and
+prints iq_ua without the ratio.
+"""
+
+import argparse
 import os
 import subprocess
 import sys
@@ -24,11 +32,12 @@ def deck_body():
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
-def simulate(folder, name, header, netlist, record):
+def simulate(folder, name, header, netlists, record):
     """Write one deck, run ngspice on it, and fail on any error."""
     body = deck_body().replace("wrdata iq.dat", f"wrdata {record}")
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* iq {name}\n{header}\n.include {netlist}\n{body}\n.end\n")
+    includes = "\n".join(f".include {path}" for path in netlists)
+    deck.write_text(f"* iq {name}\n{header}\n{includes}\n{body}\n.end\n")
     print(f"# running ngspice on {deck.name}")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
@@ -39,19 +48,31 @@ def simulate(folder, name, header, netlist, record):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="quiescent-current bench of one output stage")
+    parser.add_argument("--include", action="append", default=[],
+                        help="schematic to include beside the sign-off netlist (relative to the project)")
+    parser.add_argument("--no-typical", action="store_true",
+                        help="skip the typical reference run and the ratio")
+    options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    netlists = [os.environ["SIGNOFF_NETLIST"]]
+    for path in options.include:
+        if not (ROOT / path).is_file():
+            sys.exit(f"iq_bench: no file {path}")
+        netlists.append(str(ROOT / path))
     models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
 
     # run the corner's sample, then the typical reference
-    simulate(folder, "corner", header, netlist, "iq.dat")
-    options = "\n".join(line for line in header.split("\n") if line.lower().startswith(".option"))
-    simulate(folder, "typical", TYPICAL.format(models=models, options=options), netlist, "iq_typical.dat")
+    simulate(folder, "corner", header, netlists, "iq.dat")
+    command = [sys.executable, str(ROOT / "scripts/quiescent.py"), "--dir", str(folder)]
+    if not options.no_typical:
+        solver = "\n".join(line for line in header.split("\n") if line.lower().startswith(".option"))
+        simulate(folder, "typical", TYPICAL.format(models=models, options=solver), netlists, "iq_typical.dat")
+        command += ["--typical", "iq_typical.dat"]
 
-    # extract both currents and their ratio
-    done = subprocess.run([sys.executable, str(ROOT / "scripts/quiescent.py"), "--dir", str(folder),
-                           "--typical", "iq_typical.dat"], capture_output=True, text=True)
+    # extract the current, and its ratio to the typical one
+    done = subprocess.run(command, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
     sys.stderr.write(done.stderr)
     sys.exit(done.returncode)

@@ -1,0 +1,587 @@
+"""Drawing of the output stage tia_out (cells/tia_out.spice), hand-placed and hand-wired.
+
+    python3 layout/tia_out.py build/gds/tia_out.gds
+
+The devices are the kit's own PCells (library SG13_dev), made one at a time through the
+klayout module; placement, matching and every wire are this script's. The plan:
+
+    left                          | channel              | right
+    MN + MNR, Cmn over MN         | one Metal3 spine a   | MPR + MP, Cmp over MP
+    nmos column: tails, EA pairs  | net; the left side   | pmos column: EA mirrors (ABBA),
+    (ABBA), replica sink and      | reaches it on Metal2,| replica sources; the folded nmos
+    drain follower                | the right on Metal4  | mirror below; Rmu pair at the edge
+    divider (R2 amid R1), Cff     |                      |
+
+The Miller capacitors are MIM over the output devices: top plate the EA output, bottom plate vo.
+Units are um; every coordinate is snapped to the kit's 5 nm grid.
+"""
+
+import os
+import sys
+
+import gdstk
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+import pya  # noqa: E402  (klayout's module)
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the kit's SG13_dev library)
+
+# ---- device sizes, as in cells/tia_out.spice: (kind, total w, l, fingers); resistors (w, l);
+# MIM (w, l). A size changes here and nowhere else.
+MOS = {
+    "xmp": ("pmos", 216, 0.3, 24), "xmpr": ("pmos", 54, 0.3, 6),
+    "xmn": ("nmos", 66, 0.3, 12), "xmnr": ("nmos", 16.5, 0.3, 3),
+    "xpt": ("nmos", 12, 1.0, 6), "xnt": ("nmos", 12, 1.0, 6),
+    "xpa": ("nmos", 20, 1.0, 4), "xpb": ("nmos", 20, 1.0, 4),
+    "xna": ("nmos", 20, 1.0, 4), "xnb": ("nmos", 20, 1.0, 4),
+    "xpc": ("pmos", 10.2, 0.42, 4), "xpe": ("pmos", 10.2, 0.42, 4),
+    "xnc": ("pmos", 10.2, 0.42, 4), "xne": ("pmos", 10.2, 0.42, 4),
+    "xnd": ("pmos", 10.2, 0.42, 4), "xnf": ("pmos", 10.2, 0.42, 4),
+    "xng": ("nmos", 8.4, 1.4, 3), "xnh": ("nmos", 8.4, 1.4, 3),
+    "xpsk": ("nmos", 8, 1.0, 4), "xpls": ("pmos", 8.4, 0.5, 4),
+    "xmlc": ("nmos", 2, 0.5, 1), "xnsr": ("pmos", 20, 0.5, 10),
+}
+RES = {name: (1.0, 15.3) for name in ("xr1a", "xr1b", "xr1c", "xr1d", "xr2")}
+RES.update({"xrmp": (1.0, 43.3), "xrmn": (1.0, 43.3)})
+CAP = {"xcff": (6.0, 6.0), "xcmp": (7.5, 7.5), "xcmn": (7.5, 7.5)}
+
+# ---- layers (GDS layer, datatype)
+LAYER = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
+    "tm1": (126, 0),
+}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1"}
+CUT = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42}
+CUT_SPACE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29, "topvia1": 0.42}
+# enclosure of a cut by the metal below and above it (endcap values, used on every side)
+ENC_BELOW = {"via1": 0.05, "via2": 0.05, "via3": 0.05, "via4": 0.05, "topvia1": 0.1}
+ENC_ABOVE = {"via1": 0.05, "via2": 0.05, "via3": 0.05, "via4": 0.05, "topvia1": 0.42}
+
+TRACK = 0.28          # Metal2/Metal4 track width
+SPINE = 0.4           # Metal3 spine width
+SPINE_PITCH = 0.9     # centre to centre of two narrow spines
+BAR = 0.6             # gate bar centre beyond the active edge
+STRAP = 8.0           # width of the vo, vddo and vss straps: 16 mA at 2 mA/um (Metal2-5)
+GRID = 0.005
+
+lib = gdstk.Library("tia_out", unit=1e-6, precision=1e-9)
+top = lib.new_cell("tia_out")
+
+
+def g(value):
+    """Snap to the 5 nm grid."""
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(layer, x0, y0, x1, y1):
+    x0, x1 = sorted((g(x0), g(x1)))
+    y0, y1 = sorted((g(y0), g(y1)))
+    top.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+
+
+def cuts(cut, x0, y0, x1, y1):
+    """As many cuts as fit, centred, in the box (x0, y0, x1, y1)."""
+    size, space = CUT[cut], CUT_SPACE[cut]
+    nx = max(1, int((x1 - x0 - size) / (size + space) + 1e-9) + 1)
+    ny = max(1, int((y1 - y0 - size) / (size + space) + 1e-9) + 1)
+    sx = (x0 + x1 - (nx * size + (nx - 1) * space)) / 2
+    sy = (y0 + y1 - (ny * size + (ny - 1) * space)) / 2
+    # start on the grid, so that every cut keeps its size
+    sx, sy = g(sx), g(sy)
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = sx + i * (size + space), sy + j * (size + space)
+            rect(cut, cx, cy, cx + size, cy + size)
+
+
+def stack(low, high, x0, y0, x1, y1):
+    """Metal from level low to level high over one box, with cut arrays between."""
+    i, j = METALS.index(low), METALS.index(high)
+    for k in range(i, j):
+        below, cut = METALS[k], CUTS[METALS[k]]
+        rect(below, x0, y0, x1, y1)
+        inset = max(ENC_BELOW[cut], ENC_ABOVE[cut])
+        cuts(cut, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+    rect(high, x0, y0, x1, y1)
+
+
+def via_at(low, high, x, y, size=0.4):
+    """A small stack centred at (x, y)."""
+    h = size / 2
+    stack(low, high, x - h, y - h, x + h, y + h)
+
+
+def label(layer, net, x, y, box):
+    """A port: pin shape and text on the metal, in the top cell."""
+    x0, y0, x1, y1 = box
+    top.add(gdstk.rectangle((g(x0), g(y0)), (g(x1), g(y1)), *PIN[layer]))
+    top.add(gdstk.Label(net, (g(x), g(y)), layer=PIN[layer][0], texttype=PIN[layer][1]))
+
+
+# ---- the kit's PCells
+def kit_cell(kind, name, keep_substrate=False, **params):
+    """One PCell variant from the kit, copied into a gdstk cell (texts left out)."""
+    layout = pya.Layout()
+    pcell = layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
+    if pcell is None or pcell.bbox().empty():
+        sys.exit(f"tia_out: the kit drew no {kind} for {params}")
+    cell = gdstk.Cell(name)
+    shapes = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        # the MOS bulk pin is drawn on the substrate-cut layer, which would mark a tap
+        if info.layer == 40 and info.datatype == 0 and not keep_substrate:
+            continue
+        it = pcell.begin_shapes_rec(index)
+        while not it.at_end():
+            shape = it.shape()
+            if not shape.is_text():
+                polygon = shape.polygon.transformed(it.trans())
+                pieces = [polygon] if polygon.holes() == 0 else polygon.decompose_trapezoids()
+                for piece in pieces:
+                    points = [(p.x * layout.dbu, p.y * layout.dbu) for p in piece.each_point_hull()]
+                    cell.add(gdstk.Polygon(points, info.layer, info.datatype))
+                    box = piece.bbox()
+                    shapes.setdefault((info.layer, info.datatype), set()).add(
+                        (box.left * layout.dbu, box.bottom * layout.dbu,
+                         box.right * layout.dbu, box.top * layout.dbu))
+            it.next()
+    lib.add(cell)
+    return cell, {key: sorted(value) for key, value in shapes.items()}
+
+
+# ---- routing to the spines: every net that leaves a device group has one vertical Metal3
+# spine in the channel; a track is a horizontal Metal2 (left of the channel) or Metal4 (right
+# of it) wire that runs to its spine and drops onto it
+SPINES = ["vss", "nb", "pt", "nt", "vi", "x", "vs", "vr", "gnr", "gn", "nm", "na", "nc",
+          "pd", "gp", "ap", "gpr", "pb", "vdd"]
+WIDE_SPINES = {"vss": 0.8, "vdd": 0.8}
+reach = {}            # net -> [lowest, highest] y where a track lands on its spine
+spine_x = {}          # net -> x of its spine's centre
+
+
+def to_spine(net, y, x_end, layer="m2"):
+    """A track at height y from x_end to the net's spine, and the cut onto the spine."""
+    x = spine_x[net]
+    half = TRACK / 2
+    far = x + 0.2 if x_end < x else x - 0.2
+    rect(layer, x_end, y - half, far, y + half)
+    if layer == "m2":
+        via_at("m2", "m3", x, y)
+    else:
+        via_at("m3", "m4", x, y)
+    low, high = reach.setdefault(net, [y, y])
+    reach[net] = [min(low, y), max(high, y)]
+
+
+def pad_to_m4(x, y):
+    """Metal2 to Metal4 at (x, y), where a track of the right side turns towards the channel."""
+    via_at("m2", "m4", x, y)
+
+
+# ---- one MOS group: a kit PCell at (x, y) (its active's lower left corner), wired by its
+# strip nets (ng + 1, left to right) and gate nets (ng; "top"/"bottom" bar; "dummy" ties the
+# gate to the row's end strip)
+def mos(name, kind, wf, l, strips, gates, x, y, side="left", tracks=None, keep_out=(), sd=True):
+    """Place one kit MOS (active lower left at x, y) and wire it.
+
+    strips: the net of each source/drain strip, left to right (ng + 1); gates: (net, "top" or
+    "bottom") for each finger, or ("dummy", "top") for a dummy tied to the end strip beside it.
+    side: "left" runs Metal2 tracks right to the spines; "right" runs Metal2 out of the left
+    edge and Metal4 on to the spines; "right_m2" runs Metal2 left to the spines. sd=False
+    leaves the source/drain strips to the caller (the output devices' straps).
+    """
+    ng = len(gates)
+    cell, shapes = kit_cell(kind, name, w=f"{g(wf * ng)}u", l=f"{l}u", ng=ng)
+    top.add(gdstk.Reference(cell, (x, y)))
+    m1 = [b for b in shapes[(8, 0)] if b[3] - b[1] > wf - 0.01]
+    m1 = sorted({(round(b[0], 3), round(b[2], 3)) for b in m1})
+    poly = sorted({(round(b[0], 3), round(b[2], 3)) for b in shapes[(5, 0)]})
+    assert len(m1) == ng + 1 and len(poly) == ng, (name, m1, poly)
+    sx = [x + (a + b) / 2 for a, b in m1]
+    gx = [(x + a, x + b) for a, b in poly]
+    leftward = side != "left"
+    ends = {}
+    # gate bars: one per side, every gate on it of one net
+    for where in ("top", "bottom"):
+        members = [i for i, (net, at) in enumerate(gates) if at == where and net != "dummy"]
+        if not members:
+            continue
+        nets = {gates[i][0] for i in members}
+        assert len(nets) == 1, (name, where, nets)
+        # a bar may pass over fingers that are contacted on the other side, not over a dummy
+        assert all(gates[i][1] != where for i in range(members[0], members[-1]) if i not in members), name
+        net = nets.pop()
+        sign = 1 if where == "top" else -1
+        edge = y + wf if where == "top" else y
+        yc = edge + sign * BAR
+        for i in members:
+            rect("gatpoly", gx[i][0], edge + sign * 0.18, gx[i][1], yc)
+            cx = (gx[i][0] + gx[i][1]) / 2
+            rect("cont", cx - 0.08, yc - 0.08, cx + 0.08, yc + 0.08)
+        rect("gatpoly", gx[members[0]][0], yc - 0.2, gx[members[-1]][1], yc + 0.2)
+        first = (gx[members[0]][0] + gx[members[0]][1]) / 2
+        last = (gx[members[-1]][0] + gx[members[-1]][1]) / 2
+        rect("m1", min(first - 0.13, last - 0.2), yc - 0.145, max(last + 0.13, first + 0.2), yc + 0.145)
+        vx = first if leftward else last
+        rect("via1", vx - 0.095, yc - 0.095, vx + 0.095, yc + 0.095)
+        rect("m2", vx - 0.15, yc - TRACK / 2, vx + 0.15, yc + TRACK / 2)
+        ends.setdefault(net, []).append((yc, vx))
+    # dummies: gate tied to the end strip beside it, over the top edge
+    for i, (net, at) in enumerate(gates):
+        if net != "dummy":
+            continue
+        s = 0 if i == 0 else ng
+        yc = y + wf + BAR
+        rect("gatpoly", gx[i][0], y + wf + 0.18, gx[i][1], yc + 0.2)
+        cx = (gx[i][0] + gx[i][1]) / 2
+        rect("cont", cx - 0.08, yc - 0.08, cx + 0.08, yc + 0.08)
+        rect("m1", min(cx, sx[s]) - 0.13, yc - 0.13, max(cx, sx[s]) + 0.13, yc + 0.13)
+        rect("m1", sx[s] - 0.08, y + wf - 0.1, sx[s] + 0.08, yc)
+    # source/drain tracks inside the active, one per net
+    nets = []
+    for net in strips:
+        if net not in nets:
+            nets.append(net)
+    if not sd:
+        nets = []
+    if tracks is None:
+        tracks = {net: g(y + wf * (k + 1) / (len(nets) + 1)) for k, net in enumerate(nets)}
+    for net in nets:
+        yt = tracks[net]
+        xs = [sx[i] for i, n in enumerate(strips) if n == net]
+        for xv in xs:
+            rect("m1", xv - 0.125, yt - 0.145, xv + 0.125, yt + 0.145)
+            rect("via1", xv - 0.095, yt - 0.095, xv + 0.095, yt + 0.095)
+        rect("m2", min(xs) - 0.15, yt - TRACK / 2, max(xs) + 0.15, yt + TRACK / 2)
+        ends.setdefault(net, []).append((yt, min(xs) if leftward else max(xs)))
+    # every net to its spine
+    for net, points in ends.items():
+        if net in keep_out:
+            continue
+        for yt, xv in points:
+            if side == "left":
+                to_spine(net, yt, xv, "m2")
+            elif side == "right_m2":
+                to_spine(net, yt, xv, "m2")
+            else:
+                xp = x - 0.9
+                rect("m2", xp - 0.17, yt - TRACK / 2, xv, yt + TRACK / 2)
+                pad_to_m4(xp, yt)
+                to_spine(net, yt, xp, "m4")
+    return {"x": x, "y": y, "wf": wf, "sx": sx, "gx": gx, "tracks": tracks,
+            "left": x + m1[0][0], "right": x + m1[-1][1], "ends": ends}
+
+
+def tap(kind, name, x, y, w, l):
+    """A substrate (ptap1) or well (ntap1) tie with its Metal1, active at (x, y)."""
+    cell, shapes = kit_cell(kind, name, keep_substrate=True, w=f"{w}u", l=f"{l}u")
+    top.add(gdstk.Reference(cell, (x, y)))
+    return [(x + b[0], y + b[1], x + b[2], y + b[3]) for b in shapes[(8, 0)]]
+
+
+def tie_track(y, x_from, x_to, tap_x):
+    """A Metal2 track at y from x_from to x_to, cut down onto a tap's Metal1 at tap_x."""
+    rect("m2", x_from, y - TRACK / 2, x_to, y + TRACK / 2)
+    rect("via1", tap_x - 0.095, y - 0.095, tap_x + 0.095, y + 0.095)
+
+
+def unit(name):
+    """Kind, finger width, length and fingers of one netlist device."""
+    kind, w, l, ng = MOS[name]
+    return kind, w / ng, l, ng
+
+
+def row_height(wf):
+    return wf + 2 * (BAR + 0.25)
+
+
+# ---- matched groups
+def pair_row(a, b, tail, drain_a, drain_b, gate_a, gate_b, x, y):
+    """An EA input pair in common centroid: dummy, A A, B B B B, A A, dummy in one active
+    (units of two fingers, A B B A); A's gates on the top bar, B's on the bottom one."""
+    kind, wf, l, ng = unit(a)
+    assert unit(b) == (kind, wf, l, ng) and ng == 4, "the row is drawn for units of two fingers"
+    gates = ([("dummy", "top")] + [(gate_a, "top")] * 2 + [(gate_b, "bottom")] * 4
+             + [(gate_a, "top")] * 2 + [("dummy", "top")])
+    strips = [tail, tail, drain_a, tail, drain_b, tail, drain_b, tail, drain_a, tail, tail]
+    return mos(f"{a}_{b}", kind, wf, l, strips, gates, x, y)
+
+
+def mirror_row(c, e, diode, out, supply, x, y, side="right"):
+    """A mirror in common centroid: dummy, C C, E E E E, C C, dummy; C is the diode."""
+    kind, wf, l, ng = unit(c)
+    assert unit(e) == (kind, wf, l, ng) and ng == 4, "the row is drawn for units of two fingers"
+    gates = [("dummy", "top")] + [(diode, "top")] * 8 + [("dummy", "top")]
+    strips = [supply, supply, diode, supply, out, supply, out, supply, diode, supply, supply]
+    return mos(f"{c}_{e}", kind, wf, l, strips, gates, x, y, side=side)
+
+
+def single(name, nets, gate, x, y, side="left", where="top", **options):
+    """One netlist device as one PCell; its strips alternate between the two nets given,
+    the first at the left end."""
+    kind, wf, l, ng = unit(name)
+    strips = [nets[i % 2] for i in range(ng + 1)]
+    return mos(name, kind, wf, l, strips, [(gate, where)] * ng, x, y, side=side, **options)
+
+
+def draw():
+    # ---- x plan
+    x_ptap = 0.0                  # left substrate tie
+    x_left = 2.0                  # nmos column and divider
+    kind, wf_pair, l_pair, _ = unit("xpa")
+    left_width = 10 * (l_pair + 0.38) + 0.3
+    x = x_left + left_width + 1.2          # left edge of the next spine
+    for net in SPINES:
+        width = WIDE_SPINES.get(net, SPINE)
+        spine_x[net] = g(x + width / 2)
+        x += width + SPINE_PITCH - SPINE
+    x_channel_end = spine_x["vdd"] + WIDE_SPINES["vdd"] / 2
+    x_right = g(x_channel_end + 2.2)   # pmos column (its Metal4 pads 0.9 left of it)
+
+    # ---- divider: five equal rppd segments side by side, R2 amid the four of R1
+    r_w, r_l = RES["xr1a"]
+    y_div = 1.0
+    order = ["xr1a", "xr1b", "xr2", "xr1c", "xr1d"]
+    ends = {"xr1a": ("vs", "x1"), "xr1b": ("x2", "x1"), "xr2": ("x", "vr"),
+            "xr1c": ("x2", "x3"), "xr1d": ("x", "x3")}       # (top head, bottom head)
+    head = {}
+    for k, name in enumerate(order):
+        cell, shapes = kit_cell("rppd", name, w=f"{RES[name][0]}u", l=f"{RES[name][1]}u", b=0, ps="0.18u")
+        xr = x_left + 2.2 * k
+        top.add(gdstk.Reference(cell, (xr, y_div)))
+        heads = sorted(b for b in shapes[(8, 0)])
+        bottom, upper = heads[0], heads[-1]
+        head[name] = {"x": xr + r_w / 2,
+                      "top": y_div + (upper[1] + upper[3]) / 2,
+                      "bottom": y_div + (bottom[1] + bottom[3]) / 2}
+    y_top_head = head["xr1a"]["top"]
+    y_bot_head = head["xr1a"]["bottom"]
+    # bottom: x1 and x3 join neighbours on Metal1; vr leaves on Metal2
+    for a, b in (("xr1a", "xr1b"), ("xr1c", "xr1d")):
+        rect("m1", head[a]["x"] - 0.48, y_bot_head - 0.15, head[b]["x"] + 0.48, y_bot_head + 0.15)
+    rect("via1", head["xr2"]["x"] - 0.095, y_bot_head - 0.095, head["xr2"]["x"] + 0.095, y_bot_head + 0.095)
+    rect("m2", head["xr2"]["x"] - 0.2, y_bot_head - TRACK / 2, head["xr2"]["x"] + 0.2, y_bot_head + TRACK / 2)
+    to_spine("vr", y_bot_head, head["xr2"]["x"])
+    # top: rows above the heads, x2 (local), x and vs (to their spines)
+    rows = {"x2": y_top_head + 0.75, "x": y_top_head + 1.5, "vs": y_top_head + 2.25}
+    for name in order:
+        net = ends[name][0]
+        hx, yr = head[name]["x"], rows[net]
+        rect("m1", hx - 0.2, y_top_head - 0.15, hx + 0.2, yr + 0.15)
+        rect("via1", hx - 0.095, yr - 0.095, hx + 0.095, yr + 0.095)
+    rect("m2", head["xr1b"]["x"] - 0.2, rows["x2"] - TRACK / 2, head["xr1c"]["x"] + 0.2, rows["x2"] + TRACK / 2)
+    rect("m2", head["xr2"]["x"] - 0.2, rows["x"] - TRACK / 2, head["xr1d"]["x"] + 0.2, rows["x"] + TRACK / 2)
+    rect("m2", head["xr1a"]["x"] - 0.2, rows["vs"] - TRACK / 2, head["xr1a"]["x"] + 0.2, rows["vs"] + TRACK / 2)
+    to_spine("x", rows["x"], head["xr1d"]["x"])
+    to_spine("vs", rows["vs"], head["xr1a"]["x"])
+
+    # Cff across R1 (top plate vs, bottom plate x), over the divider
+    c_w, c_l = CAP["xcff"]
+    cell, _ = kit_cell("cmim", "xcff", w=f"{c_w}u", l=f"{c_l}u")
+    xc, yc = x_left + 0.8, y_div + 4.0
+    top.add(gdstk.Reference(cell, (xc, yc)))
+    tab_x = head["xr1c"]["x"] - 0.9      # bottom plate to the x row, between segment heads
+    rect("m5", tab_x - 0.5, yc + c_l, tab_x + 0.5, rows["x"] + 0.5)
+    stack("m2", "m5", tab_x - 0.25, rows["x"] - 0.25, tab_x + 0.25, rows["x"] + 0.25)
+    vs_x = head["xr1a"]["x"] + 1.6       # top plate to the vs row
+    rect("tm1", vs_x - 0.82, yc + 1.0, vs_x + 0.82, rows["vs"] + 0.82)
+    stack("m2", "m4", vs_x - 0.25, rows["vs"] - 0.25, vs_x + 0.25, rows["vs"] + 0.25)
+    rect("m5", vs_x - 0.31, rows["vs"] - 0.31, vs_x + 0.31, rows["vs"] + 0.31)
+    cuts("via4", vs_x - 0.1, rows["vs"] - 0.1, vs_x + 0.1, rows["vs"] + 0.1)
+    cuts("topvia1", vs_x - 0.21, rows["vs"] - 0.21, vs_x + 0.21, rows["vs"] + 0.21)
+
+    # ---- nmos column, bottom to top: (key, finger width, the row drawn with its active at y)
+    column = [
+        ("xnt", unit("xnt")[1], lambda y: single("xnt", ("vss", "nt"), "nb", x_left, y)),
+        ("pairN", unit("xna")[1], lambda y: pair_row("xna", "xnb", "nt", "na", "nc", "x", "vi", x_left, y)),
+        ("pairP", unit("xpa")[1], lambda y: pair_row("xpa", "xpb", "pt", "pd", "gp", "x", "vi", x_left, y)),
+        ("xpt", unit("xpt")[1], lambda y: single("xpt", ("vss", "pt"), "nb", x_left, y)),
+        ("xpsk", unit("xpsk")[1], lambda y: single("xpsk", ("vss", "ap"), "nb", x_left, y)),
+        ("xmlc", unit("xmlc")[1], lambda y: single("xmlc", ("ap", "gpr"), "vr", x_left, y)),
+    ]
+    left = {}
+    y = rows["vs"] + 1.6
+    for key, wf, draw_row in column:
+        left[key] = draw_row(y + BAR + 0.25)
+        y += row_height(wf) + 1.0
+    y_left_top = y
+    # every vss track of the column reaches the substrate tie on the left edge
+    tap_cx = x_ptap + 0.39
+    for name in ("xnt", "xpt", "xpsk"):
+        d = left[name]
+        yt = d["tracks"]["vss"]
+        tie_track(yt, tap_cx - 0.2, d["sx"][0], tap_cx)
+
+    # ---- pmos column and the folded nmos mirror, bottom to top, right of the channel;
+    # (key, finger width, space above, the row drawn with its active at y); tops level
+    wf_m = unit("xpc")[1]
+    column = [
+        ("xng", unit("xng")[1], 1.0,
+         lambda y: single("xng", ("vss", "nm"), "nm", x_right, y, side="right")),
+        ("xnh", unit("xnh")[1], 2.0,
+         lambda y: single("xnh", ("vss", "gn"), "nm", x_right, y, side="right")),
+        ("mirN2", wf_m, 0.8, lambda y: mirror_row("xnd", "xnf", "nc", "nm", "vdd", x_right, y)),
+        ("mirN1", wf_m, 0.8, lambda y: mirror_row("xnc", "xne", "na", "gn", "vdd", x_right, y)),
+        ("mirP", wf_m, 0.8, lambda y: mirror_row("xpc", "xpe", "pd", "gp", "vdd", x_right, y)),
+        ("xnsr", unit("xnsr")[1], 0.8,
+         lambda y: single("xnsr", ("vdd", "gnr"), "pb", x_right, y, side="right")),
+        ("xpls", unit("xpls")[1], 0.0,
+         lambda y: single("xpls", ("vdd", "gpr"), "pb", x_right, y, side="right")),
+    ]
+    right = {}
+    y = g(y_left_top - sum(row_height(wf) + space for _, wf, space, _ in column))
+    y_right_bottom = y
+    for key, wf, space, draw_row in column:
+        if key == "mirN2":
+            y_well = y - 0.5
+        right[key] = draw_row(y + BAR + 0.25)
+        y += row_height(wf) + space
+    y_right_top = y
+    x_right_end = max(d["right"] for d in right.values())
+    # well tie (vdd) and substrate tie (vss) on the right edge of the column
+    x_tap = g(x_right_end + 1.2)
+    ntap_y0 = y_well + 0.6
+    tap("ntap1", "ntap_right", x_tap, ntap_y0, 1.0, g(y_right_top - ntap_y0 - 0.6))
+    rect("nwell", x_right - 0.6, y_well, x_tap + 1.24, y_right_top)
+    for name in ("mirN2", "mirN1", "mirP", "xnsr", "xpls"):
+        d = right[name]
+        yt = d["tracks"]["vdd"]
+        tie_track(yt, d["sx"][-1], x_tap + 0.7, x_tap + 0.5)
+    tap("ptap1", "ptap_right", x_tap + 0.1, y_right_bottom + 0.3, 0.78, g(y_well - y_right_bottom - 1.6))
+    for name in ("xng", "xnh"):
+        d = right[name]
+        yt = d["tracks"]["vss"]
+        tie_track(yt, d["sx"][-1], x_tap + 0.7, x_tap + 0.49)
+
+    # ---- gain resistors Rmu, side by side on the right edge (top head the EA output)
+    x_rmu = g(x_tap + 3.0)
+    rm_w, rm_l = RES["xrmp"]
+    y_rmu = g(y_right_bottom - 2.5)
+    for k, (name, upper, lower) in enumerate((("xrmp", "gp", "gpr"), ("xrmn", "gn", "gnr"))):
+        cell, shapes = kit_cell("rppd", name, w=f"{rm_w}u", l=f"{rm_l}u", b=0, ps="0.18u")
+        xr = x_rmu + 2.4 * k
+        top.add(gdstk.Reference(cell, (xr, y_rmu)))
+        heads = sorted(shapes[(8, 0)])
+        hx = xr + rm_w / 2
+        for hb, net, yt in ((heads[-1], upper, y_rmu + rm_l + 1.0 + 0.8 * k),
+                            (heads[0], lower, y_rmu - 1.0 - 0.8 * k)):
+            hy = y_rmu + (hb[1] + hb[3]) / 2
+            rect("via1", hx - 0.095, hy - 0.095, hx + 0.095, hy + 0.095)
+            rect("m2", hx - 0.2, min(hy, yt) - 0.2, hx + 0.2, max(hy, yt) + 0.2)
+            pad_to_m4(hx, yt)
+            to_spine(net, yt, hx, "m4")
+    y_rmu_top = y_rmu + rm_l + 2.6
+
+    # ---- output section: MN and its replica left of the channel, MPR and MP right of it
+    y_out = g(max(y_left_top, y_rmu_top) + 2.0)
+    kind, wf_n, l_n, ng_n = unit("xmn")
+    mn = single("xmn", ("vss", "vo"), "gn", x_left, y_out, where="bottom", sd=False)
+    x_mnr = g(mn["right"] + 1.0)
+    single("xmnr", ("vss", "gnr"), "gnr", x_mnr, y_out)
+    kind, wf_p, l_p, ng_p = unit("xmp")
+    x_mpr = g(x_right + 1.0)
+    # MPR's well and its tie, beside it on the channel side
+    tap("ntap1", "ntap_mpr", x_mpr - 1.9, y_out, 1.0, g(unit("xmpr")[1]))
+    mpr = single("xmpr", ("vdd", "ap"), "gpr", x_mpr, y_out, side="right_m2")
+    rect("nwell", x_mpr - 2.14, y_out - 0.31, mpr["right"] + 0.31, y_out + unit("xmpr")[1] + 0.31)
+    rect("via1", x_mpr - 1.4 - 0.095, mpr["tracks"]["vdd"] - 0.095, x_mpr - 1.4 + 0.095, mpr["tracks"]["vdd"] + 0.095)
+    rect("m2", x_mpr - 1.6, mpr["tracks"]["vdd"] - TRACK / 2, mpr["sx"][0], mpr["tracks"]["vdd"] + TRACK / 2)
+    x_mp = g(mpr["right"] + 2.8)
+    mp = single("xmp", ("vddo", "vo"), "gp", x_mp, y_out, side="right_m2", where="bottom", sd=False)
+
+    # straps of the output devices: Metal2 over every strip, Metal3 halves (supply above,
+    # vo below) and Metal4 vo over the whole device, for the 15 mA peak output current
+    def straps(d, wf):
+        half = g(wf / 2)
+        for k, xs in enumerate(d["sx"]):
+            rect("m1", xs - 0.13, d["y"], xs + 0.13, d["y"] + wf)
+            cuts("via1", xs - 0.13, d["y"] + 0.1, xs + 0.13, d["y"] + wf - 0.1)
+            rect("m2", xs - 0.18, d["y"], xs + 0.18, d["y"] + wf)
+            if k % 2 == 0:
+                cuts("via2", xs - 0.18, d["y"] + half + 0.3, xs + 0.18, d["y"] + wf - 0.05)
+            else:
+                cuts("via2", xs - 0.18, d["y"] + 0.05, xs + 0.18, d["y"] + half - 0.3)
+        x0, x1 = d["sx"][0] - 0.3, d["sx"][-1] + 0.3
+        rect("m3", x0, d["y"] + half + 0.2, x1, d["y"] + wf + 0.2)
+        rect("m3", x0, d["y"], x1, d["y"] + half - 0.2)
+        cuts("via3", x0 + 0.05, d["y"] + 0.05, x1 - 0.05, d["y"] + half - 0.25)
+        return x0, x1
+
+    mn_x0, mn_x1 = straps(mn, wf_n)
+    mp_x0, mp_x1 = straps(mp, wf_p)
+    # vss: the strap over MN reaches the substrate ties and the vss spine
+    y_rail = y_out + wf_n + 1.0
+    tap("ptap1", "ptap_mn", x_left, y_rail, g(mn_x1 - x_left), 0.78)
+    y_tap0 = rows["vs"] + 1.0
+    tap("ptap1", "ptap_left", x_ptap, y_tap0, 0.78, g(y_rail + 0.78 - y_tap0))
+    reach["vss"][1] = max(reach["vss"][1], y_rail + 0.5)
+    y_strap = y_out + wf_n / 2 + 0.2 + STRAP      # 2 mA/um on Metal2-5 (kit's process spec)
+    rect("m3", x_ptap, y_out + wf_n / 2 + 0.2, spine_x["vss"] + 0.4, y_strap)
+    stack("m1", "m3", x_left + 0.3, y_rail + 0.14, mn_x1 - 0.5, y_rail + 0.64)
+    stack("m1", "m3", x_ptap + 0.14, y_out + wf_n / 2 + 0.4, x_ptap + 0.64, y_rail + 0.64)
+    label("m3", "vss", x_left + 3.0, y_rail + 1.0, (x_left + 2.5, y_rail + 0.9, x_left + 3.5, y_rail + 1.2))
+    # vddo: the strap over MP reaches MP's own well tie above it
+    y_ntap = y_out + wf_p + 1.0
+    tap("ntap1", "ntap_mp", mp_x0, y_ntap, g(mp_x1 - mp_x0), 1.0)
+    rect("nwell", mp_x0 - 0.6, y_out - 0.6, mp_x1 + 0.6, y_ntap + 1.24)
+    rect("m3", mp_x0, y_out + wf_p / 2 + 0.2, mp_x1, y_out + wf_p / 2 + 0.2 + STRAP)
+    stack("m1", "m3", mp_x0 + 0.3, y_ntap + 0.2, mp_x1 - 0.3, y_ntap + 0.8)
+    label("m3", "vddo", mp_x0 + 3.0, y_ntap + 0.5, (mp_x0 + 2.5, y_ntap + 0.3, mp_x0 + 3.5, y_ntap + 0.7))
+    # vo: Metal4 over both devices and across the channel along their vo halves
+    # (across the channel it stops short of the Miller capacitors' top-plate cuts)
+    y_cap = g(y_out - 0.2)
+    y_tab = g(y_cap + CAP["xcmn"][1] - 0.79)
+    y_vo = y_out - 1.6 + STRAP
+    rect("m4", mn_x0, y_out - 1.6, mn_x1, y_vo)
+    rect("m4", mp_x0, y_out - 1.6, mp_x1, max(y_vo, y_out + wf_p))
+    rect("m4", mn_x1 - 0.5, y_out - 1.6, mp_x0 + 0.5, min(y_vo, y_tab - 0.95))
+    label("m4", "vo", mn_x0 + 2.0, y_out + 1.0, (mn_x0 + 1.5, y_out + 0.8, mn_x0 + 2.5, y_out + 1.2))
+
+    # Miller capacitors: MIM over each output device, bottom plate vo, top plate the gate
+    for name, net, x0, x1, toward in (("xcmn", "gn", mn_x0, mn_x1, 1), ("xcmp", "gp", mp_x0, mp_x1, -1)):
+        c_w, c_l = CAP[name]
+        cell, _ = kit_cell("cmim", name, w=f"{c_w}u", l=f"{c_l}u")
+        cx = g((x0 + x1) / 2 - c_w / 2)
+        cy = y_cap
+        top.add(gdstk.Reference(cell, (cx, cy)))
+        # bottom plate: a Metal5 tab below the MIM, cut down onto the vo Metal4
+        rect("m5", cx - 0.6, y_out - 1.6, cx + c_w + 0.6, cy - 0.6)
+        cuts("via4", cx - 0.5, y_out - 1.5, cx + c_w + 0.5, cy - 0.7)
+        # top plate: a TopMetal1 tab to the gate's spine, then down onto it
+        sx = spine_x[net]
+        edge = cx + c_w if toward > 0 else cx
+        rect("tm1", edge - toward * 1.0, y_tab - 0.82, sx + toward * 0.82, y_tab + 0.82)
+        rect("m5", sx - 0.31, y_tab - 0.31, sx + 0.31, y_tab + 0.31)
+        cuts("topvia1", sx - 0.21, y_tab - 0.21, sx + 0.21, y_tab + 0.21)
+        stack("m3", "m4", sx - 0.2, y_tab - 0.2, sx + 0.2, y_tab + 0.2)
+        rect("m4", sx - 0.31, y_tab - 0.31, sx + 0.31, y_tab + 0.31)
+        cuts("via4", sx - 0.1, y_tab - 0.1, sx + 0.1, y_tab + 0.1)
+        low, high = reach[net]
+        reach[net] = [min(low, y_tab), max(high, y_tab)]
+
+    # ---- spines, and the ports on them
+    for net, (low, high) in reach.items():
+        width = WIDE_SPINES.get(net, SPINE)
+        x = spine_x[net]
+        rect("m3", x - width / 2, low - 0.3, x + width / 2, high + 0.3)
+    for net in ("vi", "vr", "nb", "pb", "vs", "vdd"):
+        low, high = reach[net]
+        x = spine_x[net]
+        label("m3", net, x, (low + high) / 2, (x - 0.2, (low + high) / 2 - 0.3, x + 0.2, (low + high) / 2 + 0.3))
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tia_out.gds"
+    draw()
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    lib.write_gds(out)
+    print(f"# tia_out: {len(lib.cells)} cells -> {out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -60,6 +60,25 @@ The noise comes from `.noise`, with the source and load resistors noiseless. Off
 untrimmed. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 The main curves at typical are `doc/loop_gain.png` and `doc/zt.png` (`make plots`).
 
+## Layout
+
+The output stage tia_out is drawn by a short gdstk script, `layout/tia_out.py`, from the kit's
+own PCells (SG13_dev: nmos, pmos, rppd, cmim, ptap1, ntap1) made one at a time through the
+klayout module; placement, matching and wiring are the script's, and the device sizes sit in
+one table at its top. Each error-amplifier input pair and each of the amplifiers' pmos mirrors
+is one active in common centroid (units A B B A, a dummy at each end); each replica stands beside its output device
+with the same finger width, length and orientation; the five equal divider segments stand side
+by side with R2 amid R1; the two Rmu lie side by side. The Miller capacitors lie over the
+output devices, whose vo, vddo and vss straps are 7.2 to 8 um wide (2 mA/um on Metal2-5 in the kit's
+process specification, for the 15 mA peak). `make layout` writes build/gds/tia_out.gds,
+`make layout-png` the picture doc/tia_out_layout.png (generated, 62 x 77 um), and
+`make signoff-out` runs `signoff run signoff/tia_out.toml`: DRC (the kit's KLayout deck),
+LVS (Magic and netgen), extraction and the iq row on the extracted block at every corner and
+both supplies, and the planted layout fault (tests/faults/pair_units_swapped.patch, caught by
+LVS). On 2026-12-25 that run ended SIGNOFF PASS, with iq from 161.5 uA (ss_cold, 1.08 V) to
+239.7 uA (ff_hot, 1.32 V) on the extracted layout, 189.8 / 208.0 uA at tt. The whole amplifier
+does not yet run on the extracted stage (signoff/pending).
+
 ## Set-up
 
 You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2 with its ngspice models
@@ -80,7 +99,7 @@ make test
 ```
 
 While designing, one bench at one corner is `signoff sim signoff/tia.toml BENCH --corner tt`.
-`make gmid` writes the gm/ID tables, `make budget` prints the error budget, and `make headroom`
+The layout needs the Python packages gdstk and klayout (from pip). `make gmid` writes the gm/ID tables, `make budget` prints the error budget, and `make headroom`
 and `make outblock` run the design benches at every corner.
 
 ## Tree
@@ -91,5 +110,6 @@ and `make outblock` run the design benches at every corner.
 | benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq; design benches headroom, noisesplit, outblock |
 | scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py), the iq command bench, gm/ID tables, error budget, plots |
 | tests/ | pytest cases of the measurement code and the bench wiring; inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | tia.toml (the sign-off configuration), the locked limits and the pending list |
+| layout/ | tia_out.py, the drawing of the output stage; plot.py, a picture of a GDS |
+| signoff/ | tia.toml (the sign-off configuration), tia_out.toml (the drawn output stage alone), the locked limits and the pending list |
 | doc/ | plots, design review (design_review.rst) and its closure (review.md), design failures (failures.md) |

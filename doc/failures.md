@@ -57,3 +57,10 @@ The estimated wire loads on the output gates (20 fF each) took the sinking local
 45.6 deg and the main loop to 51.0 deg at ff_cold. The compensation at o1 went from 16 to
 18 pF, which lowers the main crossover, and that left room for Miller capacitors of 0.15 pF:
 48.6 and 54.1 deg at ff_cold.
+
+## Drawn tia_out: vss joined only through the substrate
+The first drawing of tia_out matched in netgen, but sign-off's LVS refused it: the vss spine
+and the vss tracks of the nmos column met the labelled vss strap over MN only through the
+substrate. The spine stopped at MNR's track, below the strap, and the substrate tie on the
+left edge ended more than 1 um short of the strap's cut stack. The spine now runs into the strap, and
+the tie runs up to the rail over MN.
