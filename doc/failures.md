@@ -86,3 +86,10 @@ Design runs over the 30 fixed seeds (`make iqdesign`, schematic): at ff_hot and 
 spreads 201.2 to 277.7 uA, three samples above 270 uA; at ss_cold and 1.08 V, 109.7 to
 232.8 uA, two under 130 uA. The specification's mismatch row is at tt, where all 30 hold. The
 cause is the spread above (EA offset times mu) on top of the corner drift of -19 to +20 %.
+
+## Drawn tia_out: vss joined only through the substrate
+The first drawing of tia_out matched in netgen, but sign-off's LVS refused it: the vss spine
+and the vss tracks of the nmos column met the labelled vss strap over MN only through the
+substrate. The spine stopped at MNR's track, below the strap, and the substrate tie on the
+left edge ended more than 1 um short of the strap's cut stack. The spine now runs into the strap, and
+the tie runs up to the rail over MN.
