@@ -23,16 +23,16 @@ cln outn 0 2p
 
 .control
 set num_threads=1
-tran 5n 30u
+tran 5n 15u
 
-* average the last 5 us; the bias current is drawn from vdd too
-meas tran idd avg i(vdd) from=25u to=30u
-meas tran vsupply avg v(vdd) from=25u to=30u
+* average the last 3 us; the bias current is drawn from vdd too
+meas tran idd avg i(vdd) from=12u to=15u
+meas tran vsupply avg v(vdd) from=12u to=15u
 let vocm_node = (v(outp)+v(outn))/2
-meas tran vocm avg vocm_node from=25u to=30u
-meas tran vref avg v(vcmsrc) from=25u to=30u
+meas tran vocm avg vocm_node from=12u to=15u
+meas tran vref avg v(vcmsrc) from=12u to=15u
 let vod_node = v(outp)-v(outn)
-meas tran vod avg vod_node from=25u to=30u
+meas tran vod avg vod_node from=12u to=15u
 let p_mw = -idd*vsupply*1e3
 let vocm_err_mv = (vocm - vref)*1e3
 * untrimmed differential output offset, with no input signal

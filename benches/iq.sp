@@ -24,7 +24,7 @@ csv vi 0 2n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 40u
+tran 10n 20u
 let i_vddo = -i(vddo)
 wrdata iq.dat i_vddo
 .endc

@@ -33,9 +33,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* record ten whole periods after six microseconds, one step short of the last
-tran 1n 15.999u 6u 1n
-meas tran ifa avg i(vfa) from=6u to=15.999u
+* record four whole periods after six microseconds, one step short of the last
+tran 2n 9.998u 6u 2n
+meas tran ifa avg i(vfa) from=6u to=9.998u
 let rf_ohm = 1/abs(ifa)
 set rf_value = $&rf_ohm
 linearize v(outp) v(outn)
@@ -44,7 +44,7 @@ wrdata thd_vod.dat vod
 
 * reference: Norton current Id times the feedback resistance
 let f0 = 1e6
-let periods = 10
+let periods = 4
 let vref = 2*125e-6*$rf_value
 print f0 periods vref > thd_ref.txt
 .endc
