@@ -16,6 +16,10 @@ xfb vo cm 0 tia_fb
 cl vo 0 2p
 rse vo cm 50k noisy=0
 
+* the other side's divider, which vr feeds in the top as well
+xr1o cm xo 0 rppd w=1u l=62u
+xr2o xo vr 0 rppd w=1u l=15.3u
+
 * bench servo: an integrator on vi holds vo at the 0.4 V common mode
 gsv 0 vi cm vo 1m
 csv vi 0 2n

@@ -2,10 +2,10 @@
 .subckt tia_bias ibias nb pb nbi pbi ncas pcas vr vdd vss
 
 * input diode, kept off the bias lines
-* 20 uA at 5 A/m, gm/ID 10 at L = 1 um
+* 20 uA at 5 A/m, gm/ID 10 at L = 1 um; the stage-1 line takes half of it
 xmn0 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
 xmn1 pb ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
-xmn3 pbi ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
+xmn3 pbi ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * output-stage pmos reference
 * 20 uA at 1.67 A/m, gm/ID about 12 at L = 0.5 um; every pb mirror keeps this density
@@ -17,31 +17,44 @@ xmp1 nb pb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6
 xmnb nb nb vss vss sg13_lv_nmos w=4u l=1u ng=2
 
 * stage-1 pmos reference
-* 20 uA at 0.83 A/m, gm/ID about 12 at L = 1 um, 4 um fingers; long for flicker.
+* 10 uA at 0.83 A/m, gm/ID about 12 at L = 1 um, 4 um fingers; long for flicker.
 * stage 1 and the cmfb have lines of their own: their drains follow the input and
 * output common mode, and on a shared line that swing reaches the output-stage
 * replicas through Cgd
-xmp4 pbi pbi vdd vdd sg13_lv_pmos w=24u l=1u ng=6
+xmp4 pbi pbi vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 
 * stage-1 nmos reference
-* 20 uA at 2.5 A/m, gm/ID about 10 at L = 2 um, 2 um fingers; long for flicker
-xmp5 nbi pbi vdd vdd sg13_lv_pmos w=24u l=1u ng=6
-xmni nbi nbi vss vss sg13_lv_nmos w=8u l=2u ng=4
+* 10 uA at 2.5 A/m, gm/ID about 10 at L = 2 um, 2 um fingers; long for flicker
+xmp5 nbi pbi vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+xmni nbi nbi vss vss sg13_lv_nmos w=4u l=2u ng=2
 
-* cascode gates
-* ncas: 20 uA in a narrow diode, VGS about 0.7 V, so the folding node keeps 0.3 V
-xmp2 ncas pbi vdd vdd sg13_lv_pmos w=24u l=1u ng=6
-xmnc ncas ncas vss vss sg13_lv_nmos w=0.4u l=0.5u ng=1
-* pcas: 20 uA in a narrow diode, VSG about 0.78 V, so the top sources keep 0.3 V
-xmn2 pcas nb vss vss sg13_lv_nmos w=4u l=1u ng=2
-xmpc pcas pcas vdd vdd sg13_lv_pmos w=1.4u l=0.5u ng=1
+* nmos cascode gate
+* 7 uA through a replica of the nmos cascodes at 1.7 times their density, over 41 kohm:
+* the folding nodes sit at the drop, 0.32 to 0.36 V at every corner, and the replica's
+* source sees the cascodes' body bias
+xmp2 ncas pbi vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xmnc ncas ncas nc vss sg13_lv_nmos w=7u l=0.5u ng=1
+xrnc nc vss vss rppd w=1u l=160u
+
+* pmos cascode gate
+* 12 uA from the nb line through 14 kohm, then a replica of the pmos cascodes at their
+* density: the top sources keep the drop, 0.16 to 0.18 V against a vdss of 0.15 V at
+* 125 C, and the cascodes take what is left above o1
+xmn2 pcas nb vss vss sg13_lv_nmos w=2u l=1u ng=1
+xrpc vdd pc vss rppd w=1u l=54.5u
+xmpc pcas pcas pc vdd sg13_lv_pmos w=70u l=0.5u ng=7
 
 * divider reference vr
-* 109 uA in, 33 uA leaves through the two dividers; the diode at gm/ID 11 plus the
-* drop puts vr at 0.73 V and tracks the VGS of the EA pairs
-xmp3 vr pb vdd vdd sg13_lv_pmos w=60u l=0.5u ng=30
-xmnr vr vr nr vss sg13_lv_nmos w=20u l=1u ng=4
-xrr nr vss vss rppd w=1u l=16.1u
+* 55 uA in from a line of its own, 33 uA leaves through the two dividers. The 21 uA
+* diode at gm/ID 16 and the 18 kohm drop keep vr within 8 mV of the earlier 109 uA
+* branch (0.73 V at tt) at every corner; on pbi the stage-1 and cmfb drain swing
+* reached vr through the shared line and closed a common-mode loop around the
+* output stages
+xmn4 pr ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xmp6 pr pr vdd vdd sg13_lv_pmos w=12u l=1u ng=3
+xmp3 vr pr vdd vdd sg13_lv_pmos w=60u l=1u ng=15
+xmnr vr vr nr vss sg13_lv_nmos w=16u l=1u ng=4
+xrr nr vss vss rppd w=1u l=69.3u
 * 20 pF decoupling
 xcr vr vss cap_cmim w=115u l=115u
 
@@ -57,5 +70,6 @@ xcpi pbi vdd cap_cmim w=141u l=141u
 xcnb nb vss cap_cmim w=81.6u l=81.6u
 xcni nbi vss cap_cmim w=81.6u l=81.6u
 xcpc pcas vdd cap_cmim w=36.5u l=36.5u
+xcpr pr vdd cap_cmim w=57u l=57u
 xcnc ncas vss cap_cmim w=36.5u l=36.5u
 .ends tia_bias

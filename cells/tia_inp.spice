@@ -2,49 +2,66 @@
 .subckt tia_inp inp inn o1p o1n cmc nb pb ncas pcas vdd vss
 
 * tail
-* 1.08 mA, 50 units of the stage-1 pmos line at gm/ID 12; VSD down to 0.13 V at ss_cold
-xmt ts pb vdd vdd sg13_lv_pmos w=1200u l=1u ng=300
+* 1.53 mA at the stage-1 pmos line density (gm/ID 12); the wide pair's small VSG
+* leaves 43 mV above vdss at ss_cold
+xmt ts pb vdd vdd sg13_lv_pmos w=1700u l=1u ng=425
 
 * pmos pair
-* 540 uA each at 0.67 A/m and gm/ID 15.6, so gm1 = 8.4 mS; 480 um2 each for flicker
-xm1 f1 inp ts vdd sg13_lv_pmos w=800u l=0.6u ng=80
-xm2 f2 inn ts vdd sg13_lv_pmos w=800u l=0.6u ng=80
+* 765 uA each at gm/ID 20, and 719 uA at gm/ID 16 at ss_hot, so gm1 = 11.6 mS at 125 C.
+* L = 0.5 um: at 0.6 um (same W/L) the larger Cgs and drain overlap cost 3 deg of
+* main-loop margin for 0.45 pA/rtHz less flicker noise at ss_hot
+xm1 f1 inp ts vdd sg13_lv_pmos w=2000u l=0.5u ng=200
+xm2 f2 inn ts vdd sg13_lv_pmos w=2000u l=0.5u ng=200
 
 * folding sinks
-* 645 uA each at gm/ID 10, L = 2 um for flicker: 485 uA fixed and about 160 uA
-* steered by cmc; mirrors keep the 2 um finger of the reference, since narrow-width
-* effects move VT
-xms1 f1 nb vss vss sg13_lv_nmos w=180u l=2u ng=90
-xms2 f2 nb vss vss sg13_lv_nmos w=180u l=2u ng=90
+* 830 uA each at gm/ID 10, L = 2 um for flicker: 673 uA fixed and about 156 uA
+* steered by cmc, which keeps the cmfb at its balance point; mirrors keep the 2 um
+* finger of the reference, since narrow-width effects move VT
+xms1 f1 nb vss vss sg13_lv_nmos w=246u l=2u ng=123
+xms2 f2 nb vss vss sg13_lv_nmos w=246u l=2u ng=123
 xmk1 f1 cmc vss vss sg13_lv_nmos w=72u l=2u ng=36
 xmk2 f2 cmc vss vss sg13_lv_nmos w=72u l=2u ng=36
 
 * nmos cascodes
-* 107 uA at gm/ID 12.6, L = 0.5 um
-xmc1 o1p ncas f1 vss sg13_lv_nmos w=20u l=0.5u ng=4
-xmc2 o1n ncas f2 vss sg13_lv_nmos w=20u l=0.5u ng=4
+* 63 uA at gm/ID 24 (19 at ss_hot), L = 0.5 um; weak inversion keeps vdss at 0.15 V
+* at 125 C and puts the folding-node pole (1.5 pF) at 160 MHz, 220 MHz at ff_cold
+xmc1 o1p ncas f1 vss sg13_lv_nmos w=100u l=0.5u ng=10
+xmc2 o1n ncas f2 vss sg13_lv_nmos w=100u l=0.5u ng=10
 
 * pmos cascodes
-* 107 uA at gm/ID 12.5, L = 0.5 um
-xmd1 o1p pcas t1 vdd sg13_lv_pmos w=80u l=0.5u ng=8
-xmd2 o1n pcas t2 vdd sg13_lv_pmos w=80u l=0.5u ng=8
+* 63 uA at gm/ID 24 (19 at ss_hot), L = 0.5 um, vdss 0.15 V at 125 C
+xmd1 o1p pcas t1 vdd sg13_lv_pmos w=400u l=0.5u ng=40
+xmd2 o1n pcas t2 vdd sg13_lv_pmos w=400u l=0.5u ng=40
 
 * top sources
-* 107 uA, 5 units of the stage-1 pmos line at gm/ID 12, L = 1 um
-xmu1 t1 pb vdd vdd sg13_lv_pmos w=120u l=1u ng=30
-xmu2 t2 pb vdd vdd sg13_lv_pmos w=120u l=1u ng=30
+* 63 uA at gm/ID 22 (18 at ss_hot), L = 1 um; a smaller branch current lowers their
+* noise but also the cascodes' gm and the folding-node pole. Weak inversion gives
+* vdss 0.15 V at 125 C against 0.20 V at the pbi density: above o1 the cascode and
+* the top source share 0.33 V at the high swing peak of ss_hot
+xmu1 t1 pt vdd vdd sg13_lv_pmos w=504u l=1u ng=126
+xmu2 t2 pt vdd vdd sg13_lv_pmos w=504u l=1u ng=126
+
+* top-source reference
+* 6 uA from the sink line into a diode at the top sources' density, beside them
+xmut pt pt vdd vdd sg13_lv_pmos w=48u l=1u ng=12
+xmbt pt nb vss vss sg13_lv_nmos w=2u l=2u ng=1
+xcpt pt vdd cap_cmim w=57u l=57u
 
 * compensation
-* 18 pF per side sets the main-loop crossover near 24 MHz at tt
-xcc1 o1p vss cap_cmim w=109.3u l=109.3u
-xcc2 o1n vss cap_cmim w=109.3u l=109.3u
+* 28 pF per side sets the main-loop crossover near 25 MHz at tt and 38 MHz at ff_cold;
+* 61 ohm in series adds a zero near 93 MHz, which gives back the phase that the wider
+* pair's folding-node capacitance and input capacitance take
+xcc1 o1p z1 cap_cmim w=136.3u l=136.3u
+xrz1 z1 vss vss rppd w=10u l=2.1u
+xcc2 o1n z2 cap_cmim w=136.3u l=136.3u
+xrz2 z2 vss vss rppd w=10u l=2.1u
 
 * estimated wire loads, until the block is drawn
 * inputs across the pair, folding nodes across pair and sinks, outputs to tia_out
-cwip inp vss 40f
-cwin inn vss 40f
-cwf1 f1 vss 20f
-cwf2 f2 vss 20f
+cwip inp vss 100f
+cwin inn vss 100f
+cwf1 f1 vss 50f
+cwf2 f2 vss 50f
 cwo1p o1p vss 30f
 cwo1n o1n vss 30f
 .ends tia_inp

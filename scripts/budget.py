@@ -24,7 +24,7 @@ SIGNOFF_RUNS = ROOT / "build" / "signoff"
 DUT = "xdut."
 LEAVES = ("tia_bias", "tia_inp", "tia_out", "tia_cmfb", "tia_fb")
 RECORDS = {"headroom": "headroom.txt", "ac": "run.log", "ealoop": "ea_idle_dm.dat",
-           "noisesplit": "noise_parts.txt"}
+           "gain": "run.log", "noisesplit": "noise_parts.txt"}
 
 # design values of the architecture
 BOLTZMANN = 1.380649e-23
@@ -57,7 +57,7 @@ NOISE_BLOCKS = (
     ("folding sinks", ("xinp",), ("xms1", "xms2", "xmk1", "xmk2")),
     ("top sources", ("xinp",), ("xmu1", "xmu2")),
     ("cascodes", ("xinp",), ("xmc1", "xmc2", "xmd1", "xmd2")),
-    ("stage-1 tail, Cc", ("xinp",), None),
+    ("stage-1 tail, bias, Cc", ("xinp",), None),
     ("feedback resistors", ("xfbp", "xfbn"), None),
     ("output stage", ("xoutp", "xoutn"), None),
     ("cmfb", ("xcmfb",), None),
@@ -66,7 +66,9 @@ NOISE_BLOCKS = (
 NOISE_ROWS = tuple(row for row, _, _ in NOISE_BLOCKS)
 STAGE_ONE = NOISE_ROWS[:5]
 REST = NOISE_ROWS[6:]
-NOISE_BUDGET = {"stage 1": 16.4, "feedback resistors": 4.7, "rest": 3.0, "total": 17.3}
+# budget at ss_hot, pA/rtHz
+NOISE_BUDGET = {"stage-1 pair": 14.8, "folding sinks": 8.0, "top sources": 5.1, "cascodes": 1.0,
+                "feedback resistors": 4.4, "output stage": 2.5, "total": 18.3}
 
 
 class BudgetError(Exception):
@@ -335,9 +337,12 @@ def noise_row(device):
 
 def stage_one(corner, vds, sweep):
     """Stage-1 devices at their mirror currents, and the output-stage devices."""
-    top = IBIAS * ratio("xinp.xmu1") / ratio("xbias.xmp4")
-    tail = IBIAS * ratio("xinp.xmt") / ratio("xbias.xmp4")
-    sink = IBIAS * ratio("xinp.xms1") / ratio("xbias.xmni")
+    # follow the lines: pbi from IBIAS, nbi from pbi, the top-source reference from nbi
+    pbi = IBIAS * ratio("xbias.xmn3") / ratio("xbias.xmn0")
+    nbi = pbi * ratio("xbias.xmp5") / ratio("xbias.xmp4")
+    tail = pbi * ratio("xinp.xmt") / ratio("xbias.xmp4")
+    sink = nbi * ratio("xinp.xms1") / ratio("xbias.xmni")
+    top = nbi * ratio("xinp.xmbt") / ratio("xbias.xmni") * ratio("xinp.xmu1") / ratio("xinp.xmut")
     error_amplifier = IBIAS * ratio("xoutp.xpt") / ratio("xbias.xmnb") / 2
     currents = {"xinp.xm1": tail / 2, "xinp.xms1": sink, "xinp.xmk1": tail / 2 + top - sink,
                 "xinp.xmc1": top, "xinp.xmd1": top, "xinp.xmu1": top,
@@ -449,7 +454,8 @@ def iq_terms(devices, vdd_values):
 def gain_table(corner_names, runs, sweep):
     print("\nGain: A0 = A1 G T / (1 + T), zt error 11/A0; the ac bench's zt_err_pct beside it")
     print(f"{'figure':34}" + "".join(f"{corner:>10}" for corner in corner_names))
-    rows = {key: [] for key in ("a1", "g", "t", "a0", "err", "a0s", "errs", "tsim", "errsim")}
+    rows = {key: [] for key in ("a1", "a1sim", "a1peak", "g", "t", "a0", "err", "a0s", "errs",
+                                "tsim", "errsim")}
     for corner in corner_names:
         folder = runs.get(("headroom", corner))
         try:
@@ -463,10 +469,13 @@ def gain_table(corner_names, runs, sweep):
             values = (None,) * 7
         for key, value in zip(("a1", "g", "t", "a0", "err", "a0s", "errs"), values):
             rows[key].append(value)
-        ealoop, ac = runs.get(("ealoop", corner)), runs.get(("ac", corner))
+        ealoop, ac, gain = (runs.get((bench, corner)) for bench in ("ealoop", "ac", "gain"))
+        rows["a1sim"].append(printed(gain / "run.log", "a1_db") if gain else None)
+        rows["a1peak"].append(printed(gain / "run.log", "a1_peak_db") if gain else None)
         rows["tsim"].append(low_frequency_loop_gain(ealoop)[0] if ealoop else None)
         rows["errsim"].append(printed(ac / "run.log", "zt_err_pct") if ac else None)
-    labels = {"a1": "hand   A1 (dB, budget >= 54)", "g": "hand   G = 1 + R1/R2",
+    labels = {"a1": "hand   A1 (dB, budget >= 54)", "a1sim": "sim    A1 at idle (gain)",
+              "a1peak": "sim    A1 at the high peak (gain)", "g": "hand   G = 1 + R1/R2",
               "t": "hand   T (budget >= 4)", "tsim": "sim    T at 100 kHz (ealoop idle dm)",
               "a0": "hand   A0 (dB, budget >= 66)", "err": "hand   zt error 11/A0 (%)",
               "a0s": "hand   A0, PMOS gds as NMOS (dB)", "errs": "hand   11/A0, PMOS gds as NMOS (%)",
@@ -474,7 +483,7 @@ def gain_table(corner_names, runs, sweep):
     for key, label in labels.items():
         print(f"{label:34}" + "".join("   not run" if value is None else f"{value:10.3g}"
                                       for value in rows[key]))
-    for bench in ("headroom", "ealoop", "ac"):
+    for bench in ("headroom", "gain", "ealoop", "ac"):
         for corner in corner_names:
             print(f"# {bench} {corner}: {name(runs.get((bench, corner)))}")
     print("# hand: gm/ID tables at the cells' sizes and mirror currents, VDS from the headroom "
@@ -600,7 +609,7 @@ def main():
     failures, runs = [], {}
     # run or find every bench
     plan = [("headroom", corner) for corner in corner_names]
-    plan += [("ac", corner) for corner in corner_names] + [("ealoop", corner) for corner in corner_names]
+    plan += [(bench, corner) for bench in ("gain", "ac", "ealoop") for corner in corner_names]
     plan += [("noisesplit", corner) for corner in NOISE_CORNERS]
     try:
         for bench, corner in plan:

@@ -76,3 +76,26 @@ def test_a_miswired_copy_is_caught(tmp_path, monkeypatch):
     monkeypatch.setattr(__import__(__name__), "ROOT", tmp_path)
     found, top = bench_instances("loop")
     assert found != top
+
+
+def divider_sizes(words_list, first, second):
+    """(w, l) of two rppd instances, by name."""
+    sizes = {}
+    for words in words_list:
+        if words[0] in (first, second):
+            assert [word for word in words if "=" not in word][-1] == "rppd", words
+            settings = dict(word.split("=") for word in words if "=" in word)
+            sizes[words[0]] = (settings["w"], settings["l"])
+    return sizes[first], sizes[second]
+
+
+def test_iq_bench_loads_vr_with_the_other_divider():
+    # the top feeds two dividers from vr; the iq bench holds one output stage, so it
+    # carries a copy of the other, which must keep the sizes of tia_out's R1 and R2
+    print("comparing the second divider of benches/iq.sp with cells/tia_out.spice")
+    bench = elements((ROOT / "benches/iq.sp").read_text())
+    text = (ROOT / "cells/tia_out.spice").read_text()
+    cell = elements(text.split(".subckt tia_out ", 1)[1].split(".ends", 1)[0].split("\n", 1)[1])
+    assert divider_sizes(bench, "xr1o", "xr2o") == divider_sizes(cell, "xr1", "xr2")
+    nodes = {words[0]: words[1:3] for words in bench if words[0] in ("xr1o", "xr2o")}
+    assert nodes == {"xr1o": ["cm", "xo"], "xr2o": ["xo", "vr"]}

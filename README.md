@@ -88,7 +88,7 @@ and `make outblock` run the design benches at every corner.
 | path | contents |
 |---|---|
 | cells/ | one block a file: tia_bias, tia_inp, tia_out, tia_cmfb, tia_fb (leaves), tia (top) |
-| benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq; design benches headroom, noisesplit, outblock |
+| benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq; design benches headroom, gain, noisesplit, outblock |
 | scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py), the iq command bench, gm/ID tables, error budget, plots |
 | tests/ | pytest cases of the measurement code and the bench wiring; inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | tia.toml (the sign-off configuration), the locked limits and the pending list |

@@ -57,3 +57,58 @@ The estimated wire loads on the output gates (20 fF each) took the sinking local
 45.6 deg and the main loop to 51.0 deg at ff_cold. The compensation at o1 went from 16 to
 18 pF, which lowers the main crossover, and that left room for Miller capacitors of 0.15 pF:
 48.6 and 54.1 deg at ff_cold.
+
+## Noise above 20 pA/rtHz at 125 C, third attempt
+Stage 1 as it stood after the fix above (800 um by 0.6 um pair at 540 uA, 107 uA folded
+branch, cascode gates from fixed diodes) gave 19.7, 16.8, 24.9, 16.3 and 23.8 pA/rtHz at
+tt, ss_cold, ss_hot, ff_cold and ff_hot. The pair's gm1 fell by a fifth at 125 C, the
+PMOS cascodes sat in triode at ss_hot, so A1 (gain bench) was 50.9 dB there, and the sinks
+and top sources added 40 % of the pair's noise power. The third attempt runs the pair at
+2000 um by 0.5 um on a 1.53 mA tail (gm1 11.6 mS at ss_hot), keeps the sinks and top
+sources undegenerated, cuts the folded branch to 63 uA, and moves both cascodes and the
+top sources into weak inversion. The cascode gates now come from replicas over a
+resistor, so the folding nodes sit at 0.32 to 0.36 V and the top sources at 0.16 to
+0.18 V at every corner. The stage-1 reference branches run at half current. Noise from
+`signoff sim signoff/tia.toml noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` is now
+13.6, 11.4, 17.3, 11.1 and 16.6 pA/rtHz, and A1 is 55.9 dB or more at every corner. At
+the high swing peak of ss_hot the PMOS cascode and top source keep only 10 and 24 mV
+above vdss, because the 0.33 V left above o1 is short of two weak-inversion vdss
+(0.15 V each) plus 30 mV each.
+
+## Main-loop margin of 46 deg with the wider pair
+With the 2000 um by 0.6 um pair and 28 pF at o1 the main loop had 46.5 deg at ff_cold.
+The pair's drain overlap and junction took the folding node from 0.66 to 1.5 pF (its pole
+at ff_cold from 410 to 210 MHz), and its Cgs, added to the 20 pF source, moved the feedback
+network's pole towards its zero. A larger capacitor at o1 alone bought the margin with
+bandwidth: 44 pF gave 58 deg but 10.5 MHz at ss_hot. The pair went to L = 0.5 um, and
+61 ohm in series with each 28 pF capacitor adds a zero near 93 MHz: 61.7 deg at ff_cold
+and 14.2 MHz at ss_hot.
+
+## Common-mode loop through vr on the stage-1 line
+Fed from pbi, the halved vr branch tracked the earlier vr best, but the ealoop bench
+read 409 deg for the common-mode local loop. Its return ratio rose by 360 deg below
+10 MHz, because the stage-1 and cmfb drains move pbi through Cgd and pbi now moved vr.
+The margin at the crossover was unchanged, but the readout took the differential figure
+as the worse one. vr now has a line of its own (xmn4, xmp6): 48.7 deg at ff_cold, the
+common-mode figure again.
+
+## vr 165 mV high in the iq bench
+The iq bench holds one output stage, so vr fed one divider instead of two. With the
+halved vr branch its impedance rose from about 5 to 21 kohm, and vr sat at 0.90 V
+against 0.73 V in the amplifier (0.80 V with the earlier branch). The bench now carries
+the other side's divider on vr, as the outblock bench does. Iq is 2 uA lower at every
+corner with either bias block.
+
+## Output common mode 5 mV low after the sinks grew
+With the fixed sinks sized for the whole pair and top current, the steered sinks fell
+from 158 to 115 uA and the cmfb integrator could not make up the difference:
+-5.6 mV at tt. The fixed sinks now leave the steered part at its 156 uA: -2.4 mV.
+
+## Iq over mismatch at seed 1
+The 30-sample Iq run at tt reads 139 to 272 uA with the new bias block, one sample over
+the 270 uA limit, against 178 to 253 uA before. The bias block's added devices reorder
+the mismatch draws of the output stage. vr is not the cause: in the lowest, the highest
+and the first sample it lies between 0.722 and 0.736 V.
+With `--seed 7` the earlier bias block gives 160 to 315 uA and the new one 148 to
+265 uA. The spread is the output stage's own (8 to 14 % at 1 sigma over these draws)
+and stays in signoff/pending.
