@@ -76,3 +76,31 @@ def test_a_miswired_copy_is_caught(tmp_path, monkeypatch):
     monkeypatch.setattr(__import__(__name__), "ROOT", tmp_path)
     found, top = bench_instances("loop")
     assert found != top
+
+
+SEGMENTS = ("xr1a", "xr1b", "xr1c", "xr1d", "xr2")
+
+
+def rppd_sizes(words_list, names):
+    """(w, l) of rppd instances, by name."""
+    sizes = {}
+    for words in words_list:
+        if words[0] in names:
+            assert [word for word in words if "=" not in word][-1] == "rppd", words
+            settings = dict(word.split("=") for word in words if "=" in word)
+            sizes[words[0]] = (settings["w"], settings["l"])
+    return [sizes[name] for name in names]
+
+
+def test_iq_bench_loads_vr_with_the_other_divider():
+    # the top feeds two dividers from vr; the iq bench holds one output stage, so it
+    # carries a copy of the other, which must keep the sizes of tia_out's five segments
+    print("comparing the second divider of benches/iq.sp with cells/tia_out.spice")
+    bench = elements((ROOT / "benches/iq.sp").read_text())
+    text = (ROOT / "cells/tia_out.spice").read_text()
+    cell = elements(text.split(".subckt tia_out ", 1)[1].split(".ends", 1)[0].split("\n", 1)[1])
+    copies = tuple(name + "o" for name in SEGMENTS)
+    assert rppd_sizes(bench, copies) == rppd_sizes(cell, SEGMENTS)
+    nodes = {words[0]: words[1:3] for words in bench if words[0] in copies}
+    assert nodes == {"xr1ao": ["cm", "xo1"], "xr1bo": ["xo1", "xo2"], "xr1co": ["xo2", "xo3"],
+                     "xr1do": ["xo3", "xo"], "xr2o": ["xo", "vr"]}
