@@ -66,9 +66,11 @@ crossings:
 	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_sf,x_fs --samples 0
 
 # Iq design runs over the 30 fixed seeds at the corner of highest Iq and at that of lowest
+# (both run, and a miss in either fails the target)
 iqdesign:
-	$(SIGNOFF) sim $(CONFIG) iq --corner ff_hot --at vdd=1.32 --samples 30
-	$(SIGNOFF) sim $(CONFIG) iq --corner ss_cold --at vdd=1.08 --samples 30
+	$(SIGNOFF) sim $(CONFIG) iq --corner ff_hot --at vdd=1.32 --samples 30; high=$$?; \
+	$(SIGNOFF) sim $(CONFIG) iq --corner ss_cold --at vdd=1.08 --samples 30; low=$$?; \
+	exit $$((high || low))
 
 clean:
 	rm -rf build

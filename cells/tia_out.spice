@@ -54,7 +54,7 @@ xrmn gn gnr vss rppd w=1u l=43.3u
 * that the follower's source leaves flows through Rmu into the amplifier output and sets
 * gp 30 mV below gpr, so MP carries 6.4 times the replica current, not 4
 xmpr ap gpr vdd vdd sg13_lv_pmos w=54u l=0.3u ng=6
-xpsk ap nb vss vss sg13_lv_nmos w=8u l=1u ng=4
+xpsk ap nb vss vss sg13_lv_nmos w=8.4u l=1u ng=4
 
 * replica drain held near the output level
 * a flipped follower: vr less one VGS puts ap at 0.32 to 0.43 V over the corners, so

@@ -38,7 +38,7 @@ MOS = {
     "xnc": ("pmos", 10.2, 0.42, 4), "xne": ("pmos", 10.2, 0.42, 4),
     "xnd": ("pmos", 10.2, 0.42, 4), "xnf": ("pmos", 10.2, 0.42, 4),
     "xng": ("nmos", 8.4, 1.4, 3), "xnh": ("nmos", 8.4, 1.4, 3),
-    "xpsk": ("nmos", 8, 1.0, 4), "xpls": ("pmos", 8.4, 0.5, 4),
+    "xpsk": ("nmos", 8.4, 1.0, 4), "xpls": ("pmos", 8.4, 0.5, 4),
     "xmlc": ("nmos", 2, 0.5, 1), "xnsr": ("pmos", 20, 0.5, 10),
 }
 RES = {name: (1.0, 15.3) for name in ("xr1a", "xr1b", "xr1c", "xr1d", "xr2")}
