@@ -49,9 +49,10 @@ gmid:
 budget:
 	$(PYTHON) scripts/budget.py
 
-# design benches at every corner, each corner in its own folder under spec/BENCH/
+# design benches at every corner, each corner in its own folder under spec/BENCH/; the
+# headroom table reads devices by their schematic names, so it runs on the schematic
 headroom:
-	$(SIGNOFF) sim $(CONFIG) headroom --corner $(CORNERS)
+	$(SIGNOFF) sim $(CONFIG) headroom --corner $(CORNERS) --schematic
 
 outblock:
 	$(SIGNOFF) sim $(CONFIG) outblock --corner $(CORNERS)

@@ -245,8 +245,9 @@ def run_folder(bench, corner, simulate, failures):
     if simulate:
         print(f"# running {bench} at {corner}", flush=True)
         try:
+            # the schematic of every block: the budget reads devices by their schematic names
             result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
-                                     "--out", str(own), "-j", "1"], cwd=ROOT,
+                                     "--schematic", "--out", str(own), "-j", "1"], cwd=ROOT,
                                     capture_output=True, text=True)
         except FileNotFoundError:
             raise BudgetError("signoff not found; --no-sim uses the runs that exist") from None
@@ -361,7 +362,9 @@ def gain_estimate(devices, silicon=False):
     down = ncas.gm * ro(ncas) * parallel(ro(pair), ro(sink), ro(steer))
     up = pcas.gm * ro(pcas) * ro(top)
     a1 = pair.gm * parallel(down, up)
-    g = 1 + rppd(*sizes()["xoutp.xr1"][1:]) / rppd(*sizes()["xoutp.xr2"][1:])
+    # R1 is four equal segments in series, R2 one more
+    r1 = sum(rppd(*sizes()[f"xoutp.xr1{segment}"][1:]) for segment in "abcd")
+    g = 1 + r1 / rppd(*sizes()["xoutp.xr2"][1:])
     mu = devices["xoutp.xpa"].gm * rppd(*sizes()["xoutp.xrmp"][1:])
     t = mu * (devices["xoutp.xmp"].gm + devices["xoutp.xmn"].gm) * RL / g
     return a1, g, t, open_loop_gain(a1, g, t)
