@@ -49,13 +49,13 @@ gmid:
 budget:
 	$(PYTHON) scripts/budget.py
 
-# design benches at every corner, each corner in its own folder under spec/BENCH/; the
-# headroom table reads devices by their schematic names, so it runs on the schematic
+# design benches at every corner, each corner in its own folder under spec/BENCH/; both
+# read devices by their schematic names, so they run on the schematic of every block
 headroom:
 	$(SIGNOFF) sim $(CONFIG) headroom --corner $(CORNERS) --schematic
 
 outblock:
-	$(SIGNOFF) sim $(CONFIG) outblock --corner $(CORNERS)
+	$(SIGNOFF) sim $(CONFIG) outblock --corner $(CORNERS) --schematic
 
 # the project's own layout rule check (LU.b and the wide-line spacing) on the drawn block
 rules: layout

@@ -25,40 +25,60 @@ cap_cmim capacitors.
 
 ## Results
 
-Every row of the specification as locked, from `signoff run signoff/tia.toml` on 2026-12-25
-(the whole sign-off, five corners, 30 fixed-seed mismatch samples for the Iq rows). Every
-figure is from the schematic: no block is drawn yet. The worst corner is the one that comes
-closest to the limit.
+Every row of the specification as locked, and the project's own rows, from
+`signoff run signoff/tia.toml` on 2026-12-25: the whole sign-off at five corners, with 30
+fixed-seed mismatch samples at tt for the mismatch rows. View: **extracted** means tia_out from
+its drawing (`layout/tia_out.py`, extracted by signoff) with the other four blocks from their
+schematics, which is how every row of that run is simulated; signoff's own table prints "on the
+schematic" for these rows, since four of the five blocks are schematics, while the netlist it
+simulates for tia_out is the extracted one (build/signoff/tia/netlists/tia_out.spice). The
+worst corner is the one that comes closest to the limit.
 
-| row | limit | tt | worst (corner) | status |
+| row | limit | tt | worst (corner) | view | run | status |
+|---|---|---|---|---|---|---|
+| zt: transimpedance error at 100 kHz | within ±1 % | -0.34 % | -0.54 % (ss_hot) | extracted | signoff run tia.toml | met |
+| bw: -3 dB bandwidth | ≥ 10 MHz | 21.8 MHz | 13.5 MHz (ss_hot) | extracted | signoff run tia.toml | met |
+| pm: main-loop phase margin | ≥ 50 deg | 68.6 deg | 61.1 deg (ff_hot) | extracted | signoff run tia.toml | met |
+| iq: output-stage Iq, 1.08 / 1.32 V | 130 to 270 uA | 189.5 / 207.0 uA | 241.2 uA (ff_hot, 1.32 V) | extracted | signoff run tia.toml | met |
+| iq_mismatch: Iq over 30 samples at tt | 130 to 270 uA | 154.0 to 254.1 uA | 254.1 uA | extracted | signoff run tia.toml | met |
+| thd: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -79.4 dB | -56.4 dB (ss_hot) | extracted | signoff run tia.toml | met |
+| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 pA/rtHz | 17.3 pA/rtHz (ss_hot) | extracted | signoff run tia.toml | met |
+| power: supply power at typical | ≤ 3.6 mW | 3.46 mW | tt only | extracted | signoff run tia.toml | met |
+| thd_typ (stretch): THD at typical | ≤ -60 dB | -79.4 dB | tt only | extracted | signoff run tia.toml | met |
+| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.7 ohm | 26.6 ohm (ss_hot) | extracted | signoff run tia.toml | met |
+| function_typ: transimpedance at tt | 65.8 to 66.2 dBohm | 65.99 dBohm | tt only | extracted | signoff run tia.toml | met |
+| function: fundamental against Id·Rf | within ±3 % | -0.42 % | -0.79 % (ss_hot) | extracted | signoff run tia.toml | met |
+| vocm: output common mode | within ±20 mV | -2.4 mV | -3.7 mV (ss_hot) | extracted | signoff run tia.toml | met |
+| ea_pm_idle: local loops at idle | ≥ 45 deg | 62.3 deg | 54.2 deg (ff_cold) | extracted | signoff run tia.toml | met |
+| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 62.4 deg | 55.3 deg (ff_cold) | extracted | signoff run tia.toml | met |
+| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 61.1 deg | 52.6 deg (ff_cold) | extracted | signoff run tia.toml | met |
+| cm_pm: common-mode loop | ≥ 45 deg | 85.0 deg | 81.2 deg (ff_cold) | extracted | signoff run tia.toml | met |
+| model: Verilog-A against transistors at 10 MHz | within ±0.5 dB | none | none | model | none | pending: no model yet |
+| iq of tia_out alone, 1.08 / 1.32 V (tia_out.limits) | 130 to 270 uA | 189.5 / 207.0 uA | 241.2 uA (ff_hot, 1.32 V) | extracted | signoff run tia_out.toml | met |
+
+The project's own rows, in the same run:
+
+| row | limit | figure | view | status |
 |---|---|---|---|---|
-| zt: transimpedance error at 100 kHz | within ±1 % | -0.45 % | -0.95 % (ss_hot) | met |
-| bw: -3 dB bandwidth | ≥ 10 MHz | 25.3 MHz | 14.7 MHz (ss_hot) | met |
-| pm: main-loop phase margin | ≥ 50 deg | 62.4 deg | 54.1 deg (ff_cold) | met |
-| iq: output-stage Iq, 1.08 / 1.32 V | 130 to 270 uA | 203.1 / 229.3 uA | 264.1 uA (ff_hot, 1.32 V) | met |
-| iq_mismatch: Iq over 30 samples at tt | 130 to 270 uA | 180.8 to 256.3 uA | 256.3 uA | met |
-| thd: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -75.5 dB | -54.9 dB (ss_hot) | met |
-| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 19.7 pA/rtHz | 24.9 pA/rtHz (ss_hot) | pending: missed at ss_hot and ff_hot (23.8) |
-| power: supply power at typical | ≤ 3.6 mW | 3.15 mW | tt only | met |
-| thd_typ (stretch): THD at typical | ≤ -60 dB | -75.5 dB | tt only | met |
-| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 16.3 ohm | 28.7 ohm (ss_hot) | met |
-| function_typ: transimpedance at tt | 65.8 to 66.2 dBohm | 65.98 dBohm | tt only | met |
-| function: fundamental against Id·Rf | within ±3 % | -0.54 % | -1.25 % (ss_hot) | met |
-| vocm: output common mode | within ±20 mV | -1.9 mV | -4.3 mV (ff_hot) | met |
-| ea_pm_idle: local loops at idle | ≥ 45 deg | 58.2 deg | 49.6 deg (ff_cold) | met |
-| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 57.8 deg | 50.1 deg (ff_cold) | met |
-| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 57.8 deg | 48.6 deg (ff_cold) | met |
-| cm_pm: common-mode loop | ≥ 45 deg | 106.9 deg | 101.6 deg (ff_hot) | met |
-| model: Verilog-A against transistors at 10 MHz | within ±0.5 dB | none | none | pending: no model yet |
+| iq_ratio: Iq over its mismatch-free typical value (198.7 uA), corners and supplies | 0.65 to 1.35 | 0.80 to 1.21 | extracted | met |
+| iq_ratio_mismatch: the same over 30 samples at tt | 0.65 to 1.35 | 0.78 to 1.28 | extracted | met |
+| thd_mismatch: THD, every one of 30 samples at tt | ≤ -50 dB | -82.0 to -75.7 dB | extracted | met |
+| vocm_mismatch: output common mode, every one of 30 samples at tt | within ±20 mV | -7.4 to +3.1 mV | extracted | met |
+| offset_mean (printed): untrimmed differential output offset, mean of 30 samples | stretch ±5 mV | -0.38 mV | extracted | printed |
+| offset_sigma (printed): the same, sigma of 30 samples | stretch ≤ 5 mV | 2.87 mV | extracted | printed |
 
-The project holds two rows of its own beside the locked ones. The Iq limit of the
-specification is relative to the typical value, so iq_ratio divides each Iq by the
-mismatch-free value at tt, 27 C and 1.20 V (216.7 uA) and holds it to 0.65 to 1.35. It is
-0.79 to 1.22 over the corners and supplies, and 0.83 to 1.18 over the mismatch samples.
+The specification's Iq limit is relative to the typical value; the lock holds it as 130 to
+270 uA, which is that only at 200 uA, so iq_ratio holds the ratio itself. The noise comes
+from `.noise`, with the source and load resistors noiseless. The offset is untrimmed; its mean
+and sigma come from the mismatch run named above. The main curves at typical are
+`doc/loop_gain.png` and `doc/zt.png` (`make plots`), the layout is `doc/tia_out_layout.png`.
 
-The noise comes from `.noise`, with the source and load resistors noiseless. Offset is
-untrimmed. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
-The main curves at typical are `doc/loop_gain.png` and `doc/zt.png` (`make plots`).
+Outside CI, recorded: the crossings of the specification's ranges (`make crossings`,
+`doc/crossings.md`: every row holds there, tia_out extracted), and the Iq design runs over
+the 30 seeds at the extreme corners (`make iqdesign`), which leave the window
+(`signoff/pending`, iq_room). Open items, with their figures and reasons, are listed in
+`signoff/pending`, which CI prints. Design failures and their fixes are in `doc/failures.md`,
+the design review and its closure in `doc/design_review.rst` and `doc/review.md`.
 
 ## Layout
 
@@ -66,23 +86,24 @@ The output stage tia_out is drawn by a short gdstk script, `layout/tia_out.py`, 
 own PCells (SG13_dev: nmos, pmos, rppd, cmim, ptap1, ntap1) made one at a time through the
 klayout module; placement, matching and wiring are the script's, and the device sizes sit in
 one table at its top. Each error-amplifier input pair and each of the amplifiers' pmos mirrors
-is one active in common centroid (units A B B A, a dummy at each end); each replica stands beside its output device
-with the same finger width, length and orientation; the five equal divider segments stand side
-by side with R2 amid R1; the two Rmu lie side by side. The Miller capacitors lie over the
-output devices, whose vo, vddo and vss straps are 7.2 to 8 um wide (2 mA/um on Metal2-5 in the kit's
-process specification, for the 15 mA peak). `make layout` writes build/gds/tia_out.gds,
-`make layout-png` the picture doc/tia_out_layout.png (generated, 62 x 77 um), and
-`make signoff-out` runs `signoff run signoff/tia_out.toml`: DRC (the kit's KLayout deck),
-LVS (Magic and netgen), extraction and the iq row on the extracted block at every corner and
-both supplies, and the planted layout fault (tests/faults/pair_units_swapped.patch, caught by
-LVS). On 2026-12-25 that run ended SIGNOFF PASS, with iq from 161.5 uA (ss_cold, 1.08 V) to
-239.7 uA (ff_hot, 1.32 V) on the extracted layout, 189.8 / 208.0 uA at tt. The whole amplifier
-does not yet run on the extracted stage (signoff/pending).
+is one active in common centroid (units A B B A, a dummy at each end); each replica stands
+beside its output device with the same finger width, length and orientation; the five equal
+divider segments stand side by side with R2 amid R1; the two Rmu lie side by side. The Miller
+capacitors lie over the output devices, whose vo, vddo and vss straps are 7.2 to 8 um wide
+(2 mA/um on Metal2-5 in the kit's process specification). `make layout` writes
+build/gds/tia_out.gds, `make layout-png` the picture doc/tia_out_layout.png (generated by
+layout/plot.py, 62 x 77 um), and `make signoff-out` runs `signoff run signoff/tia_out.toml`:
+DRC (the kit's KLayout deck), LVS (netgen), extraction, the iq row on the extracted block at
+every corner and both supplies, and the planted layout fault
+(tests/faults/pair_units_swapped.patch, caught by LVS). On 2026-12-25 that run ended
+SIGNOFF PASS. `make rules` runs the project's own check of LU.b and the wide-line spacing
+rules (`scripts/layout_rules.py`) on the drawn block; it passes there, and `make test` runs it.
 
 ## Set-up
 
 You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2 with its ngspice models
-and OSDI libraries), GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and the
+and OSDI libraries), GNU make, Python 3 with numpy, scipy, matplotlib, pytest, gdstk and
+klayout, KLayout and netgen (signoff's DRC and LVS), and the
 `signoff` command, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -92,24 +113,25 @@ Run the main job, every bench at typical and then the plots:
 make
 ```
 
-Run the tests and the whole sign-off (this is what CI runs, through `.ci/run`):
+Run the tests, the layout, the own rule check and the whole sign-off of both configurations,
+signoff/tia.toml and signoff/tia_out.toml (this is what CI runs, through `.ci/run`):
 
 ```
 make test
 ```
 
 While designing, one bench at one corner is `signoff sim signoff/tia.toml BENCH --corner tt`.
-The layout needs the Python packages gdstk and klayout (from pip). `make gmid` writes the gm/ID tables, `make budget` prints the error budget, and `make headroom`
-and `make outblock` run the design benches at every corner.
+`make gmid` writes the gm/ID tables, `make budget` prints the error budget (on the schematic),
+and `make headroom` and `make outblock` run the design benches at every corner.
 
 ## Tree
 
 | path | contents |
 |---|---|
 | cells/ | one block a file: tia_bias, tia_inp, tia_out, tia_cmfb, tia_fb (leaves), tia (top) |
-| benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq; design benches headroom, gain, noisesplit, outblock |
-| scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py), the iq command bench, gm/ID tables, error budget, plots |
+| benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq; design benches headroom, gain, noisesplit, outblock; crossings.toml, the crossing corners |
+| scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py), the iq command bench, the own layout rule check (layout_rules.py), gm/ID tables, error budget, plots |
 | tests/ | pytest cases of the measurement code and the bench wiring; inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | tia_out.py, the drawing of the output stage; plot.py, a picture of a GDS |
 | signoff/ | tia.toml (the sign-off configuration), tia_out.toml (the drawn output stage alone), the locked limits and the pending list |
-| doc/ | plots, design review (design_review.rst) and its closure (review.md), design failures (failures.md) |
+| doc/ | plots and the layout picture, design review (design_review.rst) and its closure (review.md), design failures (failures.md), the crossings (crossings.md) |

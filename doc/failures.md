@@ -82,10 +82,15 @@ local loops 43 deg), EA pairs twice as wide (local loops 38 deg), and pairs of 2
 the feed-forward capacitor grown to keep the local loops (main loop 52 to 53 deg).
 
 ## Iq over mismatch at the extreme corners
-Design runs over the 30 fixed seeds (`make iqdesign`, schematic): at ff_hot and 1.32 V Iq
-spreads 201.2 to 277.7 uA, three samples above 270 uA; at ss_cold and 1.08 V, 109.7 to
-232.8 uA, two under 130 uA. The specification's mismatch row is at tt, where all 30 hold. The
-cause is the spread above (EA offset times mu) on top of the corner drift of -19 to +20 %.
+Design runs over the 30 fixed seeds (`make iqdesign`), first on the schematic with the first
+stage 1: at ff_hot and 1.32 V Iq spread 201.2 to 277.7 uA, three samples above 270 uA; at
+ss_cold and 1.08 V, 109.7 to 232.8 uA, two under 130 uA. With the reworked stage 1 and tia_out
+extracted: 205.5 to 280.2 uA (one over) and 111.5 to 224.4 uA (five under); at the crossing
+x_ss_cold_bcs and 1.08 V, 105.1 to 198.1 uA (eight under; `doc/crossings.md`). The
+specification's mismatch row is at tt, where all 30 hold. The cause is the spread above (EA
+offset times mu, 12.4 % at 1 sigma in the hand budget) on top of the corner drift of -27 to
++21 %. Twice the EA area at the same speed is not there (previous note), so the case stays
+listed in signoff/pending as iq_room.
 
 ## Drawn tia_out: vss joined only through the substrate
 The first drawing of tia_out matched in netgen, but sign-off's LVS refused it: the vss spine
@@ -146,5 +151,7 @@ the 270 uA limit, against 178 to 253 uA before. The bias block's added devices r
 the mismatch draws of the output stage. vr is not the cause: in the lowest, the highest
 and the first sample it lies between 0.722 and 0.736 V.
 With `--seed 7` the earlier bias block gives 160 to 315 uA and the new one 148 to
-265 uA. The spread is the output stage's own (8 to 14 % at 1 sigma over these draws)
-and stays in signoff/pending.
+265 uA. The spread is the output stage's own (8 to 14 % at 1 sigma over these draws).
+With the output stage frozen for drawing (larger EA mirrors) and its replica sink retrimmed
+for the second divider on vr (typical 198.7 uA), the run at tt reads 154.0 to 254.1 uA on the
+extracted stage (`signoff run signoff/tia.toml`): the row holds.

@@ -1,35 +1,48 @@
 # Closure of the design review
 
-Each finding of the review of the plan (see `doc/design_review.rst`) with the test or run that
-shows it closed, and its figure. Every figure is from the schematic, from the run named in its
-row. "sign-off run" is `signoff run signoff/tia.toml` of 2026-12-25. "outblock" is
-`make outblock` (`signoff sim signoff/tia.toml outblock --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`)
-of the same day. "budget" is `make budget` (`scripts/budget.py`, which runs the headroom and
-noisesplit benches at each corner) of the same day.
+Each finding of the review (see `doc/design_review.rst`) with the test or run that shows it
+closed, and its figure. Runs, all of 2026-12-25:
+- "sign-off run" is `signoff run signoff/tia.toml`: tia_out extracted from its drawing, the
+  other blocks from their schematics, five corners, 30 fixed seeds at tt for the mismatch rows.
+- "tia_out sign-off" is `signoff run signoff/tia_out.toml`: DRC, LVS and the iq row of the
+  drawn block, extracted.
+- "budget" is `make budget` (`scripts/budget.py`, which runs the headroom, gain, ealoop, ac and
+  noisesplit benches at each corner on the schematic of every block).
+- "outblock" is `make outblock` (`signoff sim signoff/tia.toml outblock --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`), on the schematic, since it reads devices by
+  name.
+- "crossings" is `make crossings` (`doc/crossings.md`), tia_out extracted.
+- "iqdesign" is `make iqdesign`, tia_out extracted.
 
 | ID | test or run | figure | state |
 |---|---|---|---|
-| DR1 | outblock, DC sweep of vi - x at Iq = 130 uA | peak device current 2.69 mA (ff_hot, sinking) to 14.4 mA (ff_cold, sourcing); 6.89 mA sourcing and 5.66 mA sinking at tt | closed |
-| DR2 | outblock, slope of the gates at balance and Tian probe at 1 MHz | mu 4.94 (PMOS side) and 4.82 (NMOS side), T 4.04 at tt; mu 5.85 / 5.76 and T 6.04 at ff_cold; mu 3.5 to 4.0 and T 2.5 to 2.9 at the hot corners; closed stage 93 MHz at tt, 55 MHz at ss_hot | open at ss_hot and ff_hot |
-| DR3 | EA topology; ea_pm_source row (sign-off run) | interface level 0.67 V at tt, so both EAs have NMOS inputs; the NMOS-side EA is folded through two PMOS mirrors and an NMOS mirror; ea_pm_source 50.1 deg at ff_cold | closed |
-| DR4 | budget: headroom bench at five corners, both swing peaks; zt row | stage 1 folded; zt -0.95 % at ss_hot; smallest VDS - vdss -12.7 mV at tt (output NMOS at the low peak), -144 mV at ss_hot (stage-1 PMOS cascodes at the high peak); only ff_cold has 30 mV everywhere | open: headroom under 30 mV at four corners |
-| DR5 | bw and pm rows, sign-off run | bw 14.7 MHz at ss_hot with wcs passives; pm 54.1 deg at ff_cold with bcs Cf | closed |
-| DR6 | iq, iq_mismatch, iq_ratio rows; budget Iq table | Iq 171 to 264 uA over corners and supplies, 181 to 256 uA over 30 samples (8.3 % at 1 sigma, 24.9 % at 3 sigma); replicas k = 4 at L = 0.3 um, the PMOS replica VDS-matched by a 0.33 V level shift; the hand 3-sigma sum is 45 %, led by EA offset times mu (12.3 % at 1 sigma) | simulated spread within ±30 %; hand budget open |
-| DR7 | ealoop bench, differential and common drive (sign-off run) | R2 returns to vr; worse of the two modes 48.6 deg (ff_cold, sinking, common drive); outblock reads T of 9.0 in common drive against 4.0 differential at tt, because vr is not an ac ground below a few MHz | closed for stability; vr impedance open |
-| DR8 | noise row; budget noise table | 19.7 pA/rtHz at tt, 24.9 at ss_hot, 23.8 at ff_hot; at ss_hot the pair gives 19.2, the folding sinks 11.7, the top sources 8.7, the output stage 3.6; gm1 6.8 mS at ss_hot | open, in signoff/pending |
-| DR9 | tests/test_thd.py, test_phase_margin.py, test_quiescent.py; benches/ac.sp; benches/iq.sp | zin is V(inp,inn) over the current through the inp pin, which is Id/2; MP alone sits on vddo in the iq bench | closed |
+| DR1 | outblock, DC sweep of vi - x at Iq = 130 uA | peak device current 3.10 mA (ss_hot, sourcing) to 15.2 mA (ff_cold, sourcing), against the 0.39 mA that the load needs; 7.43 mA sourcing and 6.80 mA sinking at tt | closed |
+| DR2 | outblock: mu and T; budget: T at 100 kHz from ealoop | mu 4.72 (PMOS side) and 4.87 (NMOS side), T at 1 MHz 3.81 at tt; mu 3.82 / 3.86 and T 2.41 at ss_hot; 3.75 / 3.51 and T 2.68 at ff_hot; T 5.63 at ff_cold; closed stage 98 MHz at tt, 62 MHz at ss_hot (outblock); THD at ss_hot -56.4 dB against -79.4 dB at tt (sign-off run) | mu and T at 125 C stated: they cost 23 dB of THD at ss_hot, which stays 6.4 dB inside the limit |
+| DR3 | EA topology; ea_pm_source row (sign-off run) | both EAs have NMOS inputs at the 0.67 V interface; the NMOS-side EA is folded; ea_pm_source 55.3 deg at ff_cold | closed |
+| DR4 | budget: headroom table at five corners, both swing peaks; crossings; zt row | stage 1 folded; zt -0.54 % at ss_hot; stage-1 devices under 30 mV: PMOS cascodes xmd1/2 9 mV and top sources xmu1/2 24 mV at ss_hot, top sources 14 mV at x_ff_hot_low; A1 there 55.7 and 55.5 dB; the output NMOS leaves saturation at the low peak at every corner (-13 mV at tt, -90 mV at ss_hot), and at ss_hot the EA pairs reach -5 to -38 mV at one peak | stated in the headroom table; the cost is the THD at ss_hot (-56.4 dB) |
+| DR5 | bw and pm rows, sign-off run | bw 13.5 MHz at ss_hot with wcs passives; pm 61.1 deg at ff_hot, 62.6 deg at ff_cold | closed |
+| DR6 | iq, iq_mismatch, iq_ratio rows; budget Iq table; iqdesign | Iq 159.4 to 241.2 uA over corners and supplies, 154.0 to 254.1 uA over 30 samples at tt; typical 198.7 uA; hand 3-sigma sum 40 % against 30 %, led by EA offset times mu (12.4 % at 1 sigma; 30 samples give 11.7 % on the schematic) | rows met; hand budget and the extreme-corner design runs open (pending: iq_room) |
+| DR7 | ealoop bench, differential and common drive (sign-off run) | worse of the two modes 52.6 deg (ff_cold, sinking); vr's impedance rose about four times with the stage-1 rework (vr follows the output common mode by 0.66 V/V, schematic) | closed for stability; vr impedance open, rows unaffected |
+| DR8 | noise row; budget noise table | 13.6 pA/rtHz at tt, 17.3 at ss_hot (sign-off run) | closed |
+| DR9 | tests/test_thd.py, test_phase_margin.py, test_quiescent.py; benches/ac.sp; benches/iq.sp | zin is V(inp,inn) over the current through the inp pin; MP alone sits on vddo in the iq bench | closed |
+| R2-1 | ealoop bench; tests/test_wiring.py | stage-1 outputs grounded by 1 F in the local-loop bench alone | closed |
+| R2-2 | sign-off run; tia_out sign-off | every row of signoff/tia.toml simulated with tia_out extracted at five corners, ea_pm rows included; tia_out SIGNOFF PASS (DRC clean, LVS match) | closed |
+| R2-3 | iq_ratio and iq_ratio_mismatch rows | 0.80 to 1.21 over corners and supplies, 0.78 to 1.28 over 30 samples | closed |
+| R3-1 | noise row at every corner (sign-off run); budget noise table at ss_hot | 13.6 pA/rtHz at tt, 11.4 at ss_cold, 17.3 at ss_hot, 11.1 at ff_cold, 16.6 at ff_hot; at ss_hot hand 17.00 against .noise 17.32: pair 13.91 / 13.79, folding sinks 7.52 / 7.48, top sources 3.57 / 4.57, Rf 4.69 / 4.43, output stage 1.90 / 3.54 (budget 2.5); gm1 11.6 mS per device at ss_hot; power 3.46 mW at tt | closed |
+| R3-2 | headroom table; zt row at ss_hot | no degeneration in tia_inp; zt -0.54 % at ss_hot | closed |
+| R3-3 | vocm and cm_pm rows; idle bench at the corners and crossings | the steered sinks xmk1/2 keep their sources at vss; vocm -3.7 mV worst (ss_hot), cm_pm 81.2 deg worst (ff_cold); power-up at every corner and crossing ends at the common mode | closed |
+| R3-4 | iq, iq_mismatch, iq_ratio rows (sign-off run); iqdesign; crossings | typical Iq 198.7 uA; the PMOS replica drain follows vr less one VGS, 0.32 to 0.43 V, as MP's drain sits at the output level; 241.2 uA at ff_hot 1.32 V (10.6 % of room); 30 samples: ff_hot 1.32 V 205.5 to 280.2 uA (1 over), ss_cold 1.08 V 111.5 to 224.4 uA (5 under), x_ss_cold_bcs 1.08 V 105.1 to 198.1 uA (8 under) | rows met; design runs recorded, out of the window at the extreme corners (pending: iq_room) |
+| R3-5 | pm and ea_pm rows on the extracted stage (sign-off run) | frozen for drawing at 52.5 deg (local, sinking) and 56.0 deg (main) at ff_cold on the schematic; with the reworked stage 1 and tia_out extracted: local 52.6 deg, main 62.6 deg at ff_cold | closed |
+| R3-6 | headroom table; budget gain table | A1 56.0 dB at idle and 55.7 at the high peak at ss_hot (gain bench); PMOS cascodes xmd1/2 at 9 mV and top sources at 24 mV at the high peak of ss_hot | A1 closed; headroom under 30 mV for four stage-1 devices at ss_hot, stated |
+| R3-7 | thd_mismatch, vocm_mismatch, offset_mean, offset_sigma rows (sign-off run) | THD -82.0 to -75.7 dB; vocm -7.4 to +3.1 mV; offset mean -0.38 mV, sigma 2.87 mV | closed |
 
 ## Open items
 
-- DR2 and DR8 fall at 125 C. The EA pairs run in weak inversion, so gm_EA and mu fall with
-  temperature, and with them T. The stage-1 noise at 125 C needs more gm1 than the 1 mA tail
-  gives at ss_hot, and the folding branch adds 40 % of the pair's noise power.
-- DR4: the stage-1 PMOS cascodes leave the top sources too little at ss_hot, the cmfb tails sit
-  at their edge at both slow corners, and the output NMOS is in triode at the low swing peak.
-- DR6: the simulated mismatch spread is within the ±30 % budget, but the hand sum is not. The
-  hand EA offset is taken from the kit's Pelgrom figures for the EA pair alone, and the 30
-  samples spread 1.5 times less.
-- DR7: vr is fed by a diode and 4.2 kohm, so the common-mode feedback factor of the local loops
-  is larger than 1/G below a few MHz.
-
-These are the corner work of the next step, with the drawing of tia_out.
+- DR6, R3-4: Iq moves 8.5 uA per mV of offset between the two error amplifiers (mu times
+  half the output gm). Larger EA devices lower that spread only at the cost of the local or
+  the main loop's margin at ff_cold (`doc/failures.md`), so the design runs at the extreme
+  corners stay outside the window and are listed as iq_room in `signoff/pending`.
+- DR2: mu and T fall at 125 C with the EA pairs' gm; the THD cost at ss_hot is stated above.
+- DR4, R3-6: above o1 at the high peak of ss_hot, the PMOS cascode and the top source share
+  0.33 V; both run in weak inversion, and two of the four devices keep 9 mV over vdss.
+- DR7: vr is fed by a diode and a resistor, and its impedance rose with the stage-1 rework.

@@ -1,0 +1,94 @@
+# Crossings of the specification's ranges
+
+The specification's ranges (process, supply 1.08 to 1.32 V, -40 to 125 C, passives) allow
+corners that the five sign-off corners do not take. Each bench of the amplifier was run once,
+outside CI, at the crossings below, on 2026-12-25:
+
+```
+make crossings
+# = signoff sim benches/crossings.toml ac loop ealoop cmloop noise thd idle iq \
+#     --corner x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_sf,x_fs --samples 0
+```
+
+`benches/crossings.toml` includes `signoff/tia.toml` and adds the five corners; it is not a
+sign-off configuration of its own. View: tia_out extracted from its drawing
+(`layout/tia_out.py`, `make layout`), every other block from its schematic.
+
+| corner | process | vdd | temp | passives | what it crosses |
+|---|---|---|---|---|---|
+| x_ss_cold_bcs | ss | 1.08 V | -40 C | bcs | slow and cold at low supply, passives against the transistors |
+| x_ff_hot_low | ff | 1.08 V | 125 C | bcs | fast and hot at low supply |
+| x_ff_cold_wcs | ff | 1.32 V | -40 C | wcs | fast and cold at high supply, passives against the transistors |
+| x_sf | sf | 1.20 V | 27 C | typical | slow NMOS, fast PMOS: the output devices against each other |
+| x_fs | fs | 1.20 V | 27 C | typical | fast NMOS, slow PMOS |
+
+## Figures
+
+| figure | limit | x_ss_cold_bcs | x_ff_hot_low | x_ff_cold_wcs | x_sf | x_fs |
+|---|---|---|---|---|---|---|
+| zt error at 100 kHz (%) | ±1 | -0.246 | -0.477 | -0.279 | -0.343 | -0.330 |
+| bandwidth (MHz) | ≥ 10 | 32.8 | 25.5 | 17.6 | 21.9 | 21.7 |
+| zin at 1 MHz (ohm) | ≤ 30 (stretch) | 10.9 | 17.3 | 12.5 | 14.8 | 14.6 |
+| zt at 100 kHz (dBohm) | 65.8 to 66.2 at tt only | 65.03 | 65.24 | 66.74 | 65.99 | 65.99 |
+| main loop pm (deg) | ≥ 50 | 59.3 | 61.3 | 78.3 | 68.2 | 69.0 |
+| local loops at idle (deg) | ≥ 45 | 60.7 | 68.5 | 55.9 | 62.7 | 61.8 |
+| local loops sourcing (deg) | ≥ 45 | 60.8 | 68.5 | 56.8 | 62.8 | 62.1 |
+| local loops sinking (deg) | ≥ 45 | 58.8 | 66.9 | 54.9 | 61.5 | 60.6 |
+| common-mode loop pm (deg) | ≥ 45 | 96.7 | 86.6 | 81.6 | 85.5 | 84.9 |
+| input noise at 1 MHz (pA/rtHz) | ≤ 20 | 11.7 | 16.9 | 10.9 | 13.5 | 13.6 |
+| THD at 1 MHz, 1.0 Vpp (dB) | ≤ -50 | -92.7 | -71.3 | -80.5 | -80.5 | -78.7 |
+| fundamental against Id Rf (%) | ±3 | -0.27 | -0.50 | -0.42 | -0.42 | -0.42 |
+| supply power (mW) | ≤ 3.6 at tt only | 2.65 | 3.23 | 4.23 | 3.44 | 3.48 |
+| output common mode less vcm (mV) | ±20 | -1.1 | -4.0 | -2.9 | -1.8 | -2.9 |
+| Iq at 1.08 V (uA) | 130 to 270 | 145.0 | 227.3 | 215.8 | 182.1 | 196.9 |
+| Iq at 1.32 V (uA) | 130 to 270 | 164.6 | 241.2 | 240.1 | 199.4 | 214.8 |
+| Iq over its typical value, 1.08 / 1.32 V | 0.65 to 1.35 | 0.730 / 0.828 | 1.144 / 1.214 | 1.086 / 1.208 | 0.916 / 1.003 | 0.991 / 1.081 |
+
+Every row that holds at every corner holds at every crossing. Two rows are read at typical
+only, and the run above prints them at every corner, since it names its corners: the power row
+(the specification states supply power at typical; 4.23 mW at x_ff_cold_wcs, as at ff_cold)
+and function_typ (the nominal 66 dBohm; elsewhere the rppd sheet moves it and the zt row,
+which tracks it, holds). The idle bench powers the amplifier up from zero at each crossing, and
+it comes up with its outputs at the common mode each time. No block stopped working, so no
+block was mended and no row was added for a crossing.
+
+x_ss_cold_bcs is the corner of lowest Iq (145.0 uA at 1.08 V, 0.73 of typical), below ss_cold
+(159.4 uA with wcs passives): the passives alone move Iq by 9 % there. A 10 % lower Rmu alone
+lowers Iq by 2.8 % at tt (schematic); the rest comes through the other rppd of the stage and
+of the bias, which was not split further.
+
+## Iq over mismatch at the corner of lowest Iq
+
+```
+signoff sim benches/crossings.toml iq --corner x_ss_cold_bcs --at vdd=1.08 --samples 30
+```
+
+105.1 to 198.1 uA over the 30 fixed seeds (sigma 20.2 uA): 8 of 30 under 130 uA. This is a
+design run; the specification's mismatch row is held at tt, where all 30 samples hold (see
+`doc/failures.md`, "Iq over mismatch at the extreme corners"). It stays listed in
+`signoff/pending` as iq_room.
+
+## Headroom at the crossings
+
+```
+signoff sim benches/crossings.toml headroom --corner x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_sf,x_fs --samples 0 --schematic
+```
+
+The headroom table reads devices by their schematic names, so it runs on the schematic of every
+block. VDS - vdss below 30 mV at a swing peak (Vod ±0.5 V):
+
+| corner | devices under 30 mV (mV at the worse peak) |
+|---|---|
+| x_ss_cold_bcs | EA tails xpt 25.5, xnt 23.4; replica sink xpsk 2.0; cmfb tails xmta, xmtb 0 to 1 |
+| x_ff_hot_low | stage-1 top sources xmu1, xmu2 14.0; output NMOS xmn -33.8; EA mirror output xpe 16.8; EA NMOS mirror output xnh -57.3 |
+| x_ff_cold_wcs | output NMOS xmn -16.0 |
+| x_sf | output NMOS xmn -11.3 |
+| x_fs | output NMOS xmn -14.0 |
+
+The output NMOS leaves saturation at the low peak at every corner, as a class-AB device at
+0.15 V from its rail does; its error amplifier takes up the lost gain, and THD holds. In stage 1
+only the top sources fall under 30 mV, at x_ff_hot_low (14 mV), where THD is -71.3 dB and A1
+is 55.7 dB at idle and 55.5 dB at the high peak (54 dB or more is the budget). A1 at the other
+crossings, idle / high peak: 60.3 / 60.3 (x_ss_cold_bcs), 59.8 / 59.8 (x_ff_cold_wcs),
+58.2 / 58.2 (x_sf), 58.4 / 58.4 dB (x_fs), from
+`signoff sim benches/crossings.toml gain --corner x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_sf,x_fs --samples 0`.
