@@ -34,6 +34,12 @@ def margin(frequency, loop):
     fraction = above / (above - below)
     crossover = frequency[falling] * (frequency[falling + 1] / frequency[falling]) ** fraction
     margins = 180 + phase[falling] + fraction * (phase[falling + 1] - phase[falling])
+    # a margin outside (-180, 180] means the phase wound a whole turn on the way: unreadable
+    wound = (margins > 180) | (margins <= -180)
+    if numpy.any(wound):
+        raise RecordError(f"phase at the crossover near {crossover[wound][0]:.4g} Hz gives "
+                          f"{margins[wound][0]:.1f} deg: the phase winds a whole turn, "
+                          "so the margin cannot be read")
     worst = numpy.argmin(margins)
     return margins[worst], crossover[worst]
 

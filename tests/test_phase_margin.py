@@ -6,10 +6,13 @@ import re
 import numpy
 import pytest
 
+import sys
+
 from scripts_run import figures, run_script
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOOPS = ROOT / "tests" / "cases" / "loop"
+sys.path.insert(0, str(ROOT / "scripts"))
 
 
 def run(*arguments, folder=LOOPS):
@@ -52,6 +55,29 @@ def test_worst_of_two_crossings():
     assert len(falling) == 2
     worst = min(180 + phase[falling])
     assert figures(run("loop_cm=peaked.dat"))["loop_cm"] == pytest.approx(worst, abs=2)
+
+
+def wound_loop(turn):
+    """|T| = 1e3 / f (crossing at 1 kHz) with a phase of -90 deg that rises by turn deg."""
+    frequency = numpy.logspace(0, 5, 2001)
+    phase = -90 + turn * numpy.clip(numpy.log10(frequency) - 1, 0, 1)
+    return frequency, 1e3 / frequency * numpy.exp(1j * numpy.radians(phase))
+
+
+@pytest.mark.parametrize("turn, expected", [(0, 90.0), (-120, -30.0), (90, 180.0)])
+def test_readable_margins_of_a_rising_or_falling_phase(turn, expected):
+    import phase_margin
+    result, crossover = phase_margin.margin(*wound_loop(turn))
+    assert result == pytest.approx(expected, abs=0.1)
+    assert crossover == pytest.approx(1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("turn", [360, 100, -300])
+def test_a_phase_that_winds_a_turn_fails(turn):
+    # margins of 450, 190 and -210 deg read as 90, -170 and 150 only modulo a turn
+    import phase_margin
+    with pytest.raises(phase_margin.RecordError, match="winds a whole turn"):
+        phase_margin.margin(*wound_loop(turn))
 
 
 def test_positive_feedback_reads_low():

@@ -79,7 +79,12 @@ feed-forward capacitor to 55 fF and the Miller capacitors to 90 fF: Iq 150.8 to 
 over the 30 samples (12.6 % at 1 sigma), local loops 52.5 deg and main loop 56.0 deg at
 ff_cold. Tried and dropped, each at ff_cold: mirrors four times larger (sigma about 10 %,
 local loops 43 deg), EA pairs twice as wide (local loops 38 deg), and pairs of 28u/1.4u with
-the feed-forward capacitor grown to keep the local loops (main loop 52 to 53 deg).
+the feed-forward capacitor grown to keep the local loops (main loop 52 to 53 deg). After the
+stage-1 rework gave the main loop room (63.8 deg at ff_cold on the schematic), pairs of
+28u/1.4u, mirrors of 12.4u/0.52u, 80 fF across R1 and Miller capacitors of 0.11 pF gave
+54.7 deg local and 57.0 deg main at ff_cold and Iq sigma 10.0 % against 11.7 % over the 30
+samples at tt (schematic): too little to bring the extreme corners inside, so it was not
+drawn.
 
 ## Iq over mismatch at the extreme corners
 Design runs over the 30 fixed seeds (`make iqdesign`), first on the schematic with the first
@@ -155,3 +160,11 @@ With `--seed 7` the earlier bias block gives 160 to 315 uA and the new one 148 t
 With the output stage frozen for drawing (larger EA mirrors) and its replica sink retrimmed
 for the second divider on vr (typical 198.7 uA), the run at tt reads 154.0 to 254.1 uA on the
 extracted stage (`signoff run signoff/tia.toml`): the row holds.
+
+
+## A phase readout 360 deg too high
+With vr briefly fed from the stage-1 line, the phase of the common-mode local loop rose by a
+whole turn below 10 MHz, and the readout unwrapped it into a margin of 409 deg, which would
+have passed any row. A margin outside -180 to 180 deg now fails the readout with the
+crossover named (scripts/phase_margin.py, tests/test_phase_margin.py); every loop of the
+amplifier reads as before.
