@@ -81,7 +81,7 @@ ff_cold. Tried and dropped, each at ff_cold: mirrors four times larger (sigma ab
 local loops 43 deg), EA pairs twice as wide (local loops 38 deg), and pairs of 28u/1.4u with
 the feed-forward capacitor grown to keep the local loops (main loop 52 to 53 deg). After the
 stage-1 rework gave the main loop room (63.8 deg at ff_cold on the schematic), pairs of
-28u/1.4u, mirrors of 12.4u/0.52u, 80 fF across R1 and Miller capacitors of 0.11 pF gave
+28u/1.4u, mirrors of 12.4u/0.52u, 120 fF across R1 and Miller capacitors of 0.11 pF gave
 54.7 deg local and 57.0 deg main at ff_cold and Iq sigma 10.0 % against 11.7 % over the 30
 samples at tt (schematic): too little to bring the extreme corners inside, so it was not
 drawn.
