@@ -6,7 +6,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCHES := ac loop ealoop cmloop noise thd idle iq
 SIM := build/signoff/tia.sim
 
-.PHONY: all typical plots test signoff gmid budget headroom outblock layout layout-png signoff-out rules crossings iqdesign clean
+.PHONY: all typical plots test model signoff gmid budget headroom outblock layout layout-png signoff-out rules crossings iqdesign clean
 
 # main job: every bench at typical, then the plots
 all: typical plots
@@ -18,14 +18,19 @@ plots:
 	$(SIGNOFF) sim $(CONFIG) ac loop --corner tt
 	$(PYTHON) scripts/plots.py $(SIM).ac+loop/spec --out doc
 
+# the behavioural model, compiled by OpenVAF for ngspice's OSDI
+model:
+	mkdir -p build/model
+	openvaf model/tia.va -o build/model/tia.osdi
+
 # what CI runs: the measurement tests, then the whole sign-off and the drawn output stage's
-test: layout
+test: layout model
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/tia_out.toml
 
-signoff: layout
+signoff: layout model
 	$(SIGNOFF) run $(CONFIG)
 
 # the drawn output stage (gdstk and klayout from pip), always redrawn from its script;

@@ -13,6 +13,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from spice_run import deck_body, simulate
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/iq.sp"
 
@@ -24,27 +26,6 @@ TYPICAL = """.lib {models}/cornerMOSlv.lib mos_tt
 .temp 27
 .param vdd=1.2
 """
-
-
-def deck_body():
-    """The iq deck without its title line and .end, to follow a header."""
-    lines = DECK.read_text().split("\n")
-    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-
-
-def simulate(folder, name, header, netlists, record):
-    """Write one deck, run ngspice on it, and fail on any error."""
-    body = deck_body().replace("wrdata iq.dat", f"wrdata {record}")
-    deck = folder / f"{name}.sp"
-    includes = "\n".join(f".include {path}" for path in netlists)
-    deck.write_text(f"* iq {name}\n{header}\n{includes}\n{body}\n.end\n")
-    print(f"# running ngspice on {deck.name}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).split("\n")
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode or failed or not (folder / record).is_file():
-        sys.exit(f"ngspice failed on {deck}: {failed[:2] or done.returncode}")
 
 
 def main():
@@ -64,11 +45,13 @@ def main():
     models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
 
     # run the corner's sample, then the typical reference
-    simulate(folder, "corner", header, netlists, "iq.dat")
+    body = deck_body(DECK)
+    simulate(folder, "corner", header, netlists, body, "iq.dat")
     command = [sys.executable, str(ROOT / "scripts/quiescent.py"), "--dir", str(folder)]
     if not options.no_typical:
         solver = "\n".join(line for line in header.split("\n") if line.lower().startswith(".option"))
-        simulate(folder, "typical", TYPICAL.format(models=models, options=solver), netlists, "iq_typical.dat")
+        simulate(folder, "typical", TYPICAL.format(models=models, options=solver), netlists,
+                 body.replace("wrdata iq.dat", "wrdata iq_typical.dat"), "iq_typical.dat")
         command += ["--typical", "iq_typical.dat"]
 
     # extract the current, and its ratio to the typical one
