@@ -12,11 +12,9 @@ import os
 import sys
 from pathlib import Path
 
-import numpy
-
-from model_fit import (FitError, fit_clip, fit_feedback, fit_output, fit_stage1,
+from model_fit import (FitError, error_db, fit_clip, fit_feedback, fit_output, fit_stage1,
                        model_card, zt_magnitude)
-from records import RecordError, read_prints, read_table
+from records import RecordError, complex_columns, read_prints, read_table
 from spice_run import ROOT, deck_body, simulate
 
 FREQUENCY = 10e6
@@ -24,15 +22,6 @@ FREQUENCY = 10e6
 # the model in place of the transistor amplifier, loaded from the card that the fit writes
 MODEL_INSTANCE = "ndut inp inn outp outn vcm ibias vdd 0 tia_fit"
 TRANSISTOR_INSTANCE = "xdut inp inn outp outn vcm ibias vdd 0 tia"
-
-
-def complex_columns(path, names):
-    """Frequency and complex columns of an ac wrdata record (real and imaginary per vector)."""
-    header = ["frequency"] + [name for name in names for _ in range(2)]
-    table = read_table(path, header)
-    frequency = table[0]
-    columns = [table[1 + 2 * k] + 1j * table[2 + 2 * k] for k in range(len(names))]
-    return frequency, columns
 
 
 def main():
@@ -99,7 +88,7 @@ def main():
         sys.exit(f"model_bench: {error}")
     print(f"zt10m_model_ohm = {model_ohm:.6g}")
     print(f"zt10m_transistors_ohm = {transistor_ohm:.6g}")
-    print(f"err_db = {20 * numpy.log10(model_ohm / transistor_ohm):.6g}")
+    print(f"err_db = {error_db(model_ohm, transistor_ohm):.6g}")
 
 
 if __name__ == "__main__":

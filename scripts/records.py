@@ -68,3 +68,10 @@ def read_prints(path, names):
     if sorted(values) != sorted(names):
         raise RecordError(f"{path}: holds {' '.join(values)!r}, expected {' '.join(names)!r}")
     return values
+
+
+def complex_columns(path, names):
+    """Frequency and complex columns of an ac wrdata record, a real and an imaginary column per vector."""
+    header = ["frequency"] + [name for name in names for _ in range(2)]
+    table = read_table(path, header)
+    return table[0], [table[1 + 2 * k] + 1j * table[2 + 2 * k] for k in range(len(names))]
