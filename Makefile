@@ -14,9 +14,13 @@ all: typical plots
 typical:
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt
 
-plots:
-	$(SIGNOFF) sim $(CONFIG) ac loop --corner tt
-	$(PYTHON) scripts/plots.py $(SIM).ac+loop/spec --out doc
+# datasheet curves, tia_out extracted, nominal (no mismatch samples), two runs at once: ac, loop
+# and noisespec at their rows' corners, the five (a --corner list would judge the tt-only
+# function_typ row at every corner), Iq at tt over temperature at both supplies
+plots: layout
+	$(SIGNOFF) sim $(CONFIG) ac loop noisespec --samples 0 -j 2 --out $(SIM).curves
+	$(SIGNOFF) sim $(CONFIG) iq --corner tt --at temp=-40,-12.5,15,42.5,70,97.5,125 --at vdd=1.08,1.32 --samples 0 -j 2 --out $(SIM).iqtemp
+	$(PYTHON) scripts/plots.py --curves $(SIM).curves/spec --iq $(SIM).iqtemp/spec --corners $(CORNERS) --out doc
 
 # what CI runs: the measurement tests, then the whole sign-off and the drawn output stage's
 test: layout

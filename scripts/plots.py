@@ -1,6 +1,15 @@
-"""Datasheet plots at typical."""
+"""Datasheet curves from the records of signoff sim runs.
+
+    plots.py --curves SPEC --iq SPEC [--corners tt,ss_cold,...] [--out doc]
+
+--curves is the spec folder of a run of the ac, loop and noisespec benches, one folder a corner
+under each bench; --iq that of the iq bench at tt swept over temperature and supply. Each plot
+names the view of tia_out that its runs simulated, read from the cells beside each record.
+A record that is missing or unreadable stops the script before its plot is drawn.
+"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -11,54 +20,204 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from records import read_table  # noqa: E402
+from records import RecordError, lines_of, number, read_table  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+SUPPLIES = (1.08, 1.32)
+NOISE_SPAN = (10e3, 100e6)
+DPI = 80
 
 
-def bode(axes_mag, axes_phase, frequency, value, label):
-    axes_mag.semilogx(frequency, 20 * np.log10(np.abs(value)), label=label)
-    axes_phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(value))), label=label)
+def run_view(folder):
+    """View of tia_out in one run folder: the comment signoff writes above its subcircuit."""
+    lines = [" ".join(fields) for _, fields in lines_of(folder / "cells.spice")]
+    for index, line in enumerate(lines):
+        if line.lower().startswith(".subckt tia_out "):
+            above = lines[index - 1].lower() if index else ""
+            return "tia_out extracted" if above.startswith("* tia_out, extracted") else "tia_out schematic"
+    raise RecordError(f"{folder / 'cells.spice'}: no subcircuit tia_out")
 
 
-def loop_plot(record, out):
-    frequency, real, imaginary = read_table(record, ["frequency", "t", "t"])
-    gain = real + 1j * imaginary
+def one_view(folders):
+    """The view shared by every run; runs of mixed views are not one plot."""
+    views = {run_view(Path(folder)) for folder in folders}
+    if len(views) != 1:
+        raise RecordError(f"runs of mixed views: {', '.join(sorted(views))}")
+    return views.pop()
+
+
+def sweep(path, name):
+    """Frequency and complex value of a wrdata record 'frequency NAME NAME' (real, imaginary)."""
+    frequency, real, imaginary = read_table(path, ["frequency", name, name])
+    check_frequency(path, frequency)
+    return frequency, real + 1j * imaginary
+
+
+def check_frequency(path, frequency):
+    if len(frequency) < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise RecordError(f"{path}: frequency is not positive and increasing")
+
+
+def phase_deg(value, reference):
+    """Unwrapped phase in degrees, shifted by whole turns to start within 180 deg of reference."""
+    phase = np.degrees(np.unwrap(np.angle(value)))
+    return phase - 360 * np.round((phase[0] - reference) / 360)
+
+
+def bode(records, name, reference, title, ylabel):
+    """Magnitude (dB) and phase of each (corner, record) overlaid; every record read first."""
+    curves = [(corner, *sweep(path, name)) for corner, path in records]
+    view = one_view(path.parent for _, path in records)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
-    bode(top, bottom, frequency, gain, "T")
-    top.axhline(0, color="grey", lw=0.5)
-    bottom.axhline(-180, color="grey", lw=0.5)
-    top.set_ylabel("|T| (dB)")
+    for corner, frequency, value in curves:
+        top.semilogx(frequency, 20 * np.log10(np.abs(value)), label=corner)
+        bottom.semilogx(frequency, phase_deg(value, reference), label=corner)
+    top.set_ylabel(ylabel)
+    top.legend(fontsize=8)
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title("main loop gain, differential, tt (schematic)")
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    for axes in (top, bottom):
+        axes.grid(True, which="both", lw=0.3)
+    top.set_title(f"{title}, {view}\ncorners {' '.join(corner for corner, _ in records)}", fontsize=10)
+    return figure, top, bottom
 
 
-def zt_plot(record, out):
-    frequency, real, imaginary = read_table(record, ["frequency", "zt", "zt"])
-    zt = real + 1j * imaginary
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
-    bode(top, bottom, frequency, zt, "Zt")
-    top.set_ylabel("|Zt| (dBohm)")
-    top.set_ylim(20, 72)
-    bottom.set_ylabel("phase (deg)")
-    bottom.set_xlabel("frequency (Hz)")
-    top.set_title("closed-loop transimpedance Vod/Id, tt (schematic)")
+def zt_plot(records, out):
+    """|Zt| and its phase from the ac bench's ac_zt.dat, one (corner, path) a curve."""
+    figure, _, _ = bode(records, "zt", 180, "transimpedance Vod/Id", "|Zt| (dBohm)")
+    save(figure, out)
+
+
+def loop_plot(records, out):
+    """Main loop gain T, differential, from the loop bench's loop_dm.dat."""
+    figure, top, bottom = bode(records, "t", 0, "main loop gain T, differential", "|T| (dB)")
+    top.axhline(0, color="grey", lw=0.8)
+    bottom.axhline(-180, color="grey", lw=0.8)
+    save(figure, out)
+
+
+def noise_plot(records, out):
+    """Input-referred current noise (pA/rtHz referred to Id) from noisespec.dat, 10 kHz to 100 MHz."""
+    curves = []
+    for corner, path in records:
+        frequency, noise = read_table(path, ["frequency", "in_pa"])
+        check_frequency(path, frequency)
+        low, high = NOISE_SPAN
+        if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+            raise RecordError(f"{path}: spans {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                              f"not {low:.4g} to {high:.4g} Hz")
+        if np.any(noise <= 0):
+            raise RecordError(f"{path}: noise density not positive")
+        curves.append((corner, frequency, noise))
+    view = one_view(path.parent for _, path in records)
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner, frequency, noise in curves:
+        axes.loglog(frequency, noise, label=corner)
+    axes.set_xlim(*NOISE_SPAN)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input current noise (pA/rtHz)")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(f"input-referred current noise of Id, {view}\n"
+                   f"corners {' '.join(corner for corner, _ in records)}", fontsize=10)
+    save(figure, out)
+
+
+HEADER_TEMP = re.compile(r"\.temp\s+(\S+)$", re.I)
+HEADER_VDD = re.compile(r"\.param\s+vdd\s*=\s*(\S+)$", re.I)
+HEADER_MOS = re.compile(r"\.lib\s+\S*cornerMOSlv\.lib\s+(\S+)$", re.I)
+
+
+def iq_point(folder):
+    """(process library, temp, vdd, iq_ua) of one iq run: its header and its printed figure."""
+    header = folder / "header.spice"
+    found = {}
+    for line_number, fields in lines_of(header):
+        line = " ".join(fields)
+        for key, pattern in (("temp", HEADER_TEMP), ("vdd", HEADER_VDD), ("mos", HEADER_MOS)):
+            match = pattern.match(line)
+            if match:
+                if key in found:
+                    raise RecordError(f"{header}:{line_number}: {key} given twice")
+                found[key] = match.group(1) if key == "mos" else number(header, line_number, match.group(1))
+    missing = [key for key in ("temp", "vdd", "mos") if key not in found]
+    if missing:
+        raise RecordError(f"{header}: no {' '.join(missing)} line")
+    log = folder / "command.log"
+    values = [(line_number, fields) for line_number, fields in lines_of(log) if fields[0] == "iq_ua"]
+    if len(values) != 1:
+        raise RecordError(f"{log}: {len(values)} iq_ua lines, expected 1")
+    line_number, fields = values[0]
+    if len(fields) != 3 or fields[1] != "=":
+        raise RecordError(f"{log}:{line_number}: not an 'iq_ua = number' line")
+    return found["mos"], found["temp"], found["vdd"], number(log, line_number, fields[2])
+
+
+def iq_temp_plot(folders, out, supplies=SUPPLIES):
+    """Iq against temperature, one curve a supply, from the iq bench's run folders at tt."""
+    points = [iq_point(Path(folder)) for folder in folders]
+    libraries = {point[0] for point in points}
+    if libraries != {"mos_tt"}:
+        raise RecordError(f"iq runs on {', '.join(sorted(libraries))}, expected mos_tt alone "
+                          "(tt, no mismatch)")
+    view = one_view(folders)
+    seen = set()
+    for _, temp, vdd, _ in points:
+        if (temp, vdd) in seen:
+            raise RecordError(f"iq: two runs at {temp:g} C and {vdd:g} V")
+        seen.add((temp, vdd))
+    other = [vdd for _, _, vdd, _ in points if min(abs(vdd - supply) for supply in supplies) >= 1e-6]
+    if other:
+        raise RecordError(f"iq: runs at {', '.join(f'{vdd:g}' for vdd in sorted(set(other)))} V, "
+                          f"expected {', '.join(f'{supply:g}' for supply in supplies)} V")
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for supply in supplies:
+        curve = sorted((temp, iq) for _, temp, vdd, iq in points if abs(vdd - supply) < 1e-6)
+        if len(curve) < 2:
+            raise RecordError(f"iq: {len(curve)} runs at {supply:g} V, expected 2 or more")
+        temps, iqs = zip(*curve)
+        axes.plot(temps, iqs, "o-", label=f"vdd {supply:g} V")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("output-stage Iq (uA)")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(f"output-stage quiescent current, {view}\n"
+                   "corner tt, nominal (no mismatch)", fontsize=10)
+    save(figure, out)
+
+
+def save(figure, out):
     figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", type=Path, help="spec folder of a signoff sim of the ac and loop benches")
+    parser = argparse.ArgumentParser(description="datasheet curves from signoff sim records")
+    parser.add_argument("--curves", type=Path, required=True,
+                        help="spec folder of a signoff sim of the ac, loop and noisespec benches")
+    parser.add_argument("--iq", type=Path, required=True,
+                        help="spec folder of a signoff sim of the iq bench at tt over temp and vdd")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the curves, with commas")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
+    corners = [corner for corner in args.corners.split(",") if corner]
 
-    # draw each plot from its bench's record
-    for name, bench, record, draw in (("loop_gain.png", "loop", "loop_dm.dat", loop_plot),
-                                      ("zt.png", "ac", "ac_zt.dat", zt_plot)):
-        print(f"plotting {bench}/tt/{record} into {args.out / name}")
-        draw(args.runs / bench / "tt" / record, args.out / name)
+    try:
+        # each bench's record at each corner, into its plot
+        for name, bench, record, draw in (("zt.png", "ac", "ac_zt.dat", zt_plot),
+                                          ("loop_gain.png", "loop", "loop_dm.dat", loop_plot),
+                                          ("noise.png", "noisespec", "noisespec.dat", noise_plot)):
+            print(f"# plotting {bench}/{{{','.join(corners)}}}/{record} into {args.out / name}")
+            draw([(corner, args.curves / bench / corner / record) for corner in corners], args.out / name)
+        # every run of the iq sweep
+        folders = sorted(path for path in (args.iq / "iq").glob("*") if path.is_dir())
+        if not folders:
+            raise RecordError(f"{args.iq / 'iq'}: no iq runs")
+        print(f"# plotting {len(folders)} iq runs into {args.out / 'iq_temp.png'}")
+        iq_temp_plot(folders, args.out / "iq_temp.png")
+    except RecordError as error:
+        sys.exit(f"plots: {error}")
 
 
 if __name__ == "__main__":

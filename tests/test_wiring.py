@@ -104,3 +104,16 @@ def test_iq_bench_loads_vr_with_the_other_divider():
     nodes = {words[0]: words[1:3] for words in bench if words[0] in copies}
     assert nodes == {"xr1ao": ["cm", "xo1"], "xr1bo": ["xo1", "xo2"], "xr1co": ["xo2", "xo3"],
                      "xr1do": ["xo3", "xo"], "xr2o": ["xo", "vr"]}
+
+
+def test_noise_spectrum_bench_is_the_noise_bench():
+    # noisespec sweeps the signed-off noise bench: the same source, load and wiring
+    assert elements((ROOT / "benches/noisespec.sp").read_text()) == elements((ROOT / "benches/noise.sp").read_text())
+    control = (ROOT / "benches/noisespec.sp").read_text().split(".control", 1)[1]
+    assert "noise v(outp,outn) iin dec 20 10k 100meg" in control
+    assert "let in_pa = 2*inoise_spectrum*1e12" in control
+
+
+def test_noise_spectrum_bench_catches_another_load():
+    text = (ROOT / "benches/noisespec.sp").read_text().replace("clp outp 0 2p", "clp outp 0 4p")
+    assert elements(text) != elements((ROOT / "benches/noise.sp").read_text())

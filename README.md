@@ -70,8 +70,10 @@ The project's own rows, in the same run:
 The specification's Iq limit is relative to the typical value; the lock holds it as 130 to
 270 uA, which is that only at 200 uA, so iq_ratio holds the ratio itself. The noise comes
 from `.noise`, with the source and load resistors noiseless. The offset is untrimmed; its mean
-and sigma come from the mismatch run named above. The main curves at typical are
-`doc/loop_gain.png` and `doc/zt.png` (`make plots`), the layout is `doc/tia_out_layout.png`.
+and sigma come from the mismatch run named above. The datasheet curves at the five
+corners, tia_out extracted (`make plots`), are `doc/zt.png`, `doc/loop_gain.png`,
+`doc/noise.png` and, at tt over temperature, `doc/iq_temp.png`, listed in `doc/curves.md`; the
+layout is `doc/tia_out_layout.png`.
 
 Outside CI, recorded: the crossings of the specification's ranges (`make crossings`,
 `doc/crossings.md`: every row holds there, tia_out extracted), and the Iq design runs over
@@ -129,9 +131,9 @@ and `make headroom` and `make outblock` run the design benches at every corner.
 | path | contents |
 |---|---|
 | cells/ | one block a file: tia_bias, tia_inp, tia_out, tia_cmfb, tia_fb (leaves), tia (top) |
-| benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq; design benches headroom, gain, noisesplit, outblock; crossings.toml, the crossing corners |
+| benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq; design benches headroom, gain, noisesplit, noisespec, outblock; crossings.toml, the crossing corners |
 | scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py), the iq command bench, the own layout rule check (layout_rules.py), gm/ID tables, error budget, plots |
 | tests/ | pytest cases of the measurement code and the bench wiring; inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | tia_out.py, the drawing of the output stage; plot.py, a picture of a GDS |
 | signoff/ | tia.toml (the sign-off configuration), tia_out.toml (the drawn output stage alone), the locked limits and the pending list |
-| doc/ | plots and the layout picture, design review (design_review.rst) and its closure (review.md), design failures (failures.md), the crossings (crossings.md) |
+| doc/ | plots and the layout picture, design review (design_review.rst) and its closure (review.md), design failures (failures.md), the crossings (crossings.md), the list of curves (curves.md) |
