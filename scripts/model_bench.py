@@ -12,7 +12,7 @@ import os
 import sys
 from pathlib import Path
 
-from model_fit import (FitError, error_db, fit_clip, fit_feedback, fit_output, fit_stage1,
+from model_fit import (FitError, bandwidth, error_db, fit_clip, fit_feedback, fit_output, fit_stage1,
                        model_card, zt_magnitude)
 from records import RecordError, complex_columns, read_prints, read_table
 from spice_run import ROOT, deck_body, simulate
@@ -82,10 +82,12 @@ def main():
     try:
         frequency, (zt_model,) = complex_columns(folder / "model_zt.dat", ["zt"])
         model_ohm = zt_magnitude(frequency, zt_model, FREQUENCY)
+        model_bandwidth = bandwidth(frequency, zt_model)
         frequency, (zt_transistors,) = complex_columns(folder / "ac_zt.dat", ["zt"])
         transistor_ohm = zt_magnitude(frequency, zt_transistors, FREQUENCY)
     except (RecordError, FitError) as error:
         sys.exit(f"model_bench: {error}")
+    print(f"bw_model_mhz = {model_bandwidth / 1e6:.6g}")
     print(f"zt10m_model_ohm = {model_ohm:.6g}")
     print(f"zt10m_transistors_ohm = {transistor_ohm:.6g}")
     print(f"err_db = {error_db(model_ohm, transistor_ohm):.6g}")
