@@ -12,7 +12,7 @@ import os
 import sys
 from pathlib import Path
 
-from model_fit import (FitError, bandwidth, error_db, fit_clip, fit_feedback, fit_output, fit_stage1,
+from model_fit import (FitError, error_db, fit_clip, fit_feedback, fit_output, fit_stage1,
                        model_card, zt_magnitude)
 from records import RecordError, complex_columns, read_prints, read_table
 from spice_run import ROOT, deck_body, simulate
@@ -22,6 +22,7 @@ FREQUENCY = 10e6
 # the model in place of the transistor amplifier, loaded from the card that the fit writes
 MODEL_INSTANCE = "ndut inp inn outp outn vcm ibias vdd 0 tia_fit"
 TRANSISTOR_INSTANCE = "xdut inp inn outp outn vcm ibias vdd 0 tia"
+AC_FIGURES = ["rf_ohm", "zt_db", "zt_err_pct", "bw_mhz", "zin_ohm"]
 
 
 def main():
@@ -74,20 +75,23 @@ def main():
     if ac.count(TRANSISTOR_INSTANCE) != 1:
         sys.exit("model_bench: benches/ac.sp has no single amplifier instance to replace")
     model_deck = ac.replace(TRANSISTOR_INSTANCE, MODEL_INSTANCE).replace("wrdata ac_zt.dat", "wrdata model_zt.dat")
+    model_deck = model_deck.replace(f"print {' '.join(AC_FIGURES)}", f"print {' '.join(AC_FIGURES)} > model_ac.txt")
     model_deck = model_deck.replace(".control", f".control\npre_osdi {osdi}", 1)
-    simulate(folder, "ac_model", header, leaves + [str(folder / "tia_fit.spice")], model_deck, "model_zt.dat")
+    simulate(folder, "ac_model", header, leaves + [str(folder / "tia_fit.spice")], model_deck,
+             ["model_zt.dat", "model_ac.txt"])
     simulate(folder, "ac_transistors", header, top, ac, "ac_zt.dat")
 
     # compare at 10 MHz
     try:
         frequency, (zt_model,) = complex_columns(folder / "model_zt.dat", ["zt"])
         model_ohm = zt_magnitude(frequency, zt_model, FREQUENCY)
-        model_bandwidth = bandwidth(frequency, zt_model)
+        model_ac = read_prints(folder / "model_ac.txt", AC_FIGURES)
         frequency, (zt_transistors,) = complex_columns(folder / "ac_zt.dat", ["zt"])
         transistor_ohm = zt_magnitude(frequency, zt_transistors, FREQUENCY)
     except (RecordError, FitError) as error:
         sys.exit(f"model_bench: {error}")
-    print(f"bw_model_mhz = {model_bandwidth / 1e6:.6g}")
+    for name, figure in (("zt_err_pct", "zt_err_model_pct"), ("bw_mhz", "bw_model_mhz"), ("zin_ohm", "zin_model_ohm")):
+        print(f"{figure} = {model_ac[name]:.6g}")
     print(f"zt10m_model_ohm = {model_ohm:.6g}")
     print(f"zt10m_transistors_ohm = {transistor_ohm:.6g}")
     print(f"err_db = {error_db(model_ohm, transistor_ohm):.6g}")

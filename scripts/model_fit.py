@@ -201,23 +201,6 @@ def zt_magnitude(frequency, zt, at):
     return float(numpy.exp(numpy.interp(numpy.log(at), numpy.log(frequency), numpy.log(magnitude))))
 
 
-def bandwidth(frequency, zt, reference=100e3):
-    """The first frequency above the reference at which |Zt| has fallen 3 dB below its value there."""
-    frequency = numpy.asarray(frequency, dtype=float)
-    level = 20 * numpy.log10(numpy.abs(numpy.asarray(zt)))
-    if len(frequency) < 2 or numpy.any(numpy.diff(frequency) <= 0) or not numpy.all(numpy.isfinite(level)):
-        raise FitError("frequencies do not rise, or a non-finite transimpedance")
-    if not frequency[0] <= reference < frequency[-1]:
-        raise FitError(f"reference {reference:g} Hz lies outside the record")
-    cut = numpy.interp(numpy.log(reference), numpy.log(frequency), level) - 3
-    above = numpy.nonzero((frequency > reference) & (level < cut))[0]
-    if not len(above):
-        raise FitError("|Zt| does not fall 3 dB within the record")
-    k = above[0]
-    share = (level[k - 1] - cut) / (level[k - 1] - level[k])
-    return float(numpy.exp(numpy.log(frequency[k - 1]) + share * numpy.log(frequency[k] / frequency[k - 1])))
-
-
 def error_db(model_ohm, transistor_ohm):
     """The model's |Zt| less the transistors', in dB."""
     if model_ohm <= 0 or transistor_ohm <= 0:
