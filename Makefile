@@ -6,7 +6,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCHES := ac loop ealoop cmloop noise thd idle iq
 SIM := build/signoff/tia.sim
 
-.PHONY: all typical plots test model signoff gmid budget headroom outblock layout layout-png signoff-out rules crossings iqdesign clean
+.PHONY: all typical plots test model signoff gmid budget headroom outblock layout layout-png signoff-out rules crossings iqdesign sweeps clean
 
 # main job: every bench at typical, then the plots
 all: typical plots
@@ -77,6 +77,14 @@ iqdesign:
 	$(SIGNOFF) sim $(CONFIG) iq --corner ff_hot --at vdd=1.32 --samples 30; high=$$?; \
 	$(SIGNOFF) sim $(CONFIG) iq --corner ss_cold --at vdd=1.08 --samples 30; low=$$?; \
 	exit $$((high || low))
+
+# run once, outside CI: long records on the behavioural model, THD against amplitude and Zt
+# from 1 kHz to 1 GHz at every corner, each on the card fitted at that corner; the fit runs
+# first, and the figures go to doc/sweeps.md, doc/thd_amplitude.png and doc/model_zt.png
+sweeps: layout model
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) -j 2 --out build/sweeps/fit; fit=$$?; \
+	$(PYTHON) scripts/sweeps.py build/sweeps/fit build/sweeps --doc doc; sweeps=$$?; \
+	exit $$((fit || sweeps))
 
 clean:
 	rm -rf build

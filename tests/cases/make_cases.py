@@ -54,6 +54,17 @@ def iq_record(final, settle=None):
     return table(["time", "i_vddo"], time, current)
 
 
+def zt_record(frequency, rf=2000.0, pole=20e6):
+    """Closed-loop Zt of a single pole, inverting as the ac bench's, as frequency zt zt."""
+    zt = -rf / (1 + 1j * frequency / pole)
+    return table(["frequency", "zt", "zt"], frequency, zt.real, zt.imag)
+
+
+def card(values):
+    """Lines of a fitted model card with these parameter lines."""
+    return ["* tia_fit: a test card", ".model tia_fit tia_model"] + [f"+ {line}" for line in values]
+
+
 def main():
     # write THD records, h2 at -40 dBc, h3 at -50 dBc, h11 outside the sum
     distorted = thd_record({1: -VREF, 2: VREF * 1e-2, 3: VREF * 10 ** -2.5, 11: VREF * 10 ** -1.5})
@@ -100,6 +111,19 @@ def main():
     }
     for folder, record in iq_cases.items():
         write(folder, "iq.dat", record)
+    # write sweep records: Zt of a 20 MHz pole from 1 kHz to 1 GHz at 40 points a decade
+    frequency = numpy.logspace(3, 9, 241)
+    pole = zt_record(frequency)
+    write("sweeps_zt", "ac_zt.dat", pole)
+    write("sweeps_zt_flat", "ac_zt.dat", zt_record(frequency, pole=10e9))
+    write("sweeps_zt_short", "ac_zt.dat", zt_record(frequency[:121]))
+    write("sweeps_zt_garbled", "ac_zt.dat", pole[:60] + [pole[60].replace("e", "x", 1)] + pole[61:])
+    magnitude = numpy.abs(2000.0 / (1 + 1j * frequency / 20e6))
+    write("sweeps_zt_columns", "ac_zt.dat", table(["frequency", "zt"], frequency, magnitude))
+    # write fitted model cards
+    write("sweeps_card", "tia_fit.spice", card(["rf=2178.5044", "cf=3.3e-12", "rfx=1"]))
+    write("sweeps_card_twice", "tia_fit.spice", card(["rf=2000", "cf=3e-12", "rf=2100"]))
+    write("sweeps_card_garbled", "tia_fit.spice", card(["rf=2k0", "cf=3e-12"]))
 
 
 if __name__ == "__main__":

@@ -76,7 +76,10 @@ and sigma come from the mismatch run named above. The main curves at typical are
 Outside CI, recorded: the crossings of the specification's ranges (`make crossings`,
 `doc/crossings.md`: every row holds there, tia_out extracted), and the Iq design runs over
 the 30 seeds at the extreme corners (`make iqdesign`), which leave the window
-(`signoff/pending`, iq_room). Open items, with their figures and reasons, are listed in
+(`signoff/pending`, iq_room), and the long records on the behavioural model (`make sweeps`,
+`doc/sweeps.md`, `doc/thd_amplitude.png`, `doc/model_zt.png`: THD against output amplitude
+and Zt from 1 kHz to 1 GHz at every corner, on the card fitted at each corner; model
+figures, not sign-off ones). Open items, with their figures and reasons, are listed in
 `signoff/pending`, which CI prints. Design failures and their fixes are in `doc/failures.md`,
 the design review and its closure in `doc/design_review.rst` and `doc/review.md`.
 
@@ -130,8 +133,8 @@ and `make headroom` and `make outblock` run the design benches at every corner.
 |---|---|
 | cells/ | one block a file: tia_bias, tia_inp, tia_out, tia_cmfb, tia_fb (leaves), tia (top) |
 | benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq; design benches headroom, gain, noisesplit, outblock; crossings.toml, the crossing corners |
-| scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py), the iq command bench, the own layout rule check (layout_rules.py), gm/ID tables, error budget, plots |
+| scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py), the iq and model command benches, the long records on the model (sweeps.py), the own layout rule check (layout_rules.py), gm/ID tables, error budget, plots |
 | tests/ | pytest cases of the measurement code and the bench wiring; inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | tia_out.py, the drawing of the output stage; plot.py, a picture of a GDS |
 | signoff/ | tia.toml (the sign-off configuration), tia_out.toml (the drawn output stage alone), the locked limits and the pending list |
-| doc/ | plots and the layout picture, design review (design_review.rst) and its closure (review.md), design failures (failures.md), the crossings (crossings.md) |
+| doc/ | plots and the layout picture, design review (design_review.rst) and its closure (review.md), design failures (failures.md), the crossings (crossings.md), the long records on the model (sweeps.md) |
