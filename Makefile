@@ -6,7 +6,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCHES := ac loop ealoop cmloop noise thd idle iq
 SIM := build/signoff/tia.sim
 
-.PHONY: all typical plots test model signoff gmid budget headroom outblock layout layout-png signoff-out rules crossings iqdesign sweeps clean
+.PHONY: all typical plots test model schematic signoff gmid budget headroom outblock layout layout-png signoff-out rules crossings iqdesign sweeps clean
 
 # main job: every bench at typical, then the plots
 all: typical plots
@@ -36,6 +36,11 @@ test: layout model
 
 signoff: layout model
 	$(SIGNOFF) run $(CONFIG)
+
+# the datasheet's schematic column: every row's bench with tia_out from its schematic too,
+# at the five corners, without mismatch
+schematic: model
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --schematic --samples 0 -j 4 --out $(SIM).schematic
 
 # the drawn output stage (gdstk and klayout from pip), always redrawn from its script;
 # its picture for the docs, and its own sign-off (DRC, LVS, the iq row on the extracted block)

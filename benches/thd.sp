@@ -9,7 +9,7 @@ vcm vcmsrc 0 pwl(0 0 1u 0.4)
 rcm vcmsrc vcm 1k noisy=0
 
 * mixer model, 200 ohm and 20 pF per side, Norton current from inn to inp
-* 125 uA peak is Id = 250 uA, so 0.5 V peak across 2 kohm of Vod; starts at 4 us
+* the peak is set in the control block from the feedback resistance; starts at 4 us
 iin inn inp dc 0 sin(0 {ipeak} {fsig} 4u 0 0)
 rsp inp mid 200 noisy=0
 rsn inn mid 200 noisy=0
@@ -33,6 +33,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* drive 1.0 Vpp differential at this corner's feedback resistance: a floating source of
+* peak I gives Id = 2 I, so I = 0.25 V / Rf
+let vpeak = 0.5
+op
+let ipeak_a = vpeak/(2*abs(1/i(vfa)))
+set ipeak_value = $&ipeak_a
+alterparam ipeak = $ipeak_value
+reset
+
 * record four whole periods after six microseconds, one step short of the last
 tran 2n 9.998u 6u 2n
 meas tran ifa avg i(vfa) from=6u to=9.998u
@@ -45,7 +54,7 @@ wrdata thd_vod.dat vod
 * reference: Norton current Id times the feedback resistance
 let f0 = 1e6
 let periods = 4
-let vref = 2*125e-6*$rf_value
+let vref = 2*$ipeak_value*$rf_value
 print f0 periods vref > thd_ref.txt
 .endc
 .end

@@ -4,6 +4,8 @@ from scipy.optimize import least_squares
 
 # the band that the fits weigh: the loop's crossover region around the 10 MHz comparison
 BAND = (1e6, 100e6)
+# the clip is fitted up to this compression of the output stage's source
+KNEE = 0.1
 
 
 class FitError(Exception):
@@ -160,7 +162,9 @@ def fit_clip(sweep, vpinp, vpinn, ioutp, ioutn, gain, rout):
 
     The sweep is each input's step from its quiescent level, upward on the p side and
     downward on the n side. Each output's source (the pin plus rout times its current) is
-    taken from its level at zero, and the rise and the fall are fitted apart.
+    taken from its level at zero, and the rise and the fall are fitted apart, each up to
+    where the source has fallen KNEE below the linear drive: the knee is what sets the
+    distortion, while beyond it the stage's tail still rises where the model levels off.
     """
     sweep = numpy.asarray(sweep, dtype=float)
     if len(sweep) < 20 or numpy.any(numpy.diff(sweep) <= 0) or sweep[0] >= 0 or sweep[-1] <= 0:
@@ -174,12 +178,18 @@ def fit_clip(sweep, vpinp, vpinn, ioutp, ioutn, gain, rout):
         swing.append(source - float(numpy.interp(0.0, sweep, source)))
     drive, swing = numpy.concatenate(drive), numpy.concatenate(swing)
 
-    # fit the rise and the fall
+    # fit the rise and the fall, each to its knee
     fitted = {}
     for name, side in (("up", drive > 0), ("down", drive < 0)):
         u, target = numpy.abs(drive[side]), numpy.abs(swing[side])
         if target.max() <= 0 or numpy.any(swing[side] * drive[side] < 0):
             raise FitError(f"the output does not follow the input on the {name} side")
+        if not numpy.any(target < (1 - KNEE) * u):
+            raise FitError(f"the sweep does not reach the clip on the {name} side")
+        keep = target >= (1 - KNEE) * u
+        if keep.sum() < 10:
+            raise FitError(f"{keep.sum()} points below the knee on the {name} side, 10 needed")
+        u, target = u[keep], target[keep]
         result = least_squares(lambda p: clip_shape(u, p[0], p[1]) - target, [target.max(), 3.0],
                                bounds=([1e-3, 1.0], [10.0, 50.0]))
         if not result.success:

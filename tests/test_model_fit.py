@@ -165,3 +165,10 @@ def test_card_lists_every_parameter():
     card = model_card("tia_fit", {"rf": 2000.5, "gm1": 0.0123})
     assert ".model tia_fit tia_model" in card
     assert "+ rf=2000.5" in card and "+ gm1=0.0123" in card
+
+
+def test_clip_sweep_short_of_the_knee_fails():
+    print("a clip sweep that stays linear")
+    sweep, pinp, pinn, ioutp, ioutn = clip_records(4.8, 141.0, 5.0, 8.0, 5.0, 8.0)
+    with pytest.raises(FitError, match="does not reach the clip"):
+        fit_clip(sweep, pinp, pinn, ioutp, ioutn, 4.8, 141.0)

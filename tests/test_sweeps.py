@@ -77,27 +77,10 @@ def test_zt_refused(case, reason):
         sweeps.read_zt(CASES / case)
 
 
-def test_card_value():
-    assert sweeps.card_value(CASES / "sweeps_card/tia_fit.spice", "rf") == 2178.5044
-    assert sweeps.card_value(CASES / "sweeps_card/tia_fit.spice", "cf") == 3.3e-12
-
-
-@pytest.mark.parametrize("case, name, reason", [
-    ("sweeps_card_twice", "rf", "given 2 times"),
-    ("sweeps_card_garbled", "rf", "not a number"),
-    ("sweeps_card", "rout", "given 0 times"),
-    ("no_such_run", "rf", "missing file"),
-])
-def test_card_refused(case, name, reason):
-    with pytest.raises(RecordError, match=reason):
-        sweeps.card_value(CASES / case / "tia_fit.spice", name)
-
-
 def test_thd_deck_drives_for_the_amplitude():
-    # 1.4 Vpp across 2500 ohm is 140 uA peak, in the source and in the reference
-    body = sweeps.thd_body(OSDI, 1.4, 2500)
-    assert "ipeak=0.00014\n" in body and "let vref = 2*0.00014*$rf_value" in body
-    assert "125u" not in body and "125e-6" not in body
+    # 1.4 Vpp differential is 0.7 V peak, which the bench turns into its drive
+    body = sweeps.thd_body(OSDI, 1.4)
+    assert "let vpeak = 0.7\n" in body and "let vpeak = 0.5" not in body
     assert sweeps.MODEL_INSTANCE in body and sweeps.TRANSISTOR_INSTANCE not in body
     assert body.index(".control\npre_osdi /build/model/tia.osdi") < body.index("tran ")
 
@@ -132,12 +115,10 @@ def test_thd_table_and_misses():
     assert sweeps.misses(thd_results({("tt", 1.0): -50.0}), corners=("tt",)) == []
 
 
-def test_zt_and_rf_tables():
+def test_zt_table():
     zt = {"tt": (None, None, {"zt100k": 1993.77, "zt10m": 1843.04, "bw": 22.0226e6})}
     lines = sweeps.zt_table(zt, corners=("tt", "ff_cold"))
     assert lines[2:] == ["| tt | 1993.8 | 1843.0 | 22.02 |", "| ff_cold | failed | failed | failed |"]
-    # 4 x 125 uA x 2238.1 ohm
-    assert sweeps.rf_table({"ss_hot": 2238.1}, corners=("ss_hot",))[2] == "| ss_hot | 2238.1 | 1.119 |"
 
 
 DIVIDER = "v1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nwrdata b.dat v(b)\n.endc"

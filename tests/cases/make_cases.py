@@ -60,11 +60,6 @@ def zt_record(frequency, rf=2000.0, pole=20e6):
     return table(["frequency", "zt", "zt"], frequency, zt.real, zt.imag)
 
 
-def card(values):
-    """Lines of a fitted model card with these parameter lines."""
-    return ["* tia_fit: a test card", ".model tia_fit tia_model"] + [f"+ {line}" for line in values]
-
-
 def main():
     # write THD records, h2 at -40 dBc, h3 at -50 dBc, h11 outside the sum
     distorted = thd_record({1: -VREF, 2: VREF * 1e-2, 3: VREF * 10 ** -2.5, 11: VREF * 10 ** -1.5})
@@ -121,9 +116,6 @@ def main():
     magnitude = numpy.abs(2000.0 / (1 + 1j * frequency / 20e6))
     write("sweeps_zt_columns", "ac_zt.dat", table(["frequency", "zt"], frequency, magnitude))
     # write fitted model cards
-    write("sweeps_card", "tia_fit.spice", card(["rf=2178.5044", "cf=3.3e-12", "rfx=1"]))
-    write("sweeps_card_twice", "tia_fit.spice", card(["rf=2000", "cf=3e-12", "rf=2100"]))
-    write("sweeps_card_garbled", "tia_fit.spice", card(["rf=2k0", "cf=3e-12"]))
 
 
 if __name__ == "__main__":

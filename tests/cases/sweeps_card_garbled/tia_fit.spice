@@ -1,4 +1,0 @@
-* tia_fit: a test card
-.model tia_fit tia_model
-+ rf=2k0
-+ cf=3e-12

@@ -13,28 +13,19 @@ benches' own source and load, in one folder a run under build/sweeps/.
 ## THD against output amplitude, 1 MHz
 
 THD (dB) of harmonics 2 to 10 by scripts/thd.py on the thd bench's coherent record
-(four periods). The thd bench drives 125 uA peak, 1.0 Vpp across 2 kohm; here the peak
-current is Vpp / (4 Rf), with Rf the corner's fitted feedback resistance, so each column
-is a differential output amplitude (the fundamental's measured Vpp is in the second
-table). The thd bench's fixed drive gives, across the corner's Rf:
-
-| corner | Rf fitted (ohm) | thd bench's 125 uA peak gives (Vpp) |
-|---|---|---|
-| tt | 2000.5 | 1.000 |
-| ss_cold | 2178.5 | 1.089 |
-| ss_hot | 2238.1 | 1.119 |
-| ff_cold | 1789.2 | 0.895 |
-| ff_hot | 1837.0 | 0.918 |
+(four periods). The thd bench sets its drive from the feedback resistance that it
+measures, for 1.0 Vpp differential; here its target is each column's amplitude (the
+fundamental's measured Vpp is in the second table).
 
 THD (dB):
 
 | corner | 0.1 Vpp | 0.2 Vpp | 0.4 Vpp | 0.6 Vpp | 0.8 Vpp | 1.0 Vpp | 1.2 Vpp | 1.4 Vpp |
 |---|---|---|---|---|---|---|---|---|
-| tt | -126.1 | -108.9 | -91.6 | -81.1 | -72.8 | -65.2 | -57.7 | -50.2 |
-| ss_cold | -141.8 | -120.7 | -99.6 | -87.0 | -77.5 | -69.1 | -60.8 | -52.2 |
-| ss_hot | -142.7 | -118.8 | -94.1 | -78.9 | -67.6 | -58.3 | -50.3 | -42.9 |
-| ff_cold | -126.9 | -110.5 | -94.2 | -84.5 | -77.2 | -70.6 | -63.6 | -55.8 |
-| ff_hot | -126.3 | -108.7 | -90.3 | -78.6 | -69.3 | -61.3 | -54.0 | -47.3 |
+| tt | -156.7 | -150.6 | -136.8 | -110.2 | -91.2 | -76.4 | -63.9 | -52.7 |
+| ss_cold | -160.4 | -149.2 | -148.5 | -120.1 | -99.0 | -82.1 | -68.0 | -55.2 |
+| ss_hot | -155.9 | -143.1 | -108.7 | -88.3 | -73.8 | -62.4 | -52.8 | -43.8 |
+| ff_cold | -154.1 | -154.8 | -151.6 | -123.8 | -102.9 | -86.3 | -72.2 | -59.5 |
+| ff_hot | -156.4 | -149.8 | -114.3 | -93.5 | -78.7 | -67.0 | -57.2 | -48.2 |
 
 Measured Vpp of the fundamental:
 
