@@ -168,3 +168,20 @@ whole turn below 10 MHz, and the readout unwrapped it into a margin of 409 deg, 
 have passed any row. A margin outside -180 to 180 deg now fails the readout with the
 crossover named (scripts/phase_margin.py, tests/test_phase_margin.py); every loop of the
 amplifier reads as before.
+
+## THD measured off 1.0 Vpp at the passive corners
+The thd bench drove a fixed 125 uA peak, which is 1.0 Vpp differential only across 2 kohm.
+Across each corner's feedback resistance (1789 to 2238 ohm) it gave 0.89 Vpp at the fast
+corners and 1.12 Vpp at the slow ones, so ss_hot read -56.4 dB at 1.12 Vpp. The bench now
+measures Rf in an operating point and sets the drive for 1.0 Vpp before the transient.
+With tia_out extracted and no mismatch (`signoff sim signoff/tia.toml thd --samples 0`):
+-79.5 dB at tt, -87.6 at ss_cold, -63.6 at ss_hot, -88.9 at ff_cold, -67.9 at ff_hot.
+
+## A model clip too soft for THD
+The model's clip was first a tanh, whose fit over the DC sweep of the output stages (plus
+and minus 1 V of drive) left the swing limit above vdd. A limiter of fitted order, still
+fitted over the whole sweep, followed the deep clip and let the knee start early: the model
+gave -65.2 dB at tt and 1.0 Vpp against -79.4 dB on the transistors. The source behind rout is linear to within 1 mV up to 0.3 V either way,
+then bends sharply. The clip is now fitted on each side only up to where the source has
+fallen 10 % below the linear drive. That gives order 6 to 9 and -76.4 dB at tt on the model
+(`make sweeps`), while the 10 MHz comparison is unchanged.
