@@ -90,7 +90,8 @@ def main():
         transistor_ohm = zt_magnitude(frequency, zt_transistors, FREQUENCY)
     except (RecordError, FitError) as error:
         sys.exit(f"model_bench: {error}")
-    for name, figure in (("zt_err_pct", "zt_err_model_pct"), ("bw_mhz", "bw_model_mhz"), ("zin_ohm", "zin_model_ohm")):
+    for name, figure in (("zt_db", "zt_model_db"), ("zt_err_pct", "zt_err_model_pct"), ("bw_mhz", "bw_model_mhz"),
+                         ("zin_ohm", "zin_model_ohm")):
         print(f"{figure} = {model_ac[name]:.6g}")
     print(f"zt10m_model_ohm = {model_ohm:.6g}")
     print(f"zt10m_transistors_ohm = {transistor_ohm:.6g}")

@@ -26,64 +26,82 @@ cap_cmim capacitors.
 ## Results
 
 Every row of the specification as locked, and the project's own rows, from
-`signoff run signoff/tia.toml` on 2026-12-25: the whole sign-off at five corners, with 30
-fixed-seed mismatch samples at tt for the mismatch rows. View: **extracted** means tia_out from
-its drawing (`layout/tia_out.py`, extracted by signoff) with the other four blocks from their
-schematics, which is how every row of that run is simulated; signoff's own table prints "on the
-schematic" for these rows, since four of the five blocks are schematics, while the netlist it
-simulates for tia_out is the extracted one (build/signoff/tia/netlists/tia_out.spice). The
-worst corner is the one that comes closest to the limit.
+`signoff run signoff/tia.toml` on 2026-12-25, which ends SIGNOFF PASS: the whole sign-off at
+five corners, with 30 fixed-seed mismatch samples at tt for the mismatch rows. The
+**extracted** column is tia_out from its drawing (`layout/tia_out.py`, extracted by signoff)
+with the other four blocks from their schematics, which is how every row of that run is
+simulated; signoff's own table prints "on the schematic" for these rows, since four of the
+five blocks are schematics, while the netlist it simulates for tia_out is the extracted one
+(build/signoff/tia/netlists/tia_out.spice). The **model** column is the Verilog-A model
+(model/tia.va) with its parameters fitted to block simulations at each corner in the same
+run, and `make sweeps` for THD (doc/sweeps.md). Figures are tt / worst (corner); a dash means
+that the model does not give the figure, for the reason in doc/datasheet.md. The datasheet
+also gives the schematic view of every row (`make schematic`).
 
-| row | limit | tt | worst (corner) | view | run | status |
-|---|---|---|---|---|---|---|
-| zt: transimpedance error at 100 kHz | within ±1 % | -0.34 % | -0.54 % (ss_hot) | extracted | signoff run tia.toml | met |
-| bw: -3 dB bandwidth | ≥ 10 MHz | 21.8 MHz | 13.5 MHz (ss_hot) | extracted | signoff run tia.toml | met |
-| pm: main-loop phase margin | ≥ 50 deg | 68.6 deg | 61.1 deg (ff_hot) | extracted | signoff run tia.toml | met |
-| iq: output-stage Iq, 1.08 / 1.32 V | 130 to 270 uA | 189.5 / 207.0 uA | 241.2 uA (ff_hot, 1.32 V) | extracted | signoff run tia.toml | met |
-| iq_mismatch: Iq over 30 samples at tt | 130 to 270 uA | 154.0 to 254.1 uA | 254.1 uA | extracted | signoff run tia.toml | met |
-| thd: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -79.4 dB | -56.4 dB (ss_hot) | extracted | signoff run tia.toml | met |
-| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 pA/rtHz | 17.3 pA/rtHz (ss_hot) | extracted | signoff run tia.toml | met |
-| power: supply power at typical | ≤ 3.6 mW | 3.46 mW | tt only | extracted | signoff run tia.toml | met |
-| thd_typ (stretch): THD at typical | ≤ -60 dB | -79.4 dB | tt only | extracted | signoff run tia.toml | met |
-| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.7 ohm | 26.6 ohm (ss_hot) | extracted | signoff run tia.toml | met |
-| function_typ: transimpedance at tt | 65.8 to 66.2 dBohm | 65.99 dBohm | tt only | extracted | signoff run tia.toml | met |
-| function: fundamental against Id·Rf | within ±3 % | -0.42 % | -0.79 % (ss_hot) | extracted | signoff run tia.toml | met |
-| vocm: output common mode | within ±20 mV | -2.4 mV | -3.7 mV (ss_hot) | extracted | signoff run tia.toml | met |
-| ea_pm_idle: local loops at idle | ≥ 45 deg | 62.3 deg | 54.2 deg (ff_cold) | extracted | signoff run tia.toml | met |
-| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 62.4 deg | 55.3 deg (ff_cold) | extracted | signoff run tia.toml | met |
-| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 61.1 deg | 52.6 deg (ff_cold) | extracted | signoff run tia.toml | met |
-| cm_pm: common-mode loop | ≥ 45 deg | 85.0 deg | 81.2 deg (ff_cold) | extracted | signoff run tia.toml | met |
-| model: Verilog-A against transistors at 10 MHz | within ±0.5 dB | none | none | model | none | pending: no model yet |
-| iq of tia_out alone, 1.08 / 1.32 V (tia_out.limits) | 130 to 270 uA | 189.5 / 207.0 uA | 241.2 uA (ff_hot, 1.32 V) | extracted | signoff run tia_out.toml | met |
+| row | limit | extracted | model | status |
+|---|---|---|---|---|
+| zt: transimpedance error at 100 kHz | within ±1 % | -0.34 / -0.54 % (ss_hot) | -0.34 / -0.54 % (ss_hot) | met |
+| bw: -3 dB bandwidth | ≥ 10 MHz | 21.8 / 13.5 MHz (ss_hot) | 22.0 / 13.5 MHz (ss_hot) | met |
+| pm: main-loop phase margin | ≥ 50 deg | 68.6 / 61.1 deg (ff_hot) | - | met |
+| iq: output-stage Iq, 1.08 / 1.32 V | 130 to 270 uA | 189.5 / 207.0 uA, 159.4 to 241.2 uA | - | met |
+| iq_mismatch: Iq over 30 samples at tt | 130 to 270 uA | 154.0 to 254.1 uA | - | met |
+| thd: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -79.5 / -63.6 dB (ss_hot) | -76.4 / -62.4 dB (ss_hot) | met |
+| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 / 17.3 pA/rtHz (ss_hot) | - | met |
+| power: supply power at typical | ≤ 3.6 mW | 3.46 mW | 3.46 mW | met |
+| thd_typ (stretch): THD at typical | ≤ -60 dB | -79.5 dB | -76.4 dB | met |
+| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.7 / 26.6 ohm (ss_hot) | 14.7 / 26.5 ohm (ss_hot) | met |
+| function_typ: transimpedance at tt | 65.8 to 66.2 dBohm | 65.99 dBohm | 65.99 dBohm | met |
+| function: fundamental against Id·Rf | within ±3 % | -0.42 / -0.79 % (ss_hot) | -0.4 / -0.8 % (ss_hot) | met |
+| vocm: output common mode | within ±20 mV | -2.4 / -3.7 mV (ss_hot) | - | met |
+| ea_pm_idle: local loops at idle | ≥ 45 deg | 62.3 / 54.2 deg (ff_cold) | - | met |
+| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 62.4 / 55.3 deg (ff_cold) | - | met |
+| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 61.1 / 52.6 deg (ff_cold) | - | met |
+| cm_pm: common-mode loop | ≥ 45 deg | 85.0 / 81.2 deg (ff_cold) | - | met |
+| model: model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | +0.017 / +0.021 dB (ff_hot) | (the comparison) | met |
+| iq of tia_out alone, 1.08 / 1.32 V (tia_out.limits) | 130 to 270 uA | 189.5 / 207.0 uA, 241.2 uA (ff_hot, 1.32 V) | - | met (signoff run tia_out.toml) |
 
 The project's own rows, in the same run:
 
-| row | limit | figure | view | status |
+| row | limit | extracted | model | status |
 |---|---|---|---|---|
-| iq_ratio: Iq over its mismatch-free typical value (198.7 uA), corners and supplies | 0.65 to 1.35 | 0.80 to 1.21 | extracted | met |
-| iq_ratio_mismatch: the same over 30 samples at tt | 0.65 to 1.35 | 0.78 to 1.28 | extracted | met |
-| thd_mismatch: THD, every one of 30 samples at tt | ≤ -50 dB | -82.0 to -75.7 dB | extracted | met |
-| vocm_mismatch: output common mode, every one of 30 samples at tt | within ±20 mV | -7.4 to +3.1 mV | extracted | met |
-| offset_mean (printed): untrimmed differential output offset, mean of 30 samples | stretch ±5 mV | -0.38 mV | extracted | printed |
-| offset_sigma (printed): the same, sigma of 30 samples | stretch ≤ 5 mV | 2.87 mV | extracted | printed |
+| iq_ratio: Iq over its mismatch-free typical value (198.7 uA), corners and supplies | 0.65 to 1.35 | 0.80 to 1.21 | - | met |
+| iq_ratio_mismatch: the same over 30 samples at tt | 0.65 to 1.35 | 0.78 to 1.28 | - | met |
+| thd_mismatch: THD, every one of 30 samples at tt | ≤ -50 dB | -82.4 to -75.8 dB | - | met |
+| vocm_mismatch: output common mode, every one of 30 samples at tt | within ±20 mV | -7.4 to +3.1 mV | - | met |
+| offset_mean (printed): untrimmed differential output offset, mean of 30 samples | stretch ±5 mV | -0.38 mV | - | printed |
+| offset_sigma (printed): the same, sigma of 30 samples | stretch ≤ 5 mV | 2.87 mV | - | printed |
+| model_bw: the model's -3 dB bandwidth | ≥ 10 MHz | (model figure) | 22.0 / 13.5 MHz (ss_hot) | met |
 
 The specification's Iq limit is relative to the typical value; the lock holds it as 130 to
 270 uA, which is that only at 200 uA, so iq_ratio holds the ratio itself. The noise comes
 from `.noise`, with the source and load resistors noiseless. The offset is untrimmed; its mean
-and sigma come from the mismatch run named above. The datasheet curves at the five
-corners, tia_out extracted (`make plots`), are `doc/zt.png`, `doc/loop_gain.png`,
-`doc/noise.png` and, at tt over temperature, `doc/iq_temp.png`, listed in `doc/curves.md`; the
-layout is `doc/tia_out_layout.png`.
+and sigma come from the mismatch run named above. The datasheet, doc/datasheet.md, gives the
+pins, the operating conditions, every row in all three views and the main curves
+(`make plots` for the transistor curves, `make sweeps` for the model's, `make layout-png` for
+the layout).
 
 Outside CI, recorded: the crossings of the specification's ranges (`make crossings`,
-`doc/crossings.md`: every row holds there, tia_out extracted), and the Iq design runs over
-the 30 seeds at the extreme corners (`make iqdesign`), which leave the window
-(`signoff/pending`, iq_room), and the long records on the behavioural model (`make sweeps`,
-`doc/sweeps.md`, `doc/thd_amplitude.png`, `doc/model_zt.png`: THD against output amplitude
-and Zt from 1 kHz to 1 GHz at every corner, on the card fitted at each corner; model
-figures, not sign-off ones). Open items, with their figures and reasons, are listed in
-`signoff/pending`, which CI prints. Design failures and their fixes are in `doc/failures.md`,
-the design review and its closure in `doc/design_review.rst` and `doc/review.md`.
+`doc/crossings.md`: every row holds there, tia_out extracted), the Iq design runs over the 30
+seeds at the extreme corners (`make iqdesign`), which leave the window (`signoff/pending`,
+iq_room), and the long records on the model (`make sweeps`, doc/sweeps.md). Open items, with
+their figures and reasons, are listed in `signoff/pending`, which CI prints. Design failures
+and their fixes are in `doc/failures.md`, the design review and its closure in
+`doc/design_review.rst` and `doc/review.md`.
+
+## Model
+
+`model/tia.va` is a continuous-time Verilog-A model of the whole amplifier with the top
+cell's pins, compiled by OpenVAF (`make model`, into build/model/tia.osdi) and loaded by
+ngspice as OSDI. Its parameters (stage 1's transconductance, poles and output network, the
+output stage's closed gain, pole, output impedance and soft clip, the feedback network) come
+from block simulations at the same corner, which the command bench `model`
+(scripts/model_bench.py, scripts/model_fit.py) runs inside every sign-off; the bench then
+compares the model's |Zt| at 10 MHz with the transistors' in the ac bench's source and load.
+The planted fault tests/faults/shared_cc.patch (each compensation capacitor drawn at the size
+of one shared capacitor) moves the model's bandwidth under 10 MHz at ss_hot, where the
+model_bw row catches it; tests/faults/narrow_rf.patch (a circuit fault caught by the
+function_typ row) and the layout fault of signoff/tia_out.toml stay. The amplifier has no
+digital part, so it has no Icarus bench and goes through no OpenROAD flow.
 
 ## Layout
 
@@ -108,7 +126,7 @@ rules (`scripts/layout_rules.py`) on the drawn block; it passes there, and `make
 
 You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2 with its ngspice models
 and OSDI libraries), GNU make, Python 3 with numpy, scipy, matplotlib, pytest, gdstk and
-klayout, KLayout and netgen (signoff's DRC and LVS), and the
+klayout, KLayout and netgen (signoff's DRC and LVS), OpenVAF (the model), and the
 `signoff` command, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -127,7 +145,8 @@ make test
 
 While designing, one bench at one corner is `signoff sim signoff/tia.toml BENCH --corner tt`.
 `make gmid` writes the gm/ID tables, `make budget` prints the error budget (on the schematic),
-and `make headroom` and `make outblock` run the design benches at every corner.
+`make headroom` and `make outblock` run the design benches at every corner, `make sweeps` the
+long records on the model, and `make schematic` every row with all blocks from their schematics.
 
 ## Tree
 

@@ -17,9 +17,9 @@ closed, and its figure. Runs, all of 2026-12-25:
 | ID | test or run | figure | state |
 |---|---|---|---|
 | DR1 | outblock, DC sweep of vi - x at Iq = 130 uA | peak device current 3.10 mA (ss_hot, sourcing) to 15.2 mA (ff_cold, sourcing), against the 0.39 mA that the load needs; 7.43 mA sourcing and 6.80 mA sinking at tt | closed |
-| DR2 | outblock: mu and T; budget: T at 100 kHz from ealoop | mu 4.72 (PMOS side) and 4.87 (NMOS side), T at 1 MHz 3.81 at tt; mu 3.82 / 3.86 and T 2.41 at ss_hot; 3.75 / 3.51 and T 2.68 at ff_hot; T 5.63 at ff_cold; closed stage 98 MHz at tt, 62 MHz at ss_hot (outblock); THD at ss_hot -56.4 dB against -79.4 dB at tt (sign-off run) | mu and T at 125 C stated: they cost 23 dB of THD at ss_hot, which stays 6.4 dB inside the limit |
+| DR2 | outblock: mu and T; budget: T at 100 kHz from ealoop | mu 4.72 (PMOS side) and 4.87 (NMOS side), T at 1 MHz 3.81 at tt; mu 3.82 / 3.86 and T 2.41 at ss_hot; 3.75 / 3.51 and T 2.68 at ff_hot; T 5.63 at ff_cold; closed stage 98 MHz at tt, 62 MHz at ss_hot (outblock); THD at ss_hot -63.6 dB against -79.5 dB at tt at 1.0 Vpp (sign-off run; -56.4 dB before the thd bench drove 1.0 Vpp at each corner's Rf, when ss_hot ran at 1.12 Vpp) | mu and T at 125 C stated: they cost 16 dB of THD at ss_hot, which stays 13.6 dB inside the limit |
 | DR3 | EA topology; ea_pm_source row (sign-off run) | both EAs have NMOS inputs at the 0.67 V interface; the NMOS-side EA is folded; ea_pm_source 55.3 deg at ff_cold | closed |
-| DR4 | budget: headroom table at five corners, both swing peaks; crossings; zt row | stage 1 folded; zt -0.54 % at ss_hot; stage-1 devices under 30 mV: PMOS cascodes xmd1/2 9 mV and top sources xmu1/2 24 mV at ss_hot, top sources 14 mV at x_ff_hot_low; A1 there 55.7 and 55.5 dB; the output NMOS leaves saturation at the low peak at every corner (-13 mV at tt, -90 mV at ss_hot), and at ss_hot the EA pairs reach -5 to -38 mV at one peak | stated in the headroom table; the cost is the THD at ss_hot (-56.4 dB) |
+| DR4 | budget: headroom table at five corners, both swing peaks; crossings; zt row | stage 1 folded; zt -0.54 % at ss_hot; stage-1 devices under 30 mV: PMOS cascodes xmd1/2 9 mV and top sources xmu1/2 24 mV at ss_hot, top sources 14 mV at x_ff_hot_low; A1 there 55.7 and 55.5 dB; the output NMOS leaves saturation at the low peak at every corner (-13 mV at tt, -90 mV at ss_hot), and at ss_hot the EA pairs reach -5 to -38 mV at one peak | stated in the headroom table; the cost is the THD at ss_hot (-63.6 dB at 1.0 Vpp) |
 | DR5 | bw and pm rows, sign-off run | bw 13.5 MHz at ss_hot with wcs passives; pm 61.1 deg at ff_hot, 62.6 deg at ff_cold | closed |
 | DR6 | iq, iq_mismatch, iq_ratio rows; budget Iq table; iqdesign | Iq 159.4 to 241.2 uA over corners and supplies, 154.0 to 254.1 uA over 30 samples at tt; typical 198.7 uA; hand 3-sigma sum 40 % against 30 %, led by EA offset times mu (12.4 % at 1 sigma; 30 samples give 11.7 % on the schematic) | rows met; hand budget and the extreme-corner design runs open (pending: iq_room) |
 | DR7 | ealoop bench, differential and common drive (sign-off run) | worse of the two modes 52.6 deg (ff_cold, sinking); vr's impedance rose about four times with the stage-1 rework (vr follows the output common mode by 0.66 V/V, schematic) | closed for stability; vr impedance open, rows unaffected |
@@ -34,7 +34,7 @@ closed, and its figure. Runs, all of 2026-12-25:
 | R3-4 | iq, iq_mismatch, iq_ratio rows (sign-off run); iqdesign; crossings | typical Iq 198.7 uA; the PMOS replica drain follows vr less one VGS, 0.32 to 0.43 V, as MP's drain sits at the output level; 241.2 uA at ff_hot 1.32 V (10.6 % of room); 30 samples: ff_hot 1.32 V 205.5 to 280.2 uA (1 over), ss_cold 1.08 V 111.5 to 224.4 uA (5 under), x_ss_cold_bcs 1.08 V 105.1 to 198.1 uA (8 under) | rows met; design runs recorded, out of the window at the extreme corners (pending: iq_room) |
 | R3-5 | pm and ea_pm rows on the extracted stage (sign-off run) | frozen for drawing at 52.5 deg (local, sinking) and 56.0 deg (main) at ff_cold on the schematic; with the reworked stage 1 and tia_out extracted: local 52.6 deg, main 62.6 deg at ff_cold | closed |
 | R3-6 | headroom table; budget gain table | A1 56.0 dB at idle and 55.7 at the high peak at ss_hot (gain bench); PMOS cascodes xmd1/2 at 9 mV and top sources at 24 mV at the high peak of ss_hot | A1 closed; headroom under 30 mV for four stage-1 devices at ss_hot, stated |
-| R3-7 | thd_mismatch, vocm_mismatch, offset_mean, offset_sigma rows (sign-off run) | THD -82.0 to -75.7 dB; vocm -7.4 to +3.1 mV; offset mean -0.38 mV, sigma 2.87 mV | closed |
+| R3-7 | thd_mismatch, vocm_mismatch, offset_mean, offset_sigma rows (sign-off run); the datasheet's offset figure | THD -82.4 to -75.8 dB at 1.0 Vpp; vocm -7.4 to +3.1 mV; offset mean -0.38 mV, sigma 2.87 mV, stated untrimmed in doc/datasheet.md with its run | closed |
 
 ## Open items
 
