@@ -11,8 +11,8 @@ SIM := build/signoff/tia.sim
 # main job: every bench at typical, then the plots
 all: typical plots
 
-typical:
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt
+typical: layout model
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --corner tt
 
 # datasheet curves, tia_out extracted, nominal (no mismatch samples), two runs at once: ac, loop
 # and noisespec at their rows' corners, the five (a --corner list would judge the tt-only

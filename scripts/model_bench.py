@@ -60,15 +60,17 @@ def main():
         frequency, (ia_a, ib_a) = complex_columns(folder / "fb_from_a.dat", ["ia", "ib"])
         _, (ia_b, ib_b) = complex_columns(folder / "fb_from_b.dat", ["ia", "ib"])
         feedback = fit_feedback(frequency, ia_a, ib_a, ia_b, ib_b)
-        idd = read_prints(folder / "stage1_op.txt", ["idd"])["idd"]
+        levels = read_prints(folder / "stage1_op.txt", ["idd", "ibias_v", "input_v", "output_v"])
     except (RecordError, FitError) as error:
         sys.exit(f"model_bench: {error}")
 
     # write the model card
-    parameters = {**feedback, **stage1, **output, **clip, "idd": idd}
+    parameters = {**feedback, **stage1, **output, **clip, "idd": levels["idd"]}
     (folder / "tia_fit.spice").write_text(model_card("tia_fit", parameters))
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
+    for name in ("ibias_v", "input_v", "output_v"):
+        print(f"{name} = {levels[name]:.6g}")
 
     # the model and the transistors in the ac bench
     ac = deck_body(ROOT / "benches/ac.sp")

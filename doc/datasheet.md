@@ -44,6 +44,10 @@ pin. The IP has no digital part, so no logic bench or digital flow belongs to it
 | vdd | supply | 1.08 to 1.32 V | 2.88 mA at tt, ibias included |
 | vss | ground | 0 V | ground and substrate |
 
+The levels and the supply current at tt are those of the model bench's stage-1 operating
+point (benches/model_stage1.sp, tia_out extracted, in `signoff run signoff/tia.toml`; the
+bench prints them as ibias_v, input_v, output_v and idd).
+
 ## Operating conditions
 
 | condition | value |
