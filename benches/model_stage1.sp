@@ -44,7 +44,8 @@ let idd = -i(vdd)
 let ibias_v = v(ibias)
 let input_v = (v(inp) + v(inn))/2
 let output_v = (v(outp) + v(outn))/2
-print idd ibias_v input_v output_v > stage1_op.txt
+let r_ibias = v(ibias)/@iib[dc]
+print idd ibias_v input_v output_v r_ibias > stage1_op.txt
 
 * drive the input: stage-1 gain and input admittance
 alter iin acmag=1

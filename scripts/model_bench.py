@@ -60,12 +60,12 @@ def main():
         frequency, (ia_a, ib_a) = complex_columns(folder / "fb_from_a.dat", ["ia", "ib"])
         _, (ia_b, ib_b) = complex_columns(folder / "fb_from_b.dat", ["ia", "ib"])
         feedback = fit_feedback(frequency, ia_a, ib_a, ia_b, ib_b)
-        levels = read_prints(folder / "stage1_op.txt", ["idd", "ibias_v", "input_v", "output_v"])
+        levels = read_prints(folder / "stage1_op.txt", ["idd", "ibias_v", "input_v", "output_v", "r_ibias"])
     except (RecordError, FitError) as error:
         sys.exit(f"model_bench: {error}")
 
     # write the model card
-    parameters = {**feedback, **stage1, **output, **clip, "idd": levels["idd"]}
+    parameters = {**feedback, **stage1, **output, **clip, "idd": levels["idd"], "r_ibias": levels["r_ibias"]}
     (folder / "tia_fit.spice").write_text(model_card("tia_fit", parameters))
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")

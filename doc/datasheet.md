@@ -172,7 +172,8 @@ events. `make model` compiles it with OpenVAF into build/model/tia.osdi. Its equ
 - the output stage of each side: its closed gain gain_out with its pole f_out, a soft clip
   u / (1 + |u / swing|^order)^(1/order) with its own swing and order above and below the
   common mode, and the output impedance rout in series with lout;
-- a quiescent supply current idd, and a resistive load on ibias.
+- a quiescent supply current idd, and the ibias pin as a resistance r_ibias that sets its
+  level at 20 uA.
 
 The model bench (`scripts/model_bench.py`, bench `model` in signoff/tia.toml) runs the block
 simulations at each corner: stage 1 read across the stage in the closed loop (its gain, its
