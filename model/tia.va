@@ -11,7 +11,7 @@ module tia_model(inp, inn, outp, outn, vcm, ibias, vdd, vss);
     // srcp and srcn: the output stages' sources behind their output impedance
     electrical fold, o1, zero, drive, srcp, srcn;
 
-    // feedback network, per side
+    // feedback network, per side: Rf, Cf and the shunt capacitance at its input and output ends
     parameter real rf = 2.0e3 from (0:inf);
     parameter real cf = 3.0e-12 from [0:inf);
     parameter real cf_in = 0 from [0:inf);

@@ -185,3 +185,12 @@ gave -65.2 dB at tt and 1.0 Vpp against -79.4 dB on the transistors. The source 
 then bends sharply. The clip is now fitted on each side only up to where the source has
 fallen 10 % below the linear drive. That gives order 6 to 9 and -76.4 dB at tt on the model
 (`make sweeps`), while the 10 MHz comparison is unchanged.
+
+## Output-stage block at half its gain
+The model's first output-stage block held one tia_out, with the other side's divider tied
+to the common mode as in the iq bench. Driven alone, that stage pushed its divider current
+into vr, which is decoupled only at high frequency, so the closed gain read 1.94 at 10 kHz
+and 3.96 at 10 MHz. The block now holds both output stages, driven in opposite directions,
+so vr stays quiet as in the amplifier: 3.96 loaded (4.81 open-circuit) and flat to 5 MHz.
+An operating point with an integrator servo on vi had also settled with vi at -10 V; the
+quiescent input now comes from the iq bench's power-up transient.
