@@ -15,7 +15,7 @@ from pathlib import Path
 from model_fit import (FitError, error_db, fit_clip, fit_feedback, fit_output, fit_stage1,
                        model_card, zt_magnitude)
 from records import RecordError, complex_columns, read_prints, read_table
-from spice_run import ROOT, deck_body, simulate
+from spice_run import ROOT, DeckError, deck_body, replace_once, simulate
 
 FREQUENCY = 10e6
 
@@ -23,6 +23,18 @@ FREQUENCY = 10e6
 MODEL_INSTANCE = "ndut inp inn outp outn vcm ibias vdd 0 tia_fit"
 TRANSISTOR_INSTANCE = "xdut inp inn outp outn vcm ibias vdd 0 tia"
 AC_FIGURES = ["rf_ohm", "zt_db", "zt_err_pct", "bw_mhz", "zin_ohm"]
+
+
+def model_deck(bench, osdi):
+    """A bench deck's body with the model in place of the transistor amplifier."""
+    body = replace_once(deck_body(bench), TRANSISTOR_INSTANCE, MODEL_INSTANCE, bench.name)
+    return replace_once(body, ".control", f".control\npre_osdi {osdi}", bench.name)
+
+
+def printed_to(body, record, what):
+    """The ac deck's body with its figures printed into a record."""
+    figures = " ".join(AC_FIGURES)
+    return replace_once(body, f"print {figures}", f"print {figures} > {record}", what)
 
 
 def main():
@@ -73,15 +85,15 @@ def main():
         print(f"{name} = {levels[name]:.6g}")
 
     # the model and the transistors in the ac bench
-    ac = deck_body(ROOT / "benches/ac.sp")
-    if ac.count(TRANSISTOR_INSTANCE) != 1:
-        sys.exit("model_bench: benches/ac.sp has no single amplifier instance to replace")
-    model_deck = ac.replace(TRANSISTOR_INSTANCE, MODEL_INSTANCE).replace("wrdata ac_zt.dat", "wrdata model_zt.dat")
-    model_deck = model_deck.replace(f"print {' '.join(AC_FIGURES)}", f"print {' '.join(AC_FIGURES)} > model_ac.txt")
-    model_deck = model_deck.replace(".control", f".control\npre_osdi {osdi}", 1)
-    simulate(folder, "ac_model", header, leaves + [str(folder / "tia_fit.spice")], model_deck,
+    bench = ROOT / "benches/ac.sp"
+    try:
+        model_ac_deck = replace_once(printed_to(model_deck(bench, osdi), "model_ac.txt", bench.name),
+                                     "wrdata ac_zt.dat", "wrdata model_zt.dat", bench.name)
+    except DeckError as error:
+        sys.exit(f"model_bench: {error}")
+    simulate(folder, "ac_model", header, leaves + [str(folder / "tia_fit.spice")], model_ac_deck,
              ["model_zt.dat", "model_ac.txt"])
-    simulate(folder, "ac_transistors", header, top, ac, "ac_zt.dat")
+    simulate(folder, "ac_transistors", header, top, deck_body(bench), "ac_zt.dat")
 
     # compare at 10 MHz
     try:

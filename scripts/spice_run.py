@@ -6,6 +6,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+class DeckError(Exception):
+    """A deck that cannot be made from its bench."""
+
+
+def replace_once(text, old, new, what):
+    """text with old, which must occur exactly once, replaced by new."""
+    if text.count(old) != 1:
+        raise DeckError(f"{what}: {old!r} occurs {text.count(old)} times, expected once")
+    return text.replace(old, new)
+
+
 def deck_body(path):
     """A bench deck without its title line, its .end and its own includes of the cells."""
     lines = Path(path).read_text().split("\n")

@@ -13,17 +13,17 @@ doc/sweeps.md, and exits non-zero if any run failed or left a missing or garbled
 import argparse
 import datetime
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
-from model_bench import MODEL_INSTANCE, TRANSISTOR_INSTANCE
+from model_bench import AC_FIGURES, model_deck, printed_to
 from model_fit import FitError, zt_magnitude
-from records import RecordError, complex_columns, number, read_prints
-from spice_run import ROOT, deck_body, simulate
+from records import RecordError, complex_columns, read_prints
+from spice_run import ROOT, DeckError, replace_once, simulate
+from thd import measure_folder
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 # output amplitude, V peak to peak differential
@@ -32,41 +32,24 @@ AMPLITUDES = (0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4)
 THD_AT = 1.0
 THD_MAX_DB = -50.0
 ZT_AT = (100e3, 10e6)
-THD_FIGURES = ("thd_db", "h2_db", "h3_db", "gain_err_pct")
 VIEW = "model (Verilog-A, parameters fitted at each corner)"
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 RUNS_AT_ONCE = 2
-
-
-class SweepError(Exception):
-    """A deck that cannot be made from its bench, or a fit run that lacks a file."""
-
-
-# --- decks --------------------------------------------------------------------------------
-
-def replace_once(text, old, new, what):
-    if text.count(old) != 1:
-        raise SweepError(f"{what}: {old!r} occurs {text.count(old)} times, expected once")
-    return text.replace(old, new)
-
-
-def model_body(bench, osdi):
-    """A bench deck's body with the model in place of the transistor amplifier."""
-    body = replace_once(deck_body(bench), TRANSISTOR_INSTANCE, MODEL_INSTANCE, bench.name)
-    return replace_once(body, ".control", f".control\npre_osdi {osdi}", bench.name)
 
 
 def thd_body(osdi, vpp):
     """benches/thd.sp on the model at an output amplitude of vpp differential; the bench
     sets its drive from the feedback resistance that it measures."""
     bench = ROOT / "benches/thd.sp"
-    return replace_once(model_body(bench, osdi), "let vpeak = 0.5", f"let vpeak = {vpp / 2:.9g}", bench.name)
+    return replace_once(model_deck(bench, osdi), "let vpeak = 0.5", f"let vpeak = {vpp / 2:.9g}", bench.name)
 
 
 def ac_body(osdi):
-    """benches/ac.sp on the model, swept from 1 kHz in place of 10 kHz."""
+    """benches/ac.sp on the model, swept from 1 kHz in place of 10 kHz, its figures printed
+    into ac_figures.txt."""
     bench = ROOT / "benches/ac.sp"
-    return replace_once(model_body(bench, osdi), "ac dec 40 10k 1g", "ac dec 40 1k 1g", bench.name)
+    body = printed_to(model_deck(bench, osdi), "ac_figures.txt", bench.name)
+    return replace_once(body, "ac dec 40 10k 1g", "ac dec 40 1k 1g", bench.name)
 
 
 def spiceinit(pdk_root):
@@ -75,66 +58,31 @@ def spiceinit(pdk_root):
     lines = ["* ngspice start-up of a sweep run (written by scripts/sweeps.py)", "set num_threads=1"]
     for name in KIT_OSDI:
         if not (folder / name).is_file():
-            raise SweepError(f"{folder / name} is missing")
+            raise DeckError(f"{folder / name} is missing")
         lines.append(f"osdi {folder / name}")
     return "\n".join(lines) + "\n"
 
 
 # --- reading ------------------------------------------------------------------------------
 
-def printed_figures(text, names):
-    """The 'name = number' lines of a script's output; '# ' lines are comments."""
-    values = {}
-    for line_number, line in enumerate(text.split("\n"), 1):
-        if not line.strip() or line.startswith("# "):
-            continue
-        fields = line.split()
-        if len(fields) != 3 or fields[1] != "=":
-            raise RecordError(f"output line {line_number}: not a 'name = number' line: {line!r}")
-        if fields[0] in values:
-            raise RecordError(f"output line {line_number}: {fields[0]} given twice")
-        values[fields[0]] = number("output", line_number, fields[2])
-    if sorted(values) != sorted(names):
-        raise RecordError(f"output holds {' '.join(values) or 'nothing'}, expected {' '.join(names)}")
-    return values
-
-
 def read_thd(folder):
-    """THD figures of one run, from scripts/thd.py as the thd bench's post runs it, and the
-    output amplitude (Vpp of the fundamental) from its gain error and reference."""
-    done = subprocess.run([sys.executable, str(ROOT / "scripts/thd.py"), "--dir", str(folder)],
-                          cwd=ROOT, capture_output=True, text=True)
-    if done.returncode:
-        raise RecordError(done.stderr.strip() or f"thd.py exited with {done.returncode}")
-    figures = printed_figures(done.stdout, THD_FIGURES)
-    vref = read_prints(Path(folder) / "thd_ref.txt", ["f0", "periods", "vref"])["vref"]
-    figures["vpp"] = 2 * vref * (1 + figures["gain_err_pct"] / 100)
+    """THD figures of one run, measured as the thd bench's post does, and the output
+    amplitude (Vpp of the fundamental) from its gain error and reference."""
+    reference, figures = measure_folder(folder)
+    figures["vpp"] = 2 * reference["vref"] * (1 + figures["gain_err_pct"] / 100)
     return figures
 
 
-def bandwidth(frequency, zt, reference=ZT_AT[0]):
-    """First frequency above reference where |Zt| falls 3 dB below its value there, as the
-    ac bench measures it, interpolated in log frequency and dB."""
-    frequency = numpy.asarray(frequency, dtype=float)
-    level = 20 * numpy.log10(zt_magnitude(frequency, zt, reference)) - 3
-    db = 20 * numpy.log10(numpy.abs(numpy.asarray(zt)))
-    below = numpy.nonzero((frequency > reference) & (db < level))[0]
-    if not len(below):
-        raise FitError(f"|Zt| does not fall 3 dB below its {reference:g} Hz value by {frequency[-1]:g} Hz")
-    k = below[0]
-    share = (db[k - 1] - level) / (db[k - 1] - db[k])
-    return float(numpy.exp(numpy.log(frequency[k - 1]) + share * numpy.log(frequency[k] / frequency[k - 1])))
-
-
 def read_zt(folder):
-    """Frequency, complex Zt and its figures of one ac run."""
+    """Frequency, complex Zt and its figures of one ac run: |Zt| at 100 kHz and 10 MHz from
+    the record, the bandwidth as the ac deck measured it."""
     frequency, (zt,) = complex_columns(Path(folder) / "ac_zt.dat", ["zt"])
     try:
         figures = {"zt100k": zt_magnitude(frequency, zt, ZT_AT[0]),
                    "zt10m": zt_magnitude(frequency, zt, ZT_AT[1])}
-        figures["bw"] = bandwidth(frequency, zt)
     except FitError as error:
         raise RecordError(f"{folder}/ac_zt.dat: {error}") from error
+    figures["bw"] = read_prints(Path(folder) / "ac_figures.txt", AC_FIGURES)["bw_mhz"] * 1e6
     return frequency, zt, figures
 
 
@@ -291,7 +239,7 @@ def run(job):
         simulate(folder, name, header, netlists, body, record)
     except SystemExit as error:
         return str(error.code)
-    except (OSError, SweepError) as error:
+    except (OSError, DeckError) as error:
         return str(error)
     return None
 
@@ -318,11 +266,12 @@ def main():
             for path in netlists:
                 if not Path(path).is_file():
                     raise RecordError(f"{path}: missing file")
-            zt_job = (args.out / "zt" / corner, "ac_model", header, netlists, ac_body(osdi), "ac_zt.dat")
+            zt_job = (args.out / "zt" / corner, "ac_model", header, netlists, ac_body(osdi),
+                      ["ac_zt.dat", "ac_figures.txt"])
             thd_jobs = [(args.out / "thd" / corner / f"{vpp:g}", "thd_model", header, netlists,
                          thd_body(osdi, vpp), ["thd_vod.dat", "thd_ref.txt"])
                         for vpp in AMPLITUDES]
-        except (OSError, RecordError, SweepError) as error:
+        except (OSError, RecordError, DeckError) as error:
             failures.append(f"{corner}: no decks from the fit: {error}")
             continue
         jobs += [(corner, None, zt_job)] + [(corner, vpp, job) for vpp, job in zip(AMPLITUDES, thd_jobs)]

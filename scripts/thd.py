@@ -56,6 +56,16 @@ def measure(time, vod, f0, periods, vref):
     }
 
 
+def measure_folder(folder):
+    """The reference and the THD figures of the records in one run folder."""
+    time, vod = read_table(os.path.join(folder, "thd_vod.dat"), ["time", "vod"])
+    reference = read_prints(os.path.join(folder, "thd_ref.txt"), ["f0", "periods", "vref"])
+    try:
+        return reference, measure(time, vod, **reference)
+    except RecordError as error:
+        raise RecordError(f"{folder}: {error}") from error
+
+
 def main():
     parser = argparse.ArgumentParser(description="THD of thd_vod.dat against thd_ref.txt")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
@@ -63,18 +73,12 @@ def main():
     folder = parser.parse_args().dir
     if not folder:
         parser.error("no --dir given and SIGNOFF_DIR is not set")
-    # read records
+    # read and measure the records
     try:
-        time, vod = read_table(os.path.join(folder, "thd_vod.dat"), ["time", "vod"])
-        reference = read_prints(os.path.join(folder, "thd_ref.txt"), ["f0", "periods", "vref"])
+        reference, figures = measure_folder(folder)
     except RecordError as error:
         sys.exit(f"thd: {error}")
-    print(f"# thd: {len(vod)} samples, {reference['periods']:g} periods of {reference['f0']:g} Hz")
-    # measure
-    try:
-        figures = measure(time, vod, **reference)
-    except RecordError as error:
-        sys.exit(f"thd: {folder}: {error}")
+    print(f"# thd: {reference['periods']:g} periods of {reference['f0']:g} Hz")
     # print figures
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

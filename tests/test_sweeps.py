@@ -8,6 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
 import sweeps  # noqa: E402
 from records import RecordError  # noqa: E402
 
@@ -37,36 +38,18 @@ def test_thd_refused(case, reason):
         sweeps.read_thd(CASES / case)
 
 
-def test_printed_figures():
-    text = "# thd: 2000 samples\nthd_db = -65.2\nh2_db = -80\nh3_db = -66\ngain_err_pct = -0.4\n"
-    figures = sweeps.printed_figures(text, sweeps.THD_FIGURES)
-    assert figures == {"thd_db": -65.2, "h2_db": -80, "h3_db": -66, "gain_err_pct": -0.4}
-
-
-@pytest.mark.parametrize("text, reason", [
-    ("thd_db = -65.2\nh2_db = -80\nh3_db = -66\n", "expected"),
-    ("thd_db = -65.2\nh2_db = -80\nh3_db = -66\ngain_err_pct = x4\n", "not a number"),
-    ("thd_db = -65.2\nthd_db = -60\nh2_db = -80\nh3_db = -66\ngain_err_pct = 0\n", "given twice"),
-    ("thd_db -65.2\nh2_db = -80\nh3_db = -66\ngain_err_pct = 0\n", "not a 'name = number' line"),
-    ("thd_db = nan\nh2_db = -80\nh3_db = -66\ngain_err_pct = 0\n", "non-finite"),
-    ("", "expected"),
-])
-def test_printed_figures_refused(text, reason):
-    with pytest.raises(RecordError, match=reason):
-        sweeps.printed_figures(text, sweeps.THD_FIGURES)
-
-
 def test_zt_of_a_single_pole():
-    # -2000 ohm over 1 + jf/20 MHz: the bandwidth is 3 dB down, not 3.01 dB
+    # -2000 ohm over 1 + jf/20 MHz; the bandwidth is the one the deck printed, in MHz
     frequency, zt, figures = sweeps.read_zt(CASES / "sweeps_zt")
     assert len(frequency) == 241 and zt[0].real < 0
     assert figures["zt100k"] == pytest.approx(2000 / math.sqrt(1 + 0.005 ** 2), rel=1e-5)
     assert figures["zt10m"] == pytest.approx(2000 / math.sqrt(1.25), rel=1e-4)
-    assert figures["bw"] == pytest.approx(20e6 * math.sqrt(10 ** 0.3 - 1), rel=1e-3)
+    assert figures["bw"] == pytest.approx(19.97e6, rel=1e-9)
 
 
 @pytest.mark.parametrize("case, reason", [
-    ("sweeps_zt_flat", "does not fall 3 dB"),
+    ("sweeps_zt_nofigures", "ac_figures.txt: missing file"),
+    ("sweeps_zt_badfigures", "holds"),
     ("sweeps_zt_short", "outside"),
     ("sweeps_zt_garbled", "ac_zt.dat:61: not a number"),
     ("sweeps_zt_columns", "columns"),
@@ -81,20 +64,21 @@ def test_thd_deck_drives_for_the_amplitude():
     # 1.4 Vpp differential is 0.7 V peak, which the bench turns into its drive
     body = sweeps.thd_body(OSDI, 1.4)
     assert "let vpeak = 0.7\n" in body and "let vpeak = 0.5" not in body
-    assert sweeps.MODEL_INSTANCE in body and sweeps.TRANSISTOR_INSTANCE not in body
+    assert model_bench.MODEL_INSTANCE in body and model_bench.TRANSISTOR_INSTANCE not in body
     assert body.index(".control\npre_osdi /build/model/tia.osdi") < body.index("tran ")
 
 
 def test_ac_deck_from_1k():
     body = sweeps.ac_body(OSDI)
     assert "ac dec 40 1k 1g" in body and "10k 1g" not in body
-    assert sweeps.MODEL_INSTANCE in body and sweeps.TRANSISTOR_INSTANCE not in body
+    assert "print rf_ohm zt_db zt_err_pct bw_mhz zin_ohm > ac_figures.txt" in body
+    assert model_bench.MODEL_INSTANCE in body and model_bench.TRANSISTOR_INSTANCE not in body
 
 
 def test_replace_once_refuses_a_missing_or_repeated_text():
-    with pytest.raises(sweeps.SweepError, match="0 times"):
+    with pytest.raises(sweeps.DeckError, match="0 times"):
         sweeps.replace_once("a b", "c", "d", "deck")
-    with pytest.raises(sweeps.SweepError, match="2 times"):
+    with pytest.raises(sweeps.DeckError, match="2 times"):
         sweeps.replace_once("a a", "a", "d", "deck")
 
 

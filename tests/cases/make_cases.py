@@ -109,13 +109,21 @@ def main():
     # write sweep records: Zt of a 20 MHz pole from 1 kHz to 1 GHz at 40 points a decade
     frequency = numpy.logspace(3, 9, 241)
     pole = zt_record(frequency)
-    write("sweeps_zt", "ac_zt.dat", pole)
-    write("sweeps_zt_flat", "ac_zt.dat", zt_record(frequency, pole=10e9))
-    write("sweeps_zt_short", "ac_zt.dat", zt_record(frequency[:121]))
-    write("sweeps_zt_garbled", "ac_zt.dat", pole[:60] + [pole[60].replace("e", "x", 1)] + pole[61:])
+    # the ac deck's printed figures beside each record
+    figures = ["rf_ohm = 2000", "zt_db = 66.02", "zt_err_pct = -0.01", "bw_mhz = 19.97", "zin_ohm = 14.7"]
     magnitude = numpy.abs(2000.0 / (1 + 1j * frequency / 20e6))
-    write("sweeps_zt_columns", "ac_zt.dat", table(["frequency", "zt"], frequency, magnitude))
-    # write fitted model cards
+    zt_cases = {
+        "sweeps_zt": (pole, figures),
+        "sweeps_zt_nofigures": (pole, None),
+        "sweeps_zt_badfigures": (pole, figures[:3]),
+        "sweeps_zt_short": (zt_record(frequency[:121]), figures),
+        "sweeps_zt_garbled": (pole[:60] + [pole[60].replace("e", "x", 1)] + pole[61:], figures),
+        "sweeps_zt_columns": (table(["frequency", "zt"], frequency, magnitude), figures),
+    }
+    for folder, (record, printed) in zt_cases.items():
+        write(folder, "ac_zt.dat", record)
+        if printed:
+            write(folder, "ac_figures.txt", printed)
 
 
 if __name__ == "__main__":

@@ -48,9 +48,9 @@ Measured Vpp of the fundamental:
 | corner | \|Zt\| 100 kHz (ohm) | \|Zt\| 10 MHz (ohm) | -3 dB bandwidth (MHz) |
 |---|---|---|---|
 | tt | 1993.8 | 1843.0 | 22.02 |
-| ss_cold | 2172.5 | 1893.4 | 17.26 |
-| ss_hot | 2226.0 | 1807.2 | 13.47 |
-| ff_cold | 1785.0 | 1735.5 | 33.13 |
+| ss_cold | 2172.5 | 1893.4 | 17.27 |
+| ss_hot | 2226.0 | 1807.2 | 13.48 |
+| ff_cold | 1785.0 | 1735.5 | 33.14 |
 | ff_hot | 1828.7 | 1784.8 | 26.64 |
 
 ![Zt of the model](model_zt.png)
