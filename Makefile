@@ -1,23 +1,36 @@
 # rivet-baseband
-PYTHON ?= python3
+HOST_PYTHON := $(shell command -v python3)
+VENV := build/venv
+
+# every python3 the recipes and the benches call is the virtual environment's
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+PYTHON := python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tia.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCHES := ac loop ealoop cmloop noise thd idle iq
 SIM := build/signoff/tia.sim
 
-.PHONY: all typical plots test model schematic signoff gmid budget headroom outblock layout layout-png signoff-out rules crossings iqdesign sweeps clean
+.PHONY: all venv typical plots test model schematic signoff gmid budget headroom outblock layout layout-png signoff-out rules crossings iqdesign sweeps clean
 
 # main job: every bench at typical, then the plots
 all: typical plots
 
-typical: layout model
+# the pinned Python packages, installed once into build/venv
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+typical: layout model venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --corner tt
 
 # datasheet curves, tia_out extracted, nominal (no mismatch samples), two runs at once: ac, loop
 # and noisespec at their rows' corners, the five (a --corner list would judge the tt-only
 # function_typ row at every corner), Iq at tt over temperature at both supplies
-plots: layout
+plots: layout venv
 	$(SIGNOFF) sim $(CONFIG) ac loop noisespec --samples 0 -j 2 --out $(SIM).curves
 	$(SIGNOFF) sim $(CONFIG) iq --corner tt --at temp=-40,-12.5,15,42.5,70,97.5,125 --at vdd=1.08,1.32 --samples 0 -j 2 --out $(SIM).iqtemp
 	$(PYTHON) scripts/plots.py --curves $(SIM).curves/spec --iq $(SIM).iqtemp/spec --corners $(CORNERS) --out doc
@@ -28,7 +41,7 @@ model:
 	openvaf model/tia.va -o build/model/tia.osdi
 
 # what CI runs: the measurement tests, then the whole sign-off and the drawn output stage's
-test: layout model
+test: layout model venv
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out
 	$(SIGNOFF) run $(CONFIG)
@@ -39,12 +52,12 @@ signoff: layout model
 
 # the datasheet's schematic column: every row's bench with tia_out from its schematic too,
 # at the five corners, without mismatch
-schematic: model
+schematic: model venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --schematic --samples 0 -j 4 --out $(SIM).schematic
 
 # the drawn output stage (gdstk and klayout from pip), always redrawn from its script;
 # its picture for the docs, and its own sign-off (DRC, LVS, the iq row on the extracted block)
-layout:
+layout: venv
 	mkdir -p build/gds
 	$(PYTHON) layout/tia_out.py build/gds/tia_out.gds
 
@@ -55,20 +68,20 @@ signoff-out: layout
 	$(SIGNOFF) run signoff/tia_out.toml
 
 # design aids
-gmid:
+gmid: venv
 	$(PYTHON) scripts/gmid.py --corner tt --temp 27
 	$(PYTHON) scripts/gmid.py --corner ss --temp 125
 	$(PYTHON) scripts/gmid.py --corner ff --temp -40
 
-budget:
+budget: venv
 	$(PYTHON) scripts/budget.py
 
 # design benches at every corner, each corner in its own folder under spec/BENCH/; both
 # read devices by their schematic names, so they run on the schematic of every block
-headroom:
+headroom: venv
 	$(SIGNOFF) sim $(CONFIG) headroom --corner $(CORNERS) --schematic
 
-outblock:
+outblock: venv
 	$(SIGNOFF) sim $(CONFIG) outblock --corner $(CORNERS) --schematic
 
 # the project's own layout rule check (LU.b and the wide-line spacing) on the drawn block
@@ -77,12 +90,12 @@ rules: layout
 
 # run once, outside CI: every bench at the crossings of the specification's ranges
 # (benches/crossings.toml adds their corners); the figures go to doc/crossings.md
-crossings:
+crossings: venv
 	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_sf,x_fs --samples 0
 
 # Iq design runs over the 30 fixed seeds at the corner of highest Iq and at that of lowest
 # (both run, and a miss in either fails the target)
-iqdesign:
+iqdesign: venv
 	$(SIGNOFF) sim $(CONFIG) iq --corner ff_hot --at vdd=1.32 --samples 30; high=$$?; \
 	$(SIGNOFF) sim $(CONFIG) iq --corner ss_cold --at vdd=1.08 --samples 30; low=$$?; \
 	exit $$((high || low))
