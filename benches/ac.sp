@@ -16,8 +16,10 @@ csn sn 0 20p
 vip sp inp 0
 vin sn inn 0
 
-* amplifier
-xdut inp inn outp outn vcm ibias vdd 0 tia
+* amplifier; lo=1 selects the low step, glo at vdd
+.param lo=0
+xdut inp inn outp outn vcm ibias glo vdd 0 tia
+vglo glo 0 {lo*vdd}
 
 * load, 2 kohm differential and 2 pF per side
 rl outp outn 2k noisy=0
@@ -25,7 +27,7 @@ clp outp 0 2p
 cln outn 0 2p
 
 * feedback resistance in the same run
-xfbref fa 0 0 tia_fb
+xfbref fa 0 0 0 glo vdd 0 tia_fb
 vfa fa 0 1
 
 .control

@@ -13,12 +13,15 @@ csn inn 0 20p
 
 * amplifier, wired as the top with probes between vo and vs of each side
 xbias ibias nb pb nbi pbi ncas pcas vr vdd 0 tia_bias
-xinp inp inn o1p o1n cmc nbi pbi ncas pcas vdd 0 tia_inp
+xinp inp inn o1p o1n cmc nbi pbi ncas pcas glo vdd 0 tia_inp
 xoutp o1p outp vsp vr nb pb vdd vdd 0 tia_out
 xoutn o1n outn vsn vr nb pb vdd vdd 0 tia_out
 xcmfb outp outn vcm cmc pbi vdd 0 tia_cmfb
-xfbp inp outp 0 tia_fb
-xfbn inn outn 0 tia_fb
+xfb inp outp inn outn glo vdd 0 tia_fb
+
+* gain step: lo=1 selects the low step, glo at vdd
+.param lo=0
+vglo glo 0 {lo*vdd}
 
 * probe part: 1 F on each stage-1 output keeps the operating point and opens
 * the main and common-mode loops for ac, so only the local loops are read

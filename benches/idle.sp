@@ -13,8 +13,10 @@ rsn inn mid 200 noisy=0
 csp inp 0 20p
 csn inn 0 20p
 
-* amplifier
-xdut inp inn outp outn vcm ibias vdd 0 tia
+* amplifier; lo=1 selects the low step, glo at vdd
+.param lo=0
+xdut inp inn outp outn vcm ibias glo vdd 0 tia
+vglo glo 0 pwl(0 0 1u {lo*vdd})
 
 * load, 2 kohm differential and 2 pF per side
 rl outp outn 2k noisy=0

@@ -12,7 +12,7 @@ xout vi vo vo vr nb pb vdd vddo 0 tia_out
 * its share of the load: half the 2 kohm, Rf and Cf to the virtual ground, 2 pF,
 * and one 50 kohm sense resistor of the cmfb
 rl vo cm 1k noisy=0
-xfb vo cm 0 tia_fb
+xfb cm vo cm cm 0 vdd 0 tia_fb
 cl vo 0 2p
 rse vo cm 50k noisy=0
 

@@ -14,12 +14,15 @@ csn inn 0 20p
 
 * amplifier, wired as the top with probes between each output pin and its Rf
 xbias ibias nb pb nbi pbi ncas pcas vr vdd 0 tia_bias
-xinp inp inn o1p o1n cmc nbi pbi ncas pcas vdd 0 tia_inp
+xinp inp inn o1p o1n cmc nbi pbi ncas pcas glo vdd 0 tia_inp
 xoutp o1p outp outp vr nb pb vdd vdd 0 tia_out
 xoutn o1n outn outn vr nb pb vdd vdd 0 tia_out
 xcmfb outp outn vcm cmc pbi vdd 0 tia_cmfb
-xfbp inp fbp 0 tia_fb
-xfbn inn fbn 0 tia_fb
+xfb inp fbp inn fbn glo vdd 0 tia_fb
+
+* gain step: lo=1 selects the low step, glo at vdd
+.param lo=0
+vglo glo 0 {lo*vdd}
 
 * probe, differential: voltage in series, current into the pin
 vprp fbp outp dc 0 ac 0

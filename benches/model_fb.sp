@@ -5,7 +5,9 @@ vdrive da 0 dc 0 ac 1
 vama da a 0
 vamb b db 0
 vground db 0 dc 0 ac 0
-xfb a b 0 tia_fb
+* the other side at rest, at the high step
+vdd vdd 0 {vdd}
+xfb a b 0 0 0 vdd 0 tia_fb
 
 .control
 set num_threads=1

@@ -20,8 +20,7 @@ vamn pinn outn 0
 rl outp outn 2k noisy=0
 clp outp 0 2p
 cln outn 0 2p
-xfbp cm outp 0 tia_fb
-xfbn cm outn 0 tia_fb
+xfb cm outp cm outn 0 vdd 0 tia_fb
 rsep outp cm 50k noisy=0
 rsen outn cm 50k noisy=0
 

@@ -17,12 +17,15 @@ vsn sn inn 0
 
 * amplifier, wired as the top with probes at the stage-1 inputs and outputs
 xbias ibias nb pb nbi pbi ncas pcas vr vdd 0 tia_bias
-xinp pinp pinn o1p o1n cmc nbi pbi ncas pcas vdd 0 tia_inp
+xinp pinp pinn o1p o1n cmc nbi pbi ncas pcas glo vdd 0 tia_inp
 xoutp o1p outp outp vr nb pb vdd vdd 0 tia_out
 xoutn o1n outn outn vr nb pb vdd vdd 0 tia_out
 xcmfb outp outn vcm cmc pbi vdd 0 tia_cmfb
-xfbp inp outp 0 tia_fb
-xfbn inn outn 0 tia_fb
+xfb inp outp inn outn glo vdd 0 tia_fb
+
+* gain step: lo=1 selects the low step, glo at vdd
+.param lo=0
+vglo glo 0 {lo*vdd}
 
 * probe: current into the stage-1 inputs, current injected at its outputs
 vprp inp pinp dc 0

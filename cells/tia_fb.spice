@@ -1,7 +1,31 @@
-* tia_fb feedback network
-.subckt tia_fb a b vss
+* tia_fb switched feedback network
+.subckt tia_fb ap bp an bn glo vdd vss
+
+* high step, both sides
 * 2.000 kohm at typical: 129.2 ohm/um + 35 ohm of heads at w = 2 um
-xrf a b vss rppd w=2u l=15.21u
-* 3.0 pF, 1.5 fF/um2 plus the perimeter term
-xcf a b cap_cmim w=44.7u l=44.7u
+xrf1p ap bp vss rppd w=2u l=15.21u
+xrf1n an bn vss rppd w=2u l=15.21u
+* 3.0 pF, 1.5 fF/um2 plus the perimeter term; Rf Cf matches the source's Rs Cs
+xcf1p ap bp cap_cmim w=44.7u l=44.7u
+xcf1n an bn cap_cmim w=44.7u l=44.7u
+
+* low-step branches
+* Rf2 and Cf2 equal to Rf1 and Cf1, so Rf Cf still matches the source
+xrf2p sp bp vss rppd w=2u l=15.21u
+xrf2n sn bn vss rppd w=2u l=15.21u
+xcf2p sp bp cap_cmim w=44.7u l=44.7u
+xcf2n sn bn cap_cmim w=44.7u l=44.7u
+
+* switches at the virtual-ground end
+* both terminals sit within a few mV of the 0.4 V input level, so VGS is vdd - 0.4 V
+* and Ron stays flat over the swing: 23 ohm at ss_cold, where VT is highest
+xswp ap lo sp vss sg13_lv_nmos w=240u l=0.13u ng=24
+xswn an lo sn vss sg13_lv_nmos w=240u l=0.13u ng=24
+
+* select buffer
+* glo drives one small gate; the second inverter drives both switch gates together
+xi1n glob glo vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1p glob glo vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xi2n lo glob vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xi2p lo glob vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 .ends tia_fb

@@ -1,5 +1,5 @@
 * tia_inp input stage
-.subckt tia_inp inp inn o1p o1n cmc nb pb ncas pcas vdd vss
+.subckt tia_inp inp inn o1p o1n cmc nb pb ncas pcas glo vdd vss
 
 * tail
 * 1.53 mA at the stage-1 pmos line density (gm/ID 12); the wide pair's small VSG
@@ -55,6 +55,27 @@ xcc1 o1p z1 cap_cmim w=136.3u l=136.3u
 xrz1 z1 vss vss rppd w=10u l=2.1u
 xcc2 o1n z2 cap_cmim w=136.3u l=136.3u
 xrz2 z2 vss vss rppd w=10u l=2.1u
+
+* compensation switched in at the low step
+* the low step's feedback factor is nearly twice the high step's, so the crossover
+* would move up: about 60 % more Cc brings it back. Its own zero resistor keeps the
+* zero where the fixed part has it, counting the switch's Ron
+xcs1 o1p zs1 cap_cmim w=105.6u l=105.6u
+xrs1 zs1 ds1 vss rppd w=10u l=2.1u
+xss1 ds1 lo vss vss sg13_lv_nmos w=40u l=0.13u ng=4
+xcs2 o1n zs2 cap_cmim w=105.6u l=105.6u
+xrs2 zs2 ds2 vss rppd w=10u l=2.1u
+xss2 ds2 lo vss vss sg13_lv_nmos w=40u l=0.13u ng=4
+
+* far plates tied to o1 when switched out, so they never float
+xts1 zs1 lo o1p vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xts2 zs2 lo o1n vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* select buffer
+xi1n glob glo vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1p glob glo vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xi2n lo glob vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi2p lo glob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * estimated wire loads, until the block is drawn
 * inputs across the pair, folding nodes across pair and sinks, outputs to tia_out

@@ -59,7 +59,7 @@ NOISE_BLOCKS = (
     ("top sources", ("xinp",), ("xmu1", "xmu2")),
     ("cascodes", ("xinp",), ("xmc1", "xmc2", "xmd1", "xmd2")),
     ("stage-1 tail, bias, Cc", ("xinp",), None),
-    ("feedback resistors", ("xfbp", "xfbn"), None),
+    ("feedback resistors", ("xfb",), None),
     ("output stage", ("xoutp", "xoutn"), None),
     ("cmfb", ("xcmfb",), None),
     ("bias", ("xbias",), None),

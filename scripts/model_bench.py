@@ -21,7 +21,7 @@ FREQUENCY = 10e6
 
 # the model in place of the transistor amplifier, loaded from the card that the fit writes
 MODEL_INSTANCE = "ndut inp inn outp outn vcm ibias vdd 0 tia_fit"
-TRANSISTOR_INSTANCE = "xdut inp inn outp outn vcm ibias vdd 0 tia"
+TRANSISTOR_INSTANCE = "xdut inp inn outp outn vcm ibias glo vdd 0 tia"
 AC_FIGURES = ["rf_ohm", "zt_db", "zt_err_pct", "bw_mhz", "zin_ohm"]
 
 

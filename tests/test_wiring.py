@@ -67,8 +67,8 @@ def test_probed_bench_is_wired_as_the_top(name):
 
 
 def test_a_miswired_copy_is_caught(tmp_path, monkeypatch):
-    text = (ROOT / "benches/loop.sp").read_text().replace("xfbn inn fbn 0 tia_fb", "xfbn inp fbn 0 tia_fb")
-    assert "xfbn inp fbn" in text
+    text = (ROOT / "benches/loop.sp").read_text().replace("xfb inp fbp inn fbn glo", "xfb inp fbp inp fbn glo")
+    assert "xfb inp fbp inp fbn glo" in text
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches/loop.sp").write_text(text)
     (tmp_path / "cells").mkdir()
