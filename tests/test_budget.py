@@ -79,7 +79,7 @@ def test_noise_parts_known_split():
     devices, total, refer = budget.noise_parts(CASE)
     assert total == pytest.approx(5e-8)
     assert refer == pytest.approx(4e-4)
-    assert sorted(devices) == ["onoise_n.xdut.xfbp.xrf.nr1", "onoise_n.xdut.xinp.xm1.nsg13_lv_pmos"]
+    assert sorted(devices) == ["onoise_n.xdut.xfb.xrf1p.nr1", "onoise_n.xdut.xinp.xm1.nsg13_lv_pmos"]
     split = {budget.noise_row(device): value * refer for device, value in devices.items()}
     assert split == pytest.approx({"feedback resistors": 16e-12, "stage-1 pair": 12e-12})
 
