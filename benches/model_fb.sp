@@ -1,13 +1,17 @@
 * model_fb feedback network alone, series and shunt admittances
 
-* drive one end, ammeters at both
-vdrive da 0 dc 0 ac 1
+* supply, select and the 0.4 V level of both ends; lo=1 selects the low step
+.param lo=0
+vdd vdd 0 {vdd}
+vglo glo 0 {lo*vdd}
+vlevel level 0 0.4
+
+* drive one end, ammeters at both; the other side rests at the level
+vdrive da level dc 0 ac 1
 vama da a 0
 vamb b db 0
-vground db 0 dc 0 ac 0
-* the other side at rest, at the high step
-vdd vdd 0 {vdd}
-xfb a b 0 0 0 vdd 0 tia_fb
+vground db level dc 0 ac 0
+xfb a b level level glo vdd 0 tia_fb
 
 .control
 set num_threads=1

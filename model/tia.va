@@ -2,20 +2,31 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module tia_model(inp, inn, outp, outn, vcm, ibias, vdd, vss);
-    inout inp, inn, outp, outn, vcm, ibias, vdd, vss;
-    electrical inp, inn, outp, outn, vcm, ibias, vdd, vss;
+module tia_model(inp, inn, outp, outn, vcm, ibias, glo, vdd, vss);
+    inout inp, inn, outp, outn, vcm, ibias, glo, vdd, vss;
+    electrical inp, inn, outp, outn, vcm, ibias, glo, vdd, vss;
 
     // fold: the pair's signal at the folding node, o1: stage-1 output (differential),
-    // zero: the compensation capacitor's foot, drive: one side's output-stage drive,
-    // srcp and srcn: the output stages' sources behind their output impedance
-    electrical fold, o1, zero, drive, srcp, srcn;
+    // zero: the compensation capacitor's foot, zero_lo: the switched capacitor's foot,
+    // drive: one side's output-stage drive, srcp and srcn: the output stages' sources
+    // behind their output impedance
+    electrical fold, o1, zero, zero_lo, drive, srcp, srcn;
 
     // feedback network, per side: Rf, Cf and the shunt capacitance at its input and output ends
     parameter real rf = 2.0e3 from (0:inf);
     parameter real cf = 3.0e-12 from [0:inf);
     parameter real cf_in = 0 from [0:inf);
     parameter real cf_out = 0 from [0:inf);
+
+    // the low step's branch of each side, switched in with glo, and its shunts
+    parameter real rf_lo = 2.0e3 from (0:inf);
+    parameter real cf_lo = 3.0e-12 from [0:inf);
+    parameter real cf_in_lo = 0 from [0:inf);
+    parameter real cf_out_lo = 0 from [0:inf);
+
+    // the select: its threshold as a fraction of the supply, and the width of its edge
+    parameter real select_level = 0.5 from (0:1);
+    parameter real select_width = 0.02 from (0:inf);
 
     // stage 1: per-device transconductance into each side's output node
     parameter real cin = 5e-12 from [0:inf);
@@ -25,6 +36,9 @@ module tia_model(inp, inn, outp, outn, vcm, ibias, vdd, vss);
     parameter real cc = 28e-12 from [0:inf);
     parameter real rz = 61 from (0:inf);
     parameter real f2 = 200e6 from (0:inf);
+    // the compensation branch switched in at the low step
+    parameter real cc_lo = 0 from [0:inf);
+    parameter real rz_lo = 100 from (0:inf);
 
     // output stage: closed gain, pole and output impedance; the swing of its source above
     // and below the common mode, and how sharply it levels off there
@@ -41,7 +55,7 @@ module tia_model(inp, inn, outp, outn, vcm, ibias, vdd, vss);
     parameter real idd = 2.5e-3 from [0:inf);
     parameter real r_ibias = 25e3 from (0:inf);
 
-    real vid;
+    real vid, select;
 
     // soft clip: linear at zero, levelling off at the swing, sharper for a higher order
     analog function real clip;
@@ -64,13 +78,19 @@ module tia_model(inp, inn, outp, outn, vcm, ibias, vdd, vss);
     endfunction
 
     analog begin
-        // feedback network: Rf || Cf with the shunt capacitance of each end
+        // select: 0 at the high step (glo at vss), 1 at the low step (glo at vdd), smooth between
+        select = 0.5 * (1 + tanh((V(glo, vss) - select_level * V(vdd, vss)) / select_width));
+
+        // feedback network: Rf || Cf with the shunt capacitance of each end, and the low
+        // step's branch scaled by the select
         I(inp, outp) <+ V(inp, outp) / rf + cf * ddt(V(inp, outp));
         I(inn, outn) <+ V(inn, outn) / rf + cf * ddt(V(inn, outn));
-        I(inp, vss) <+ cf_in * ddt(V(inp, vss));
-        I(inn, vss) <+ cf_in * ddt(V(inn, vss));
-        I(outp, vss) <+ cf_out * ddt(V(outp, vss));
-        I(outn, vss) <+ cf_out * ddt(V(outn, vss));
+        I(inp, outp) <+ select * (V(inp, outp) / rf_lo + cf_lo * ddt(V(inp, outp)));
+        I(inn, outn) <+ select * (V(inn, outn) / rf_lo + cf_lo * ddt(V(inn, outn)));
+        I(inp, vss) <+ (cf_in + select * cf_in_lo) * ddt(V(inp, vss));
+        I(inn, vss) <+ (cf_in + select * cf_in_lo) * ddt(V(inn, vss));
+        I(outp, vss) <+ (cf_out + select * cf_out_lo) * ddt(V(outp, vss));
+        I(outn, vss) <+ (cf_out + select * cf_out_lo) * ddt(V(outn, vss));
 
         // input pair: differential input capacitance, next pole at the folding node
         vid = V(inp, inn);
@@ -82,6 +102,8 @@ module tia_model(inp, inn, outp, outn, vcm, ibias, vdd, vss);
         I(o1, vss) <+ V(o1, vss) / r1 + c1 * ddt(V(o1, vss));
         I(o1, zero) <+ cc * ddt(V(o1, zero));
         I(zero, vss) <+ V(zero, vss) / rz;
+        I(o1, zero_lo) <+ select * cc_lo * ddt(V(o1, zero_lo));
+        I(zero_lo, vss) <+ V(zero_lo, vss) / rz_lo;
 
         // output stage: each side takes half of o1 at its closed gain, with its pole
         I(drive, vss) <+ V(drive, vss) - gain_out * V(o1, vss) / 2
@@ -95,7 +117,7 @@ module tia_model(inp, inn, outp, outn, vcm, ibias, vdd, vss);
         V(srcp, outp) <+ rout * I(srcp, outp) + lout * ddt(I(srcp, outp));
         V(srcn, outn) <+ rout * I(srcn, outn) + lout * ddt(I(srcn, outn));
 
-        // quiescent supply current and the bias pin's input
+        // quiescent supply current, the bias pin's input; glo draws nothing
         I(vdd, vss) <+ idd;
         I(ibias, vss) <+ V(ibias, vss) / r_ibias;
     end

@@ -97,6 +97,12 @@ def single_pole(p, frequency):
     return gain / (1 + 1j * frequency / pole)
 
 
+def stage1_impedance(frequency, vid, vo1, vid_b, vo1_b):
+    """Each side's impedance at stage 1's output, Z = vo1_b - H vid_b with H = vo1/vid."""
+    check_response(frequency, vid, vo1, vid_b, vo1_b)
+    return numpy.asarray(vo1_b) - numpy.asarray(vo1) / numpy.asarray(vid) * numpy.asarray(vid_b)
+
+
 def fit_stage1(frequency, vid, vo1, iin, vid_b, vo1_b):
     """Stage 1's transconductance, next pole, output network and input capacitance.
 
@@ -106,7 +112,7 @@ def fit_stage1(frequency, vid, vo1, iin, vid_b, vo1_b):
     """
     frequency = check_response(frequency, vid, vo1, iin, vid_b, vo1_b)
     gain = numpy.asarray(vo1) / numpy.asarray(vid)
-    impedance = numpy.asarray(vo1_b) - gain * numpy.asarray(vid_b)
+    impedance = stage1_impedance(frequency, vid, vo1, vid_b, vo1_b)
     transconductance = -gain / impedance
     gm1, f2 = fit_pole(frequency, transconductance)
 
@@ -118,6 +124,23 @@ def fit_stage1(frequency, vid, vo1, iin, vid_b, vo1_b):
     cin = capacitance(frequency, numpy.asarray(iin) / numpy.asarray(vid))
     return {"cin": max(cin, 0.0), "gm1": float(gm1), "f2": float(f2), "r1": float(r1),
             "c1": float(c1), "cc": float(cc), "rz": float(rz)}
+
+
+def series_rc(p, frequency):
+    cc, rz = p
+    return 1 / (rz + 1 / (2j * numpy.pi * frequency * cc))
+
+
+def fit_switched_compensation(frequency, impedance_high, impedance_low):
+    """The compensation branch switched in at the low step, a capacitor and its zero resistor
+    in series: the admittance that stage 1's output gains from the high step to the low one."""
+    frequency = check_response(frequency, impedance_high, impedance_low)
+    branch = 1 / numpy.asarray(impedance_low) - 1 / numpy.asarray(impedance_high)
+    cc = capacitance_low(frequency, branch)
+    if cc <= 0:
+        raise FitError(f"the low step adds {cc:g} F at stage 1's output, not a capacitor")
+    cc, rz = fit_complex(series_rc, [cc, 100.0], frequency, branch, band_weights(frequency))
+    return {"cc_lo": float(cc), "rz_lo": float(rz)}
 
 
 def capacitance_low(frequency, admittance):

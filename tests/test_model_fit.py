@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from model_fit import (FitError, clip_shape, error_db, fit_clip, fit_feedback,  # noqa: E402
-                       fit_output, fit_stage1, model_card, zt_magnitude)
+                       fit_output, fit_stage1, fit_switched_compensation, model_card,
+                       stage1_impedance, zt_magnitude)
 from records import RecordError, complex_columns  # noqa: E402
 
 FREQUENCY = numpy.logspace(4, 9, 101)
@@ -57,6 +58,45 @@ def test_stage1_of_the_wrong_sign_fails():
     impedance = vo1_b - (vo1 / vid) * vid_b
     with pytest.raises(FitError, match="not positive"):
         fit_stage1(frequency, vid, -vo1, iin, vid_b, impedance - (vo1 / vid) * vid_b)
+
+
+@pytest.mark.parametrize("cc_lo, rz_lo", [(16.8e-12, 102.0), (9e-12, 40.0)])
+def test_switched_compensation_comes_back(cc_lo, rz_lo):
+    print(f"fitting the switched branch: {cc_lo:g} F and {rz_lo:g} ohm on top of stage 1")
+    frequency, vid, vo1, _, vid_b, vo1_b = stage1_records(STAGE1)
+    high = stage1_impedance(frequency, vid, vo1, vid_b, vo1_b)
+    low = 1 / (1 / high + 1 / (rz_lo + 1 / (S * cc_lo)))
+    found = fit_switched_compensation(frequency, high, low)
+    assert close(found["cc_lo"], cc_lo) and close(found["rz_lo"], rz_lo)
+
+
+def test_switched_compensation_in_the_wrong_order_fails():
+    print("the two steps' impedances exchanged: the branch would be a negative capacitor")
+    frequency, vid, vo1, _, vid_b, vo1_b = stage1_records(STAGE1)
+    high = stage1_impedance(frequency, vid, vo1, vid_b, vo1_b)
+    low = 1 / (1 / high + 1 / (100.0 + 1 / (S * 16.8e-12)))
+    with pytest.raises(FitError, match="not a capacitor"):
+        fit_switched_compensation(frequency, low, high)
+
+
+def test_switched_compensation_of_a_garbled_record_fails():
+    print("a non-finite value in the low step's record")
+    frequency, vid, vo1, _, vid_b, vo1_b = stage1_records(STAGE1)
+    high = stage1_impedance(frequency, vid, vo1, vid_b, vo1_b)
+    low = high.copy()
+    low[40] = numpy.nan
+    with pytest.raises(FitError, match="non-finite"):
+        fit_switched_compensation(frequency, high, low)
+
+
+def test_low_step_branch_of_the_network_comes_back():
+    # the model bench fits the low step's branch from the difference of the two steps' records
+    print("fitting the switched branch of the feedback network: 2.01 kohm, 2.98 pF, shunt 0.3 pF at a")
+    high = feedback_records(2000.0, 3e-12, 0.14e-12, 0.14e-12)
+    low = feedback_records(1 / (1 / 2000.0 + 1 / 2010.0), 3e-12 + 2.98e-12, 0.44e-12, 0.14e-12)
+    found = fit_feedback(FREQUENCY, *[b - a for a, b in zip(high[1:], low[1:])])
+    assert close(found["rf"], 2010.0) and close(found["cf"], 2.98e-12)
+    assert close(found["cf_in"], 0.3e-12) and found["cf_out"] < 1e-16
 
 
 def output_records(gain, pole, rout, lout, load=1e3):
