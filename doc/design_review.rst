@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 side by side and working concrete cases through them by hand. A second reading of the plan
 followed the first circuits, and a third (R3) reviewed the first whole circuit: its netlists
 and benches read, its figures measured from a clean clone, and independent benches run beside
-its own. Each case below held for the plan as it then stood. The table
+its own. A fourth reading (R4) measured the signed-off amplifier the same way, and the plan for
+the second gain step was read by hand before it was built (G). Each case below held for the
+plan as it then stood. The table
 gives the failing case, its severity, the fix, and the test or run that covers it. How each
 case was closed in the circuit, with its figure, is in ``doc/review.md``.
 
@@ -143,3 +145,57 @@ case was closed in the circuit, with its figure, is in ``doc/review.md``.
      - Project rows over the same 30 fixed seeds at tt for THD and the output common mode;
        the offset's mean and sigma printed.
      - thd_mismatch, vocm_mismatch, offset_mean and offset_sigma rows in CI.
+   * - R4-1
+     - Over the 30 seeds Iq leaves 130 to 270 uA at the extreme corners: 111.5 uA at ss_cold
+       1.08 V, 105.1 uA at x_ss_cold_bcs, 280.2 uA at ff_hot 1.32 V. The replica branch is
+       not the cause; the difference of the two EA offsets times mu is (8.5 uA per mV).
+     - medium
+     - A fifth attempt with new levers: EA mirrors degenerated, one input pair shared by both
+       EAs, each mirror diode at the VSG and VDS of the node it mirrors to; budget 0.85 to
+       1.15 over corners and ±15 % at 3 sigma.
+     - The error budget's Iq table; ``make iqdesign`` at ss_cold 1.08 V, ff_hot 1.32 V and
+       x_ss_cold_bcs over the 30 seeds; iq_room in ``signoff/pending`` or closed.
+   * - R4-2
+     - THD against amplitude in the datasheet comes from the model alone, whose THD is its
+       output clip alone: -160 dB at 0.1 Vpp, and 1 to 6 dB off the transistors at 1.0 Vpp.
+     - low
+     - THD against amplitude from the transistors with tia_out extracted, at the five corners,
+       the model's curve beside it and the difference stated.
+     - The thd bench at 0.2, 0.5, 1.0, 1.2 and 1.4 Vpp in ``make plots``.
+   * - R4-3
+     - No receive-path figures; the output common mode follows the supply at 1 MHz with about
+       10 dB of rejection at tt, ss_hot and ff_cold.
+     - medium
+     - Supply rejection to the differential output (30 seeds) and to the output common mode,
+       OIP3 and overload recovery as printed rows at every corner; a design note names the
+       path that sets the common-mode figure.
+     - Rows psrr_dm, psrr_cm, oip3 and recovery; ``doc/receive_path.md``.
+   * - G1
+     - Halving Rf with Cf kept breaks the match of Rf Cf with the source's Rs Cs: the feedback
+       factor gets a pole before a zero and the main loop keeps about 44 deg at tt and 35 deg
+       at ff_hot (a trial: 43.8 and 36.2 deg). Cf2 alone leaves 36 to 47 deg.
+     - high
+     - Cf2 = Cf1 across Rf2 keeps Rf Cf = Rs Cs; part of Cc switched in with glo; no
+       capacitor at the inputs.
+     - pm_lo at every corner; the loop bench at the low step.
+   * - G2
+     - The input stage's own row, as first written at 11.0 mS, measures the delivered
+       transconductance alpha gm, which is 9.25 mS at ss_hot.
+     - medium
+     - The row holds the delivered transconductance at 8.5 mS or more at every corner; the
+       stage-1 budget carries alpha gm beside the device gm.
+     - The inpgm bench at the five corners before drawing; the input stage's own sign-off.
+   * - G3
+     - zt_lo against the rppd of Rf2 alone cannot be read from a feedback-cell instance, and a
+       switch sized for a 20 ohm rise gives about +1.1 to +1.2 % at ss_cold and ss_hot.
+     - medium
+     - zt_lo against a feedback-cell instance with glo at vdd; Ron's spread held by the step
+       row; Rf2 = Rf1 and Ron of 25 ohm or less at the worse of ss_cold and ss_hot.
+     - zt_lo and step rows at every corner; the feedback cell's own step row.
+   * - G4
+     - The low step is the binding noise case: about 20.4 pA/rtHz at ss_hot by the budget,
+       and the switched Cc adds to the output stage's term.
+     - high
+     - Budget at ss_hot of 17.4 pA/rtHz at the high step and 19.5 at the low one, with the
+       switched Cc inside it.
+     - noise_lo at every corner; the budget's noise table at ss_hot for both steps.
