@@ -125,10 +125,16 @@ rules (`scripts/layout_rules.py`) on the drawn block; it passes there, and `make
 ## Set-up
 
 You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2 with its ngspice models
-and OSDI libraries), GNU make, Python 3 with numpy, scipy, matplotlib, pytest, gdstk and
-klayout, KLayout and netgen (signoff's DRC and LVS), OpenVAF (the model), and the
-`signoff` command, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+and OSDI libraries), GNU make, Python 3.11 with its venv module, KLayout and netgen (signoff's
+DRC and LVS), OpenVAF (the model), and the `signoff` command, the project's sign-off tool.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list.
+
+The Python packages (numpy, scipy, matplotlib, pytest, gdstk, klayout and what they need) are
+pinned in `requirements.txt`. The first `make` installs them into a virtual environment,
+build/venv, and every recipe runs with build/venv/bin first on PATH, so the benches' `python3`
+is that environment's too. To call `signoff` by hand, put it first yourself:
+`export PATH=$PWD/build/venv/bin:$PATH`.
 
 Run the main job, every bench at typical and then the plots:
 
