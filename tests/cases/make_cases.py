@@ -60,6 +60,42 @@ def zt_record(frequency, rf=2000.0, pole=20e6):
     return table(["frequency", "zt", "zt"], frequency, zt.real, zt.imag)
 
 
+def oip3_record(tones, products, span=5e-6, samples=250, step_jitter=0.0):
+    """Sum of sines (frequency: peak volts) over span seconds, offset 2 mV."""
+    index = numpy.arange(samples)
+    time = (index + step_jitter * (index % 2)) * span / samples
+    components = {**tones, **products}
+    vod = 2e-3 + sum(amplitude * numpy.sin(2 * numpy.pi * frequency * time + 1e-7 * frequency)
+                     for frequency, amplitude in components.items())
+    return table(["time", "vod"], time, vod)
+
+
+def oip3_reference(f1=1e6, f2=1.2e6, span=5e-6):
+    """Lines of the reference print of an OIP3 run."""
+    return [f"f1 = {f1:.6e}", f"f2 = {f2:.6e}", f"span = {span:.6e}"]
+
+
+def recovery_record(low_tau, high_tau, final=2e-3, level=0.9, step=10e-9, end=9e-6, settle=None):
+    """Output driven to -level from 4 us and to +level from 6.5 us, each released 1 us later
+    and decaying to final with its time constant; settle moves the final value slowly."""
+    time = numpy.arange(round(3.5e-6 / step), round(end / step) + 1) * step
+    vod = numpy.full(len(time), final)
+    for start, release, sign, tau in ((4e-6, 5e-6, -1, low_tau), (6.5e-6, 7.5e-6, 1, high_tau)):
+        driven = (time > start + step / 2) & (time < release)
+        vod[driven] = sign * level
+        after = time >= release
+        vod[after] += (sign * level - final) * numpy.exp(-(time[after] - release) / tau)
+    if settle:
+        vod += settle * (time - time[0]) / (time[-1] - time[0])
+    return table(["time", "vod"], time, vod)
+
+
+def recovery_reference(low=5e-6, high=7.5e-6, window=1.5e-6, band=0.01, fullscale=0.5):
+    """Lines of the reference print of a recovery run."""
+    return [f"release_low = {low:.6e}", f"release_high = {high:.6e}", f"window = {window:.6e}",
+            f"band = {band:.6e}", f"fullscale = {fullscale:.6e}"]
+
+
 def main():
     # write THD records, h2 at -40 dBc, h3 at -50 dBc, h11 outside the sum
     distorted = thd_record({1: -VREF, 2: VREF * 1e-2, 3: VREF * 10 ** -2.5, 11: VREF * 10 ** -1.5})
@@ -124,6 +160,47 @@ def main():
         write(folder, "ac_zt.dat", record)
         if printed:
             write(folder, "ac_figures.txt", printed)
+
+    # write two-tone records: tones of 0.25 V and 0.125 V, products at -80 and -70 dBc
+    tones = {1.0e6: 0.25, 1.2e6: 0.25}
+    uneven = {1.0e6: 0.25, 1.2e6: 0.125}
+    high_worse = oip3_record(tones, {0.8e6: 0.25e-4, 1.4e6: 0.25 * 10 ** -3.5})
+    oip3_cases = {
+        "oip3_high_worse": (high_worse, oip3_reference()),
+        "oip3_low_worse": (oip3_record(tones, {0.8e6: 0.25 * 10 ** -3.5, 1.4e6: 0.25e-4}),
+                           oip3_reference()),
+        "oip3_uneven": (oip3_record(uneven, {0.8e6: 1e-5, 1.4e6: 1e-5}), oip3_reference()),
+        "oip3_offbin": (oip3_record({1.0e6: 0.25, 1.25e6: 0.25}, {}), oip3_reference(f2=1.25e6)),
+        "oip3_span": (oip3_record(tones, {}, span=4e-6, samples=200), oip3_reference()),
+        "oip3_nonuniform": (oip3_record(tones, {}, step_jitter=0.2), oip3_reference()),
+        "oip3_largest": (oip3_record(tones, {3.0e6: 0.3}), oip3_reference()),
+        "oip3_garbled": (high_worse[:40] + [" 7.80000000e-07 -1.2x4e-01 "] + high_worse[41:],
+                         oip3_reference()),
+        "oip3_missing": (None, oip3_reference()),
+        "oip3_badref": (high_worse, oip3_reference()[:2]),
+    }
+    for folder, (record, reference) in oip3_cases.items():
+        if record:
+            write(folder, "oip3_vod.dat", record)
+        write(folder, "oip3_ref.txt", reference)
+    # write recovery records, time constants in both orders
+    slow_high = recovery_record(40e-9, 80e-9)
+    recovery_cases = {
+        "recovery_slow_high": (slow_high, recovery_reference()),
+        "recovery_slow_low": (recovery_record(80e-9, 40e-9), recovery_reference()),
+        "recovery_swapped_sign": (recovery_record(40e-9, 80e-9, level=-0.9), recovery_reference()),
+        "recovery_onset": (slow_high, recovery_reference(low=4e-6, high=6.5e-6)),
+        "recovery_unsettled": (recovery_record(40e-9, 80e-9, settle=1.0), recovery_reference()),
+        "recovery_short": (recovery_record(40e-9, 80e-9, end=8.5e-6), recovery_reference()),
+        "recovery_garbled": (slow_high[:100] + [slow_high[100].split()[0]] + slow_high[101:],
+                             recovery_reference()),
+        "recovery_missing": (None, recovery_reference()),
+        "recovery_badref": (slow_high, recovery_reference()[:4] + ["fullscale 0.5"]),
+    }
+    for folder, (record, reference) in recovery_cases.items():
+        if record:
+            write(folder, "recovery_vod.dat", record)
+        write(folder, "recovery_ref.txt", reference)
 
 
 if __name__ == "__main__":
