@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-PROBED = ["loop", "ealoop", "cmloop", "model_stage1"]
+PROBED = ["loop", "ealoop", "cmloop", "model_stage1", "psrrsplit"]
 
 
 def elements(text):
