@@ -2,6 +2,10 @@
 .include ../cells/tia.spice
 .param fsig=1meg ipeak=125u
 
+* differential output amplitude, V peak to peak
+.param vpp=1.0
+.csparam vpp_target={vpp}
+
 * supply and bias, ramped from zero
 vdd vdd 0 pwl(0 0 1u {vdd})
 iib vdd ibias pwl(0 0 1u 20u)
@@ -35,9 +39,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* drive 1.0 Vpp differential at this corner's feedback resistance: a floating source of
-* peak I gives Id = 2 I, so I = 0.25 V / Rf
-let vpeak = 0.5
+* drive vpp differential at this corner's feedback resistance: a floating source of
+* peak I gives Id = 2 I, so I = vpp / (4 Rf)
+let vpeak = vpp_target/2
 op
 let ipeak_a = vpeak/(2*abs(1/i(vfa)))
 set ipeak_value = $&ipeak_a

@@ -41,7 +41,7 @@ def thd_body(osdi, vpp):
     """benches/thd.sp on the model at an output amplitude of vpp differential; the bench
     sets its drive from the feedback resistance that it measures."""
     bench = ROOT / "benches/thd.sp"
-    return replace_once(model_deck(bench, osdi), "let vpeak = 0.5", f"let vpeak = {vpp / 2:.9g}", bench.name)
+    return replace_once(model_deck(bench, osdi), ".param vpp=1.0\n", f".param vpp={vpp:.9g}\n", bench.name)
 
 
 def ac_body(osdi):

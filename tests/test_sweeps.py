@@ -61,9 +61,9 @@ def test_zt_refused(case, reason):
 
 
 def test_thd_deck_drives_for_the_amplitude():
-    # 1.4 Vpp differential is 0.7 V peak, which the bench turns into its drive
+    # the bench's amplitude parameter, which it turns into its drive
     body = sweeps.thd_body(OSDI, 1.4)
-    assert "let vpeak = 0.7\n" in body and "let vpeak = 0.5" not in body
+    assert ".param vpp=1.4\n" in body and ".param vpp=1.0" not in body
     assert model_bench.MODEL_INSTANCE in body and model_bench.TRANSISTOR_INSTANCE not in body
     assert body.index(".control\npre_osdi /build/model/tia.osdi") < body.index("tran ")
 
