@@ -3,9 +3,11 @@
     plots.py --curves SPEC --iq SPEC [--corners tt,ss_cold,...] [--out doc]
 
 --curves is the spec folder of a run of the ac, loop and noisespec benches, one folder a corner
-under each bench; --iq that of the iq bench at tt swept over temperature and supply. Each plot
-names the view of tia_out that its runs simulated, read from the cells beside each record.
-A record that is missing or unreadable stops the script before its plot is drawn.
+under each bench; --iq that of the iq bench at tt swept over temperature and supply; --thd that
+of the thdamp bench (benches/thd.sp) at each corner and amplitude, drawn beside the model's
+THD table in --model-thd (doc/sweeps.md, written by make sweeps). Each plot names the view of
+tia_out that its runs simulated, read from the cells beside each record. A record that is
+missing or unreadable stops the script before its plot is drawn.
 """
 
 import argparse
@@ -21,10 +23,16 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from records import RecordError, lines_of, number, read_table  # noqa: E402
+from thd import measure_folder  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SUPPLIES = (1.08, 1.32)
 NOISE_SPAN = (10e3, 100e6)
+# differential output amplitudes of the THD curve, V peak to peak
+AMPLITUDES = (0.2, 0.5, 1.0, 1.2, 1.4)
+THD_RUN = re.compile(r"(?P<corner>[a-z0-9_]+)_vpp_(?P<vpp>[0-9.]+)$")
+# the specification's THD row
+THD_AT, THD_MAX_DB = 1.0, -50.0
 DPI = 80
 
 
@@ -186,6 +194,107 @@ def iq_temp_plot(folders, out, supplies=SUPPLIES):
     save(figure, out)
 
 
+def thd_runs(folder, corners, amplitudes=AMPLITUDES):
+    """THD (dB) by (corner, vpp) of the thdamp runs under folder, one run folder CORNER_vpp_VPP
+    each; every pair must be there once, and each record must be driven at its vpp."""
+    found = {}
+    for run in sorted(path for path in folder.glob("*") if path.is_dir()):
+        match = THD_RUN.match(run.name)
+        if not match or match["corner"] not in corners:
+            raise RecordError(f"{run}: not a run at one of the corners {', '.join(corners)} and an amplitude")
+        vpp = float(match["vpp"])
+        reference, figures = measure_folder(run)
+        if abs(2 * reference["vref"] - vpp) > 1e-3 * vpp:
+            raise RecordError(f"{run}: driven for {2 * reference['vref']:.4g} Vpp, not {vpp:g} Vpp")
+        found[match["corner"], vpp] = figures["thd_db"]
+    missing = [f"{corner} {vpp:g} Vpp" for corner in corners for vpp in amplitudes
+               if not any(key[0] == corner and abs(key[1] - vpp) < 1e-9 for key in found)]
+    if missing:
+        raise RecordError(f"{folder}: no thd run at {', '.join(missing)}")
+    return {(corner, vpp): value for (corner, vpp), value in found.items()
+            if any(abs(vpp - amplitude) < 1e-9 for amplitude in amplitudes)}
+
+
+SWEEPS_THD = "## THD against output amplitude"
+SWEEPS_RUN = re.compile(r"Made by `make sweeps` on (\d{4}-\d{2}-\d{2})")
+
+
+def model_thd(path, corners):
+    """The model's THD (dB) by (corner, vpp) and the date of its run, from the first table
+    under the THD heading of doc/sweeps.md; a failed run's cell stays out."""
+    lines = [(line_number, " ".join(fields)) for line_number, fields in lines_of(path)]
+    dates = [SWEEPS_RUN.search(line) for _, line in lines]
+    dates = [match[1] for match in dates if match]
+    if len(dates) != 1:
+        raise RecordError(f"{path}: {len(dates)} 'Made by `make sweeps` on DATE' lines, expected 1")
+    starts = [index for index, (_, line) in enumerate(lines) if line.startswith(SWEEPS_THD)]
+    if len(starts) != 1:
+        raise RecordError(f"{path}: {len(starts)} headings {SWEEPS_THD!r}, expected 1")
+    # the first table under the heading: consecutive lines that start with '|'
+    rows = []
+    for line_number, line in lines[starts[0] + 1:]:
+        if line.startswith("|") and (not rows or line_number == rows[-1][0] + 1):
+            rows.append((line_number, line))
+        elif rows:
+            break
+    if len(rows) < 3:
+        raise RecordError(f"{path}: no table under {SWEEPS_THD!r}")
+    (header_number, header), table = rows[0], rows[2:]
+    cells = [cell.strip() for cell in header.strip("|").split("|")]
+    if cells[0] != "corner" or not all(cell.endswith(" Vpp") for cell in cells[1:]):
+        raise RecordError(f"{path}:{header_number}: not a 'corner | V Vpp' header: {header!r}")
+    amplitudes = [number(path, header_number, cell[:-4]) for cell in cells[1:]]
+    found = {}
+    for line_number, line in table:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(amplitudes) + 1:
+            raise RecordError(f"{path}:{line_number}: {len(cells)} cells, expected {len(amplitudes) + 1}")
+        for vpp, cell in zip(amplitudes, cells[1:]):
+            if cell != "failed":
+                found[cells[0], vpp] = number(path, line_number, cell)
+    missing = [corner for corner in corners if not any(key[0] == corner for key in found)]
+    if missing:
+        raise RecordError(f"{path}: no model THD at {', '.join(missing)}")
+    return found, dates[0]
+
+
+def thd_table(transistors, model, corners, amplitudes=AMPLITUDES):
+    """Markdown lines: THD of the transistors, of the model and their difference, by corner and
+    amplitude; '-' where the model has no point at that amplitude."""
+    lines = ["| corner | " + " | ".join(f"{vpp:g} Vpp" for vpp in amplitudes) + " |",
+             "|---|" + "---|" * len(amplitudes)]
+    for corner in corners:
+        cells = []
+        for vpp in amplitudes:
+            mine = transistors[corner, vpp]
+            theirs = model.get((corner, vpp))
+            cells.append(f"{mine:.1f} / -" if theirs is None else f"{mine:.1f} / {theirs:.1f} ({mine - theirs:+.1f})")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def thd_plot(transistors, model, model_date, corners, view, out):
+    """THD against amplitude: the transistors' runs solid, the model's table dashed, one colour a corner."""
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for index, corner in enumerate(corners):
+        colour = f"C{index}"
+        points = sorted((vpp, value) for (name, vpp), value in transistors.items() if name == corner)
+        axes.plot(*zip(*points), "o-", color=colour, label=f"{corner}")
+        points = sorted((vpp, value) for (name, vpp), value in model.items() if name == corner)
+        axes.plot(*zip(*points), "--", color=colour, lw=0.8)
+    axes.plot([], [], "k-", marker="o", label="transistors")
+    axes.plot([], [], "k--", lw=0.8, label="model (clip only)")
+    axes.axhline(THD_MAX_DB, color="grey", lw=0.8, ls=":")
+    axes.axvline(THD_AT, color="grey", lw=0.5)
+    axes.set_xlabel("output amplitude (Vpp differential)")
+    axes.set_ylabel("THD at 1 MHz (dB)")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    axes.set_title(f"THD against amplitude: transistors, {view}\n"
+                   f"model dashed (make sweeps, {model_date})", fontsize=10)
+    save(figure, out)
+
+
 def save(figure, out):
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
@@ -198,6 +307,10 @@ def main():
                         help="spec folder of a signoff sim of the ac, loop and noisespec benches")
     parser.add_argument("--iq", type=Path, required=True,
                         help="spec folder of a signoff sim of the iq bench at tt over temp and vdd")
+    parser.add_argument("--thd", type=Path, required=True,
+                        help="spec folder of a signoff sim of the thdamp bench at each corner and amplitude")
+    parser.add_argument("--model-thd", type=Path, default=Path("doc/sweeps.md"),
+                        help="the model's THD table, written by make sweeps")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the curves, with commas")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
@@ -216,6 +329,17 @@ def main():
             raise RecordError(f"{args.iq / 'iq'}: no iq runs")
         print(f"# plotting {len(folders)} iq runs into {args.out / 'iq_temp.png'}")
         iq_temp_plot(folders, args.out / "iq_temp.png")
+        # THD of every corner and amplitude beside the model's
+        runs = args.thd / "thdamp"
+        print(f"# measuring the thd runs in {runs} and reading the model's THD from {args.model_thd}")
+        transistors = thd_runs(runs, corners)
+        model, model_date = model_thd(args.model_thd, corners)
+        view = one_view(path for path in runs.glob("*") if path.is_dir())
+        print(f"# THD (dB) at 1 MHz, transistors ({view}) / model (make sweeps, {model_date}) (difference):")
+        for line in thd_table(transistors, model, corners):
+            print(f"# {line}")
+        print(f"# plotting THD against amplitude into {args.out / 'thd_transistors.png'}")
+        thd_plot(transistors, model, model_date, corners, view, args.out / "thd_transistors.png")
     except RecordError as error:
         sys.exit(f"plots: {error}")
 

@@ -1,4 +1,5 @@
 # Tests of the datasheet curves: known records draw, missing or garbled ones stop the script
+import re
 import sys
 
 import numpy
@@ -8,6 +9,7 @@ from scripts_run import ROOT, run_script
 
 sys.path.insert(0, str(ROOT / "scripts"))
 import plots  # noqa: E402
+import sweeps  # noqa: E402
 from records import RecordError  # noqa: E402
 
 CORNERS = ("tt", "ss_hot")
@@ -42,6 +44,30 @@ def iq_run(folder, temp, vdd, iq, library="mos_tt"):
     folder.joinpath("cells.spice").write_text(EXTRACTED)
 
 
+def h3_dbc(corner, vpp):
+    """THD of the made-up thd runs: 40 dB a decade of amplitude, 6 dB worse at ss_hot."""
+    return -60 + 40 * numpy.log10(vpp) + (6 if corner == "ss_hot" else 0)
+
+
+def thd_run(folder, vpp, h3, vref=None):
+    """One thdamp run folder: four periods of 1 MHz at vpp with its third harmonic h3 dBc."""
+    folder.mkdir(parents=True)
+    time = numpy.arange(256) / 64e6
+    peak = vpp / 2
+    vod = -peak * numpy.sin(2e6 * numpy.pi * time) + peak * 10 ** (h3 / 20) * numpy.sin(6e6 * numpy.pi * time)
+    wrdata(folder / "thd_vod.dat", ["time", "vod"], time, vod)
+    vref = peak if vref is None else vref
+    folder.joinpath("thd_ref.txt").write_text(f"f0 = 1e6\nperiods = 4\nvref = {vref:.10e}\n")
+
+
+def model_table(path, date="2026-12-25"):
+    """doc/sweeps.md as make sweeps writes it, the model's THD 3 dB under the made-up runs'
+    wherever both have a point; a corner that these tests do not use has failed runs."""
+    thd = {(corner, vpp): {"thd_db": h3_dbc(corner, vpp) - 3, "vpp": vpp}
+           for corner in CORNERS for vpp in sweeps.AMPLITUDES}
+    path.write_text(sweeps.report(thd, {}, [], path.parent / "fit", date))
+
+
 @pytest.fixture
 def runs(tmp_path):
     """Records of two corners and an iq sweep of three temperatures at both supplies."""
@@ -58,19 +84,26 @@ def runs(tmp_path):
     for temp, low, high in ((-40.0, 177.2, 198.8), (27.0, 190.0, 207.0), (125.0, 208.4, 221.3)):
         iq_run(iq / "iq" / f"tt_temp_{temp}_vdd_1.08", temp, 1.08, low)
         iq_run(iq / "iq" / f"tt_temp_{temp}_vdd_1.32", temp, 1.32, high)
+    thd = tmp_path / "thd" / "spec"
+    for corner in CORNERS:
+        for vpp in plots.AMPLITUDES:
+            thd_run(thd / "thdamp" / f"{corner}_vpp_{vpp:g}", vpp, h3_dbc(corner, vpp))
+    model_table(tmp_path / "sweeps.md")
     return curves, iq, tmp_path / "out"
 
 
-def draw(curves, iq, out):
+def draw(curves, iq, out, *extra):
     out.mkdir(exist_ok=True)
-    return run_script("plots.py", "--curves", str(curves), "--iq", str(iq),
-                      "--corners", ",".join(CORNERS), "--out", str(out))
+    thd = curves.parent.parent / "thd" / "spec"
+    return run_script("plots.py", "--curves", str(curves), "--iq", str(iq), "--thd", str(thd),
+                      "--model-thd", str(curves.parent.parent / "sweeps.md"),
+                      "--corners", ",".join(CORNERS), "--out", str(out), *extra)
 
 
 def test_known_records_draw_every_plot(runs):
     result = draw(*runs)
     assert result.returncode == 0, result.stderr
-    for name in ("zt.png", "loop_gain.png", "noise.png", "iq_temp.png"):
+    for name in ("zt.png", "loop_gain.png", "noise.png", "iq_temp.png", "thd_transistors.png"):
         picture = (runs[2] / name).read_bytes()
         assert picture.startswith(PNG)
         assert 5e3 < len(picture) < 60e3
@@ -87,7 +120,7 @@ def test_missing_record_fails(runs):
 
 def test_missing_corner_folder_fails(runs):
     curves, iq, out = runs
-    result = run_script("plots.py", "--curves", str(curves), "--iq", str(iq),
+    result = run_script("plots.py", "--curves", str(curves), "--iq", str(iq), "--thd", str(curves),
                         "--corners", "tt,ff_cold", "--out", str(out))
     assert result.returncode != 0
     assert "ac/ff_cold/ac_zt.dat: missing file" in result.stderr
@@ -211,3 +244,81 @@ def test_phase_of_a_pole_about_its_reference():
     three = 1 / (1 + 1j * frequency / 1e6) ** 3
     assert plots.phase_deg(three, 0)[at_pole] == pytest.approx(-135, abs=1e-6)
     assert plots.phase_deg(three, 0)[-1] == pytest.approx(-270, abs=0.2)
+
+
+def test_thd_runs_read_back(runs):
+    curves, _, _ = runs
+    found = plots.thd_runs(curves.parent.parent / "thd" / "spec" / "thdamp", CORNERS)
+    assert sorted(found) == sorted((corner, vpp) for corner in CORNERS for vpp in plots.AMPLITUDES)
+    assert found["tt", 1.0] == pytest.approx(-60, abs=0.01)
+    assert found["tt", 0.2] == pytest.approx(-60 + 40 * numpy.log10(0.2), abs=0.01)
+    assert found["ss_hot", 1.4] == pytest.approx(-54 + 40 * numpy.log10(1.4), abs=0.01)
+
+
+def test_model_thd_read_from_the_sweeps_report(runs, tmp_path):
+    model, date = plots.model_thd(tmp_path / "sweeps.md", CORNERS)
+    assert date == "2026-12-25"
+    # the report rounds to 0.1 dB; 0.5 Vpp is not among the model's amplitudes
+    assert model["tt", 1.0] == pytest.approx(-63, abs=0.05)
+    assert model["ss_hot", 0.1] == pytest.approx(h3_dbc("ss_hot", 0.1) - 3, abs=0.05)
+    assert ("tt", 0.5) not in model and ("ff_cold", 1.0) not in model
+
+
+def test_difference_is_transistors_less_model():
+    transistors = {("tt", vpp): -79.5 for vpp in plots.AMPLITUDES}
+    model = {("tt", 1.0): -76.4, ("tt", 1.4): -80.0}
+    line = plots.thd_table(transistors, model, ["tt"])[2]
+    assert "-79.5 / -76.4 (-3.1)" in line and "-79.5 / -80.0 (+0.5)" in line
+    assert line.count("/ -") == 5 and "-79.5 / - |" in line
+
+
+def test_missing_thd_run_fails(runs):
+    curves, iq, out = runs
+    thd = curves.parent.parent / "thd" / "spec" / "thdamp"
+    for path in (thd / "ss_hot_vpp_1.4").iterdir():
+        path.unlink()
+    (thd / "ss_hot_vpp_1.4").rmdir()
+    result = draw(curves, iq, out)
+    assert result.returncode != 0
+    assert "no thd run at ss_hot 1.4 Vpp" in result.stderr
+    assert not (out / "thd_transistors.png").exists()
+
+
+def test_thd_run_at_another_amplitude_fails(runs, tmp_path):
+    # a run whose deck kept 1.0 Vpp whatever its vpp
+    folder = tmp_path / "one" / "tt_vpp_0.2"
+    thd_run(folder, 1.0, -60)
+    with pytest.raises(RecordError, match="driven for 1 Vpp, not 0.2 Vpp"):
+        plots.thd_runs(folder.parent, ["tt"], [0.2])
+
+
+def test_garbled_thd_record_fails(runs):
+    curves, iq, out = runs
+    path = curves.parent.parent / "thd" / "spec" / "thdamp" / "tt_vpp_0.5" / "thd_vod.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:9] + [lines[9].replace("e", "x", 1)] + lines[10:]) + "\n")
+    result = draw(curves, iq, out)
+    assert result.returncode != 0
+    assert "tt_vpp_0.5/thd_vod.dat:10: not a number" in result.stderr
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("| tt | -", "| tt | x", "not a number: 'x"),
+    ("Made by `make sweeps` on", "Made on", "0 'Made by"),
+    ("## THD against output amplitude", "## THD", "0 headings"),
+    ("| corner | 0.1 Vpp", "| corner | 0.1 V", "not a 'corner | V Vpp' header"),
+])
+def test_garbled_model_table_fails(runs, tmp_path, old, new, reason):
+    path = tmp_path / "sweeps.md"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(RecordError, match=re.escape(reason)):
+        plots.model_thd(path, CORNERS)
+
+
+def test_model_table_missing_fails(runs, tmp_path):
+    curves, iq, out = runs
+    (tmp_path / "sweeps.md").unlink()
+    result = draw(curves, iq, out)
+    assert result.returncode != 0
+    assert "sweeps.md: missing file" in result.stderr
