@@ -29,11 +29,13 @@ typical: layout model venv
 
 # datasheet curves, tia_out extracted, nominal (no mismatch samples), two runs at once: ac, loop
 # and noisespec at their rows' corners, the five (a --corner list would judge the tt-only
-# function_typ row at every corner), Iq at tt over temperature at both supplies
+# function_typ row at every corner), Iq at tt over temperature at both supplies, THD against
+# amplitude at the five corners beside the model's (doc/sweeps.md, from make sweeps)
 plots: layout venv
 	$(SIGNOFF) sim $(CONFIG) ac loop noisespec --samples 0 -j 2 --out $(SIM).curves
 	$(SIGNOFF) sim $(CONFIG) iq --corner tt --at temp=-40,-12.5,15,42.5,70,97.5,125 --at vdd=1.08,1.32 --samples 0 -j 2 --out $(SIM).iqtemp
-	$(PYTHON) scripts/plots.py --curves $(SIM).curves/spec --iq $(SIM).iqtemp/spec --corners $(CORNERS) --out doc
+	$(SIGNOFF) sim $(CONFIG) thdamp --corner $(CORNERS) --at vpp=0.2,0.5,1.0,1.2,1.4 --samples 0 -j 2 --out $(SIM).thdamp
+	$(PYTHON) scripts/plots.py --curves $(SIM).curves/spec --iq $(SIM).iqtemp/spec --thd $(SIM).thdamp/spec --model-thd doc/sweeps.md --corners $(CORNERS) --out doc
 
 # the behavioural model, compiled by OpenVAF for ngspice's OSDI
 model:

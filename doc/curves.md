@@ -12,12 +12,45 @@ not committed; each plot's title names the view, read from the cells of its runs
 | doc/loop_gain.png | main loop gain T, differential (Middlebrook probe at each output), magnitude and phase, 10 kHz to 2 GHz, from the loop bench's loop_dm.dat | make plots | tt, ss_cold, ss_hot, ff_cold, ff_hot | tia_out extracted, other blocks schematic | 2026-12-25 |
 | doc/noise.png | input-referred current noise of Id (2·inoise, as the noise bench defines it), pA/rtHz, 10 kHz to 100 MHz, from the design bench noisespec (benches/noisespec.sp) | make plots | tt, ss_cold, ss_hot, ff_cold, ff_hot | tia_out extracted, other blocks schematic | 2026-12-25 |
 | doc/iq_temp.png | output-stage quiescent current (the iq bench's iq_ua) against temperature, -40 to 125 C in 7 steps of 27.5 C, at 1.08 and 1.32 V | make plots | tt process, `--at temp=... --at vdd=1.08,1.32`, nominal | tia_out extracted, tia_bias and tia_fb schematic | 2026-12-25 |
+| doc/thd_transistors.png | THD at 1 MHz against differential output amplitude, 0.2, 0.5, 1.0, 1.2 and 1.4 Vpp, from the thdamp bench (benches/thd.sp with `--at vpp=...`) measured by scripts/thd.py, with the model's curve from doc/sweeps.md dashed beside it | make plots | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors: tia_out extracted, other blocks schematic; the dashed curve: model | 2026-12-25; the model's, make sweeps on 2026-12-25 |
 | doc/tia_out_layout.png | the drawing of tia_out, 62 x 77 um | make layout-png | none | layout | as before, not redrawn here |
 
 The ac, loop and noisespec runs take each row's own corners, which are the five; a `--corner`
 list would also judge the tt-only row function_typ at the other four and fail the run. noisespec
 is the noise bench's deck (source, load and wiring) with a sweep of 20 points a decade; its point
-at 1 MHz prints as in_pa_1m: 13.574 pA/rtHz at tt in that run, the figure the signed-off noise
-bench printed at tt on the same day (`signoff sim signoff/tia.toml noise --corner tt`), and
-17.322 at ss_hot, against 17.3 in the README's sign-off run. The Iq sweep of that run lies from 177.2 uA (-40 C,
+at 1 MHz prints as in_pa_1m: 13.575 pA/rtHz at tt in that run and 17.323 at ss_hot, against
+13.6 and 17.3 in the README's sign-off run. The Iq sweep of that run lies from 177.2 uA (-40 C,
 1.08 V) to 221.3 uA (125 C, 1.32 V).
+
+## THD against amplitude
+
+The transistor curve is the thd bench at each amplitude: its drive is set from the feedback
+resistance measured in the same run, so each point sits at its amplitude within 1 %. The
+bench is listed a second time in signoff/tia.toml as thdamp, which no row reads, so the
+specification's -50 dB is not judged off 1.0 Vpp. The model's curve is the THD table of
+doc/sweeps.md (`make sweeps`), read by scripts/plots.py rather than simulated again. The model
+has no point at 0.5 Vpp (its amplitudes are 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 Vpp).
+
+The model's THD is its output clip alone. It has no distortion below the clip and no floor, so
+it reads -143 to -155 dB at 0.2 Vpp and -154 to -160 dB at 0.1 Vpp, which is the numerical
+floor of the record and not a property of the amplifier. Below its clip, the model's figure
+says nothing about the amplifier.
+
+THD (dB) from `make plots` on 2026-12-25, transistors (tia_out extracted, other blocks
+schematic, nominal devices) / model (make sweeps, 2026-12-25), and in brackets the
+transistors' figure less the model's:
+
+| corner | 0.2 Vpp | 0.5 Vpp | 1.0 Vpp | 1.2 Vpp | 1.4 Vpp |
+|---|---|---|---|---|---|
+| tt | -115.8 / -150.6 (+34.8) | -102.0 / - | -79.5 / -76.4 (-3.1) | -64.3 / -63.9 (-0.4) | -49.7 / -52.7 (+3.0) |
+| ss_cold | -120.2 / -149.2 (+29.0) | -105.8 / - | -87.6 / -82.1 (-5.5) | -70.2 / -68.0 (-2.2) | -52.9 / -55.2 (+2.3) |
+| ss_hot | -110.3 / -143.1 (+32.8) | -95.9 / - | -63.5 / -62.4 (-1.1) | -51.6 / -52.8 (+1.2) | -40.4 / -43.8 (+3.4) |
+| ff_cold | -134.6 / -154.8 (+20.2) | -117.7 / - | -88.9 / -86.3 (-2.6) | -73.9 / -72.2 (-1.7) | -57.2 / -59.5 (+2.3) |
+| ff_hot | -116.8 / -149.8 (+33.0) | -103.1 / - | -67.7 / -67.0 (-0.7) | -55.4 / -57.2 (+1.8) | -43.6 / -48.2 (+4.6) |
+
+At 1.0 Vpp the model reads 0.7 to 5.5 dB more distortion than the transistors, and at 1.2 Vpp
+it lies within 2.2 dB of them. At 1.4 Vpp, deep in the clip, it reads 2.3 to 4.6 dB less, so
+there the model is the optimistic one. At 1.4 Vpp the transistors are at -49.7 dB at tt and
+-40.4 dB at ss_hot, above the specification's -50 dB, which holds at 1.0 Vpp only. Below the
+clip the transistors have a floor of their own, -110 to -135 dB at 0.2 Vpp, which the model
+lacks. scripts/plots.py prints this table as it draws the plot.
