@@ -194,3 +194,13 @@ and 3.96 at 10 MHz. The block now holds both output stages, driven in opposite d
 so vr stays quiet as in the amplifier: 3.96 loaded (4.81 open-circuit) and flat to 5 MHz.
 An operating point with an integrator servo on vi had also settled with vi at -10 V; the
 quiescent input now comes from the iq bench's power-up transient.
+
+## Output common mode follows the supply at 1 MHz
+The psrr bench reads 9.2 to 11.6 dB of supply rejection at the output common mode over the
+five corners, against the 20 dB of its printed row (tia_out extracted). The output stages
+pass little of it (-22 to -29 dB from their own supply pins). The supply reaches stage 1 as current,
+0.42 mA per volt in the tail at tt, and the common-mode loop crosses 0 dB at 0.6 to 1.5 MHz,
+so at 1 MHz it removes almost none of it. Holding any one path in a trial gains at most 8 dB,
+since the current sources on the pbi line push both ways. A faster cmfb integral path with a
+pbi line tied to the supply reached 26.9 dB at tt in a trial. The circuit is unchanged; the
+cause and the levers are in doc/receive_path.md, and the row stays on signoff/pending.
