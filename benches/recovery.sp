@@ -9,10 +9,12 @@ vcm vcmsrc 0 pwl(0 0 1u 0.4)
 rcm vcmsrc vcm 1k noisy=0
 
 * mixer model, 200 ohm and 20 pF per side, Norton current from inn to inp
-* full scale is 1.0 Vpp differential at 2 kohm, Id = 250 uA peak; a floating source
-* of I gives Id = 2 I, so twice full scale is I = 2 ifs. Current into inp drives the
-* output low: 1 us low from 4 us, 1 us high from 6.5 us, 10 ns edges
-iin inn inp dc 0 pwl(0 0 4u 0 4.01u {2*ifs} 5u {2*ifs} 5.01u 0 6.5u 0 6.51u {-2*ifs} 7.5u {-2*ifs} 7.51u 0)
+* full scale is 1.0 Vpp differential at 2 kohm, Id = 250 uA peak, and twice that at the
+* low step; a floating source of I gives Id = 2 I, so twice full scale is I = 2 ifs (1 + lo).
+* Current into inp drives the output low: 1 us low from 4 us, 1 us high from 6.5 us,
+* 10 ns edges
+.param iover={2*ifs*(1+lo)}
+iin inn inp dc 0 pwl(0 0 4u 0 4.01u {iover} 5u {iover} 5.01u 0 6.5u 0 6.51u {-iover} 7.5u {-iover} 7.51u 0)
 rsp inp mid 200 noisy=0
 rsn inn mid 200 noisy=0
 csp inp 0 20p
