@@ -15,7 +15,8 @@ xrdg sa sb vss rppd w=0.5u l=39u
 
 * proportional pair
 * 43 uA each at gm/ID 14; 20 kohm between the sources brings gm to 0.085 mS,
-* a gain of 0.24 into the diodes, so the loop crosses near 15 MHz, under the main loop
+* a gain of 0.24 into the diodes, so the loop crosses near 1 MHz (0.6 to 1.5 MHz over
+* the corners), far under the main loop
 xma da sc sa vdd sg13_lv_pmos w=40u l=0.5u ng=8
 xmb cmc vcm sb vdd sg13_lv_pmos w=40u l=0.5u ng=8
 
