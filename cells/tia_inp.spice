@@ -57,25 +57,37 @@ xcc2 o1n z2 cap_cmim w=136.3u l=136.3u
 xrz2 z2 vss vss rppd w=10u l=2.1u
 
 * compensation switched in at the low step
-* the low step's feedback factor is nearly twice the high step's, so the crossover
-* would move up: about 60 % more Cc brings it back. Its own zero resistor keeps the
-* zero where the fixed part has it, counting the switch's Ron
-xcs1 o1p zs1 cap_cmim w=105.6u l=105.6u
-xrs1 zs1 ds1 vss rppd w=10u l=2.1u
-xss1 ds1 lo vss vss sg13_lv_nmos w=40u l=0.13u ng=4
-xcs2 o1n zs2 cap_cmim w=105.6u l=105.6u
-xrs2 zs2 ds2 vss rppd w=10u l=2.1u
-xss2 ds2 lo vss vss sg13_lv_nmos w=40u l=0.13u ng=4
+* the low step's feedback factor is 0.167 against 0.091, which would move the main-loop
+* crossover up by about 1.8 times. 9.6 pF more a side (a third of Cc) holds it to 1.3 to
+* 1.4 times, 52 deg at ff_cold. Noise sets the size: the output stage's noise reaches the
+* input through the admittance at o1, and +60 % of Cc gives 19.7 pA/rtHz at ss_hot, over
+* the low step's budget of 19.5
+xcs1 o1p zs1 cap_cmim w=80u l=80u
+xcs2 o1n zs2 cap_cmim w=80u l=80u
 
-* far plates tied to o1 when switched out, so they never float
-xts1 zs1 lo o1p vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xts2 zs2 lo o1n vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* zero resistors
+* 278 ohm and half the switch put each branch's zero at 49 to 56 MHz, near the low step's
+* highest crossover (50 MHz at ff_cold); larger resistors cost ff_cold its margin
+xrs1 zs1 ms1 vss rppd w=10u l=10.5u
+xrs2 zs2 ms2 vss rppd w=10u l=10.5u
+
+* switch between the two branches
+* their far ends meet at a point that is ground to the differential signal, so the common
+* mode sees no added capacitance, and no charge moves at the edge: each capacitor holds
+* about 0 V in both steps. Both ends sit at o1's level (0.64 to 0.68 V), where an nmos
+* would not turn on at 1.08 V; this pmos has 119 ohm at ss_cold, half of it in each branch
+xss ms1 glob ms2 vdd sg13_lv_pmos w=200u l=0.13u ng=20
+
+* ties to o1
+* 1.5 to 3.6 Mohm from each far plate to its own o1, so that the plate never floats; at the
+* high step a capacitor then carries only the current of its far plate's wiring
+xtp zs1 vss o1p vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xtn zs2 vss o1n vdd sg13_lv_pmos w=0.15u l=10u ng=1
 
 * select buffer
-xi1n glob glo vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi1p glob glo vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xi2n lo glob vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xi2p lo glob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* one inverter: the switch is on with its gate low, at the low step
+xi1n glob glo vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xi1p glob glo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * estimated wire loads, until the block is drawn
 * inputs across the pair, folding nodes across pair and sinks, outputs to tia_out
@@ -85,4 +97,8 @@ cwf1 f1 vss 50f
 cwf2 f2 vss 50f
 cwo1p o1p vss 30f
 cwo1n o1n vss 30f
+* switched branches to the switch between them, the select line
+cwms1 ms1 vss 20f
+cwms2 ms2 vss 20f
+cwglob glob vss 10f
 .ends tia_inp
