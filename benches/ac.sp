@@ -26,15 +26,20 @@ rl outp outn 2k noisy=0
 clp outp 0 2p
 cln outn 0 2p
 
-* feedback resistance in the same run
-xfbref fa 0 0 0 glo vdd 0 tia_fb
-vfa fa 0 1
+* feedback resistance in the same run: 10 mV across one side, whose a side sits at the
+* 0.4 V input level as at the amplifier's inputs, so that a switch that is on has the VGS
+* it has there; the other side rests at that level
+xfbref fa fb fa fa glo vdd 0 tia_fb
+vfin fa 0 0.4
+vfa fb fa 0.01
 
 .control
 set num_threads=1
 op
-let rf_dc = -1/i(vfa)
+let rf_dc = -0.01/i(vfa)
 set rf_value = $&rf_dc
+let vsupply = v(vdd)
+set vsupply_value = $&vsupply
 ac dec 40 10k 1g
 let zt = v(outp,outn)/2
 let ztmag = mag(zt)
@@ -54,5 +59,16 @@ set wr_singlescale
 set wr_vecnames
 wrdata ac_zt.dat zt
 print rf_ohm zt_db zt_err_pct bw_mhz zin_ohm
+
+* gain step: Zt at 100 kHz at the high and at the low step, glo moved in this run
+alter vglo dc=0
+ac lin 1 100k 100k
+let zthigh = mag(v(outp,outn)/2)
+set zthigh_value = $&zthigh
+alter vglo dc=$vsupply_value
+ac lin 1 100k 100k
+let ztlow = mag(v(outp,outn)/2)
+let step_db = 20*log10($zthigh_value/ztlow)
+print step_db
 .endc
 .end

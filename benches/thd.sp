@@ -26,9 +26,12 @@ rl outp outn 2k noisy=0
 clp outp 0 2p
 cln outn 0 2p
 
-* feedback resistance in the same run
-xfbref fa 0 0 0 glo vdd 0 tia_fb
-vfa fa 0 1
+* feedback resistance in the same run: 1 V across one side, whose a side sits at the
+* 0.4 V input level as at the amplifier's inputs, so that a switch that is on has the VGS
+* it has there; the other side rests at that level
+xfbref fa fb fa fa glo vdd 0 tia_fb
+vfin fa 0 0.4
+vfa fb fa 1
 
 .control
 set num_threads=1
