@@ -37,22 +37,26 @@ rl outp outn 2k noisy=0
 clp outp 0 2p
 cln outn 0 2p
 
-* output current, 0 at idle, 0.39 mA sourced or sunk by each output
+* output current, 0 at idle, or the peak that each output sources or sinks at 1.0 Vpp:
+* 0.39 mA at the high step, 0.52 mA at the low step, whose branch adds 0.125 mA
+.csparam ipeak = {0.39m + lo*0.13m}
 iop outp 0 dc 0
 ion outn 0 dc 0
+
+.nodeset v(outp)=0.4 v(outn)=0.4 v(inp)=0.4 v(inn)=0.4 v(o1p)=0.67 v(o1n)=0.67
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set cases = ( idle source sink )
-set loads = ( 0 0.39m -0.39m )
+set signs = ( 0 1 -1 )
 let k = 1
 repeat 3
   set case = $cases[$&k]
-  set load = $loads[$&k]
-  alter iop dc=$load
-  alter ion dc=$load
+  let load = $signs[$&k]*ipeak
+  alter iop dc=$&load
+  alter ion dc=$&load
 
   * differential drive: voltage, then current
   alter iprp acmag=0
@@ -89,6 +93,7 @@ repeat 3
   let tvi = {$tvplot}.tv
   let t = (tvi*ti - 1)/(tvi + ti + 2)
   wrdata ea_{$case}_cm.dat t
+  echo "# ealoop: $case, $&load A from each output"
   let k = k + 1
 end
 .endc
