@@ -34,10 +34,14 @@ RL = 560.0
 RF = 2000.0
 NOISE_GAIN = 11.0
 NOISE_TRANSCONDUCTANCE = 5.45e-3
+# the low step's switched branch, Rf2 = Rf1, in parallel
+RF2 = 2000.0
 FREQUENCY = 1e6
 FLAG_MV = 30.0
 IQ_WINDOW_PCT = 30.0
-NOISE_CORNERS = ("tt", "ss_hot")
+# noise points: corner and gain step; the low step's run folder carries signoff's suffix of lo=1
+NOISE_POINTS = (("tt", "high"), ("ss_hot", "high"), ("ss_hot", "low"))
+STEP_SUFFIX = {"high": "", "low": "_lo_1.0"}
 IQ_SUPPLIES = (1.08, 1.20, 1.32)
 OUTPUT_LEVEL = 0.4
 VR_LEVEL = 0.80      # divider reference vr at tt, from the iq bench's operating point
@@ -67,9 +71,17 @@ NOISE_BLOCKS = (
 NOISE_ROWS = tuple(row for row, _, _ in NOISE_BLOCKS)
 STAGE_ONE = NOISE_ROWS[:5]
 REST = NOISE_ROWS[6:]
-# budget at ss_hot, pA/rtHz
-NOISE_BUDGET = {"stage-1 pair": 14.8, "folding sinks": 8.0, "top sources": 5.1, "cascodes": 1.0,
-                "feedback resistors": 4.4, "output stage": 2.5, "total": 18.3}
+# budget at ss_hot by gain step, pA/rtHz; the rows add in power to no more than the total. At the
+# low step the stage's rows grow with the noise transconductance (5.45 to 5.95 mS), the feedback
+# resistors with their halved resistance, and the output stage with the switched Cc at o1
+NOISE_BUDGET = {
+    "high": {"stage-1 pair": 13.85, "folding sinks": 7.5, "top sources": 4.6, "cascodes": 0.8,
+             "stage-1 tail, bias, Cc": 0.3, "feedback resistors": 4.45, "output stage": 3.6,
+             "total": 17.4},
+    "low": {"stage-1 pair": 14.93, "folding sinks": 8.1, "top sources": 4.95, "cascodes": 0.85,
+            "stage-1 tail, bias, Cc": 0.3, "feedback resistors": 6.27, "output stage": 5.15,
+            "total": 19.5},
+}
 
 
 class BudgetError(Exception):
@@ -238,20 +250,22 @@ def at_density(rows, density):
 
 # runs
 
-def run_folder(bench, corner, simulate, failures):
-    """Run folder of a bench at a corner: run now, or else the newest that exists."""
-    own = OWN_RUNS / bench / corner
+def run_folder(bench, corner, simulate, failures, step="high"):
+    """Run folder of a bench at a corner and gain step: run now, or else the newest that exists."""
+    point = corner + STEP_SUFFIX[step]
+    own = OWN_RUNS / bench / point
     expected = RECORDS[bench]
     if simulate:
-        print(f"# running {bench} at {corner}", flush=True)
+        print(f"# running {bench} at {corner}, {step} step", flush=True)
         try:
             # the schematic of every block: the budget reads devices by their schematic names
             result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
-                                     "--schematic", "--out", str(own), "-j", "1"], cwd=ROOT,
+                                     "--schematic", "--out", str(own), "-j", "1"]
+                                    + (["--at", "lo=1"] if step == "low" else []), cwd=ROOT,
                                     capture_output=True, text=True)
         except FileNotFoundError:
             raise BudgetError("signoff not found; --no-sim uses the runs that exist") from None
-        folder = own / "spec" / bench / corner
+        folder = own / "spec" / bench / point
         output = (result.stdout + result.stderr).splitlines()
         if not (folder / expected).is_file():
             failures.append(f"signoff sim {bench} --corner {corner} exited {result.returncode} "
@@ -262,9 +276,10 @@ def run_folder(bench, corner, simulate, failures):
             print(f"# {bench} {corner}: signoff sim exited {result.returncode}: "
                   + "; ".join(line.strip() for line in output if "missed" in line))
         return folder
-    candidates = [own / "spec" / bench / corner]
-    candidates += [pathlib.Path(path) for path in
-                   glob.glob(str(SIGNOFF_RUNS / "*" / "spec" / bench / corner))]
+    # signoff run names the low step's folders lo_1, signoff sim lo_1.0
+    candidates = [own / "spec" / bench / point]
+    candidates += [pathlib.Path(path) for folder in sorted({point, point.removesuffix(".0")}) for path in
+                   glob.glob(str(SIGNOFF_RUNS / "*" / "spec" / bench / folder))]
     existing = [path for path in candidates if (path / expected).is_file()]
     return max(existing, key=lambda path: (path / expected).stat().st_mtime, default=None)
 
@@ -370,8 +385,27 @@ def gain_estimate(devices, silicon=False):
     return a1, g, t, open_loop_gain(a1, g, t)
 
 
-def noise_estimate(devices, corner):
-    """Hand noise (A/rtHz referred to Id) by row."""
+def noise_transconductance(step):
+    """Admittance that refers the stage's voltage noise to Id: the switched Rf2 adds its conductance."""
+    return NOISE_TRANSCONDUCTANCE + (1 / RF2 if step == "low" else 0.0)
+
+
+def feedback_noise(kelvin, step):
+    """Current noise of both sides' feedback resistors, A/rtHz referred to Id."""
+    conductance = 1 / RF + (1 / RF2 if step == "low" else 0.0)
+    return math.sqrt(2 * 4 * BOLTZMANN * kelvin * conductance)
+
+
+def compensation(step):
+    """Capacitance at each o1 (F): Cc, and the switched part at the low step."""
+    area = math.prod(sizes()["xinp.xcc1"][1:])
+    if step == "low":
+        area += math.prod(sizes()["xinp.xcs1"][1:])
+    return CMIM_AREA * area
+
+
+def noise_estimate(devices, corner, step="high"):
+    """Hand noise (A/rtHz referred to Id) by row at a gain step."""
     kelvin = corners()[corner]["temp"] + 273.15
     pair, sink, steer = devices["xinp.xm1"], devices["xinp.xms1"], devices["xinp.xmk1"]
     ncas, pcas, top = devices["xinp.xmc1"], devices["xinp.xmd1"], devices["xinp.xmu1"]
@@ -379,9 +413,8 @@ def noise_estimate(devices, corner):
     down = parallel(1 / pair.gds, 1 / sink.gds, 1 / steer.gds)
     cascode = (ncas.noise() / (1 + ncas.gm * down) ** 2
                + pcas.noise() / (1 + pcas.gm / top.gds) ** 2)
-    # output stage through stage 1's gain at 1 MHz
-    cc = CMIM_AREA * sizes()["xinp.xcc1"][1] * sizes()["xinp.xcc1"][2]
-    a1 = pair.gm / (2 * math.pi * FREQUENCY * cc)
+    # output stage through stage 1's gain at 1 MHz, which the switched Cc lowers at the low step
+    a1 = pair.gm / (2 * math.pi * FREQUENCY * compensation(step))
     amplifier = devices["xoutp.xpa"]
     # input-referred voltage noise, both sides, V^2/Hz
     voltage = {"stage-1 pair": 2 * pair.noise() / pair.gm ** 2,
@@ -390,8 +423,8 @@ def noise_estimate(devices, corner):
                "cascodes": 2 * cascode / pair.gm ** 2,
                "output stage": 2 * 2 * 2 * amplifier.noise() / amplifier.gm ** 2 / a1 ** 2}
     rows = dict.fromkeys(NOISE_ROWS, 0.0)
-    rows.update({row: math.sqrt(value) * NOISE_TRANSCONDUCTANCE for row, value in voltage.items()})
-    rows["feedback resistors"] = math.sqrt(2 * 4 * BOLTZMANN * kelvin / RF)
+    rows.update({row: math.sqrt(value) * noise_transconductance(step) for row, value in voltage.items()})
+    rows["feedback resistors"] = feedback_noise(kelvin, step)
     return rows
 
 
@@ -498,18 +531,18 @@ def gain_table(corner_names, runs, sweep):
 
 
 def noise_table(runs, sweep):
-    print("\nNoise at 1 MHz referred to Id, pA/rtHz (hand: gm/ID, thermal and flicker, "
-          "through gm1 and 5.45 mS; sim: .noise by device)")
+    print("\nNoise at 1 MHz referred to Id, pA/rtHz (hand: gm/ID, thermal and flicker, through "
+          "gm1 and 5.45 mS, 5.95 mS at the low step; sim: .noise by device)")
     columns, runs_used = [], []
-    for corner in NOISE_CORNERS:
+    for corner, step in NOISE_POINTS:
         folder = runs.get(("headroom", corner))
         try:
             devices = stage_one(corner, idle_vds(folder) if folder else {}, sweep)
-            hand = noise_estimate(devices, corner)
+            hand = noise_estimate(devices, corner, step)
         except (BudgetError, gmid.GmidError) as error:
-            print(f"# {corner}: no hand estimate: {error}")
+            print(f"# {corner} {step}: no hand estimate: {error}")
             hand = None
-        simulated, split = runs.get(("noisesplit", corner)), None
+        simulated, split = runs.get(("noisesplit", corner + STEP_SUFFIX[step])), None
         if simulated:
             parts, _, refer = noise_parts(simulated)
             split = dict.fromkeys(NOISE_ROWS, 0.0)
@@ -517,9 +550,10 @@ def noise_table(runs, sweep):
                 split[noise_row(device)] += (value * refer) ** 2
             split = {row: math.sqrt(value) for row, value in split.items()}
         columns += [hand, split]
-        runs_used.append(f"# noisesplit {corner}: {name(simulated)}")
-    header = "".join(f"{corner + ' ' + kind:>13}" for corner in NOISE_CORNERS for kind in ("hand", "sim"))
-    print(f"{'row':22}{header}{'budget':>9}")
+        runs_used.append(f"# noisesplit {corner}, {step} step: {name(simulated)}")
+    header = "".join(f"{corner + ' ' + step + ' ' + kind:>18}"
+                     for corner, step in NOISE_POINTS for kind in ("hand", "sim"))
+    print(f"{'row':22}{header}" + "".join(f"{'budget ' + step:>13}" for step in NOISE_BUDGET))
 
     def total(column, rows):
         return math.sqrt(sum(column[row] ** 2 for row in rows)) if column else None
@@ -528,10 +562,22 @@ def noise_table(runs, sweep):
     lines += [(row, [total(column, rows) for column in columns])
               for row, rows in (("stage 1", STAGE_ONE), ("rest", REST), ("total", NOISE_ROWS))]
     for row, values in lines:
-        print(f"{row:22}" + "".join("      not run" if value is None else f"{1e12 * value:13.2f}"
-                                    for value in values) + f"{NOISE_BUDGET.get(row, ''):>9}")
+        print(f"{row:22}" + "".join(f"{'not run':>18}" if value is None else f"{1e12 * value:18.2f}"
+                                    for value in values)
+              + "".join(f"{budget.get(row, ''):>13}" for budget in NOISE_BUDGET.values()))
     print("\n".join(runs_used))
-    print("# hand: tail, cmfb and bias move only the common mode and count 0; budget column at ss_hot")
+    print("# hand: tail, cmfb and bias move only the common mode and count 0; budget columns at ss_hot")
+    # hold each step's simulated total at ss_hot to its budget
+    for (corner, step), column in zip(NOISE_POINTS, columns[1::2]):
+        if corner != "ss_hot":
+            continue
+        limit = NOISE_BUDGET[step]["total"]
+        if column is None:
+            print(f"# ss_hot {step} step: not run, so not held to its budget of {limit:g} pA/rtHz")
+            continue
+        value = 1e12 * total(column, NOISE_ROWS)
+        verdict = "within" if value <= limit else "over"
+        print(f"# ss_hot {step} step: .noise {value:.2f} pA/rtHz, {verdict} its budget of {limit:g}")
 
 
 def headroom_table(corner_names, runs):
@@ -617,10 +663,12 @@ def main():
     # run or find every bench
     plan = [("headroom", corner) for corner in corner_names]
     plan += [(bench, corner) for bench in ("gain", "ac", "ealoop") for corner in corner_names]
-    plan += [("noisesplit", corner) for corner in NOISE_CORNERS]
     try:
         for bench, corner in plan:
             runs[bench, corner] = run_folder(bench, corner, simulate, failures)
+        for corner, step in NOISE_POINTS:
+            runs["noisesplit", corner + STEP_SUFFIX[step]] = run_folder("noisesplit", corner, simulate,
+                                                                         failures, step)
         noise_table(runs, simulate)
         gain_table(corner_names, runs, simulate)
         headroom_table(corner_names, runs)
