@@ -194,3 +194,39 @@ and 3.96 at 10 MHz. The block now holds both output stages, driven in opposite d
 so vr stays quiet as in the amplifier: 3.96 loaded (4.81 open-circuit) and flat to 5 MHz.
 An operating point with an integrator servo on vi had also settled with vi at -10 V; the
 quiescent input now comes from the iq bench's power-up transient.
+
+## Outputs at ground for 60 ns at the gain-step edge
+In the first cut of the second gain step, each switched Cc had an nmos from its far plate
+to vss and a pmos that tied the far plate to o1 while the switch was open. The capacitor
+then held 0 V at the high step and o1's level, about 0.67 V, at the low step, so each
+edge moved Cc times 0.67 V into o1 on both sides at once. At the high-to-low edge the
+output common mode fell to 0 V for about 60 ns (glitch_cm -394 mV at tt, `signoff sim
+signoff/tia.toml modechange --corner tt`). The switched capacitors now meet at one pmos
+switch between their far ends, which is ground to the differential signal, and each far
+plate is tied to its own o1 through a few Mohm. Each capacitor holds about 0 V in both
+steps, and the common mode sees no switched capacitance: glitch_cm is -17 to -34 mV and
+the output settles within 50 ns at every corner.
+
+## Noise over the low step's budget with 60 % more Cc
+With 60 % more Cc switched in (16.7 pF a side, its own zero resistor), the low step read
+19.73 pA/rtHz at ss_hot against the error budget's 19.5 (`signoff sim signoff/tia.toml
+noisesplit --corner ss_hot --at lo=1 --schematic`). The output stage's noise reaches the
+input through the admittance at o1, so its term grew from 3.5 to 6.1 pA/rtHz with the
+capacitance. A network at o1 whose admittance rises no faster than a capacitor's cannot
+lower the crossover with less noise, so the switched part was cut to 9.6 pF (a third of
+Cc) and its zero resistor raised to 278 ohm: 19.46 pA/rtHz, and pm_lo 52.3 deg at ff_cold
+where 60 % more Cc gave 60.1 deg. The low step keeps less phase margin than the high step
+(60.9 deg at ff_hot) because of this budget.
+
+## Feedback resistance at the low step read 16 % high
+The ac bench measured its reference tia_fb with 1 V from its a side to ground. At the low
+step the switch then sat between 1 V and the branch node, far from its VGS in the
+amplifier, and the reference read 1161.6 ohm at tt (zt_err_pct -13.9 %). The reference's
+a side now sits at the 0.4 V input level with 10 mV across: 1001.9 ohm, -0.20 %.
+
+## Local-loop operating point lost at ss_cold
+With both new cells in place, the sinking case of the ealoop bench found no operating point
+at ss_cold: gmin and source stepping failed, and the transient operating point that
+ngspice falls back on cannot charge the bench's 1 F probe capacitors, so the loop read no
+gain. A nodeset at the output, input and o1 levels lets the first iteration converge at
+every corner and both steps, with the same margins where both converged before.
