@@ -8,7 +8,7 @@ PYTHON := python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tia.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
-BENCHES := ac loop ealoop cmloop noise thd idle iq
+BENCHES := ac loop ealoop cmloop noise thd idle iq modechange psrr oip3 recovery
 SIM := build/signoff/tia.sim
 
 .PHONY: all venv typical plots test model schematic signoff gmid budget headroom outblock layout layout-png signoff-out rules crossings iqdesign sweeps clean
