@@ -2,26 +2,36 @@
 
 rivet-baseband is a fully differential baseband transimpedance amplifier for the current-mode
 receive path of a radio, on IHP SG13G2. It takes the current of a passive mixer and returns a
-voltage at 66 dBohm (2 kohm feedback, 3 pF in parallel), from one 1.08 to 1.32 V supply over
--40 to 125 C. A folded-cascode PMOS input stage drives a class-AB output stage of
-common-source transistors whose gates are driven by error amplifiers, so the output swings
-close to both rails while the quiescent current stays set by replica ratios. A
-continuous-time common-mode loop holds the outputs at 0.4 V from a bench reference. The
-circuits are hand-written ngspice netlists on the kit's sg13_lv MOS, rppd resistors and
-cap_cmim capacitors.
+voltage at 66 dBohm (2 kohm feedback, 3 pF in parallel), or at 60 dBohm when the gain-step pin
+glo is high, from one 1.08 to 1.32 V supply over -40 to 125 C. A folded-cascode PMOS input
+stage drives a class-AB output stage of common-source transistors whose gates are driven by
+error amplifiers, so the output swings close to both rails while the quiescent current stays
+set by replica ratios. A continuous-time common-mode loop holds the outputs at 0.4 V from a
+bench reference. The circuits are hand-written ngspice netlists on the kit's sg13_lv MOS,
+rppd resistors and cap_cmim capacitors.
 
 ```
-            tia_fb (Rf 2 kohm || Cf 3 pF), one per side
+        tia_fb, both sides: Rf1 2 kohm || Cf1 3 pF, and Rf2 || Cf2 switched in by glo
         +------------------/\/\/--||------------------+
-        |                                             |
+        |                 [sw]-/\/\/--||--+            |
  inp ---+--[ tia_inp ]-- o1p --[ tia_out ]------------+--- outp
  inn ---+--[ folded  ]-- o1n --[ tia_out ]------------+--- outn
         |   PMOS pair  ^        EA_P, EA_N, MP, MN    |
-        |   cascode    | cmc    x = vr + (vo - vr)/5  |
-        |              +------[ tia_cmfb ]------------+   senses outp, outn
-        |                          ^ vcm 0.4 V
+        |   cascode,   | cmc    x = vr + (vo - vr)/5  |
+        |   Cc + Cc    +------[ tia_cmfb ]------------+   senses outp, outn
+        |   switched               ^ vcm 0.4 V
  ibias --[ tia_bias ]-- nb pb nbi pbi ncas pcas vr (to every block)
+ glo ----> tia_fb switches (both sides), tia_inp's switched Cc
 ```
+
+| pin | function |
+|---|---|
+| inp, inn | current inputs from the mixer, virtual ground near 0.4 V |
+| outp, outn | differential voltage output, 0.4 V common mode, 1.0 Vpp full scale |
+| vcm | output common-mode reference, 0.4 V |
+| ibias | 20 uA bias current into the pin |
+| glo | gain step, a CMOS level: at vss the high step (66 dBohm), at vdd the low step (60 dBohm) |
+| vdd, vss | supply, 1.08 to 1.32 V, and ground |
 
 ## Results
 
