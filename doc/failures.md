@@ -249,3 +249,36 @@ read -89.2 dB at tt on a 0.50 Vpp output. The two-tone bench shared the same wir
 tones came out 6 dB low at the low step. The reference now has a steady supply and select
 of its own, so the drive is set from the low step's resistance: 1.00 Vpp and -81.2 dB at tt
 (`signoff sim signoff/tia.toml thd --corner tt --at lo=1 --samples 0`).
+
+## Iq at the extreme corners, fifth attempt: window met, low step lost
+The budget's Iq part showed the offset of the two error-amplifier pairs as the largest share
+(4.8 % of Iq at 1 sigma for the pairs alone) and the systematic offset between the two
+amplifiers as the corner drift. The attempt drew a new output stage: one input pair drives
+both gates, so its offset moves them together; pmos and nmos copies carry its currents to gp
+and gn; cascodes hold the copies of both gates at one level, since gp sits 0.14 to 0.74 V
+above gn over the corners and the copies' output conductance otherwise set Iq at 1.12 to
+1.64 of its replica prediction; the pmos replica's sink mirrors a local diode whose VGS also
+sets the replica drain; mu falls to 3.4 (Rmu 6.8 kohm), whose gate swing of 0.43 V still
+carries the sinking peak at ss_cold. Degenerating the amplifier mirrors by 0.1 V, the other
+lever of the review, found no room: at ff_hot the gate copies sit at the MN gate level,
+0.25 V, with 2 mV over vdss, and with 50 to 60 mV on the pmos mirrors the pair left
+saturation at ss_hot (THD -38.9 dB there).
+
+Drawn, extracted and signed off alone (SIGNOFF PASS), the stage put Iq inside the window over
+the 30 seeds: 224.1 to 259.8 uA at ff_hot 1.32 V, 144.3 to 195.2 uA at ss_cold 1.08 V and
+147.8 to 193.7 uA at x_ss_cold_bcs 1.08 V (`make iqdesign`), against 205.5 to 280.2, 111.5
+to 224.4 and 105.1 to 198.1 uA. The budget's own aims were still missed (corner spread 0.828
+to 1.168, 3-sigma mismatch 16.1 % against 15 %). Every locked row held at the high step, but
+with less room: local loops 49.2 deg at ff_cold (54.2 before), THD -60.5 dB at ss_hot (-63.6),
+noise 17.67 pA/rtHz at ss_hot (17.3), power 3.53 mW.
+
+The low gain step did not survive it. The shared amplifier's noise reaches both gates alike,
+where two amplifiers used to average theirs, and the slower closed stage lowers the main
+loop's margin. With the low step's network as it is, pm_lo read 48.6 deg at ff_cold against
+50 and noise_lo 20.09 pA/rtHz at ss_hot against 20 (`signoff sim signoff/tia.toml loop
+--corner ff_cold --at lo=1` and `noise --corner ss_hot --at lo=1`, tia_out extracted). The
+switched Cc trades one against the other and cannot meet both: 8.6 pF gave 20.02 pA/rtHz and
+46.8 deg, 7.6 pF 19.95 pA/rtHz and 45.0 deg. The stage was therefore not taken, and the
+signed-off output stage stays. The shared pair with cascoded copies is the lever that closed
+the window; it needs a faster and quieter amplifier around it (more current than the 3.6 mW
+row leaves, or a lower-noise fold), and iq_room stays open with this attempt's figures.
