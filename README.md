@@ -37,81 +37,96 @@ rppd resistors and cap_cmim capacitors.
 
 Every row of the specification as locked, and the project's own rows, from
 `signoff run signoff/tia.toml` on 2026-12-25, which ends SIGNOFF PASS: the whole sign-off at
-five corners, with 30 fixed-seed mismatch samples at tt for the mismatch rows. The
-**extracted** column is tia_out from its drawing (`layout/tia_out.py`, extracted by signoff)
-with the other four blocks from their schematics, which is how every row of that run is
-simulated; signoff's own table prints "on the schematic" for these rows, since four of the
-five blocks are schematics, while the netlist it simulates for tia_out is the extracted one
-(build/signoff/tia/netlists/tia_out.spice). The **model** column is the Verilog-A model
-(model/tia.va) with its parameters fitted to block simulations at each corner in the same
-run, and `make sweeps` for THD (doc/sweeps.md). Figures are tt / worst (corner); a dash means
-that the model does not give the figure, for the reason in doc/datasheet.md. The datasheet
-also gives the schematic view of every row (`make schematic`).
+five corners and both gain steps, with 30 fixed-seed mismatch samples at tt for the mismatch
+rows. Every figure below is **extracted**: tia_out from its drawing (`layout/tia_out.py`,
+extracted by signoff), the other four blocks from their schematics. signoff's own table prints
+"on the schematic" for these rows, since four of the five blocks are schematics, while the
+netlist it simulates for tia_out is the extracted one (build/signoff/tia/netlists/tia_out.spice).
+The **high step** (glo at vss, 66 dBohm) is the specification's; the locked rows are judged
+there. The **low step** (glo at vdd, 60 dBohm) column gives the project's row of the same
+bench at that step, or, in italics, the same bench's figure at the low step where no row
+judges it. The **model** column is the Verilog-A model (model/tia.va) with its parameters
+fitted to block simulations at each corner in the same run, at the high step / the low step,
+and `make sweeps` for THD (doc/sweeps.md). Figures are tt / worst (corner); a dash means that
+the view does not give the figure, for the reason in doc/datasheet.md.
 
-| row | limit | extracted | model | status |
-|---|---|---|---|---|
-| zt: transimpedance error at 100 kHz | within ±1 % | -0.34 / -0.54 % (ss_hot) | -0.34 / -0.54 % (ss_hot) | met |
-| bw: -3 dB bandwidth | ≥ 10 MHz | 21.8 / 13.5 MHz (ss_hot) | 22.0 / 13.5 MHz (ss_hot) | met |
-| pm: main-loop phase margin | ≥ 50 deg | 68.6 / 61.1 deg (ff_hot) | - | met |
-| iq: output-stage Iq, 1.08 / 1.32 V | 130 to 270 uA | 189.5 / 207.0 uA, 159.4 to 241.2 uA | - | met |
-| iq_mismatch: Iq over 30 samples at tt | 130 to 270 uA | 154.0 to 254.1 uA | - | met |
-| thd: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -79.5 / -63.6 dB (ss_hot) | -76.4 / -62.4 dB (ss_hot) | met |
-| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 / 17.3 pA/rtHz (ss_hot) | - | met |
-| power: supply power at typical | ≤ 3.6 mW | 3.46 mW | 3.46 mW | met |
-| thd_typ (stretch): THD at typical | ≤ -60 dB | -79.5 dB | -76.4 dB | met |
-| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.7 / 26.6 ohm (ss_hot) | 14.7 / 26.5 ohm (ss_hot) | met |
-| function_typ: transimpedance at tt | 65.8 to 66.2 dBohm | 65.99 dBohm | 65.99 dBohm | met |
-| function: fundamental against Id·Rf | within ±3 % | -0.42 / -0.79 % (ss_hot) | -0.4 / -0.8 % (ss_hot) | met |
-| vocm: output common mode | within ±20 mV | -2.4 / -3.7 mV (ss_hot) | - | met |
-| ea_pm_idle: local loops at idle | ≥ 45 deg | 62.3 / 54.2 deg (ff_cold) | - | met |
-| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 62.4 / 55.3 deg (ff_cold) | - | met |
-| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 61.1 / 52.6 deg (ff_cold) | - | met |
-| cm_pm: common-mode loop | ≥ 45 deg | 85.0 / 81.2 deg (ff_cold) | - | met |
-| model: model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | +0.017 / +0.021 dB (ff_hot) | (the comparison) | met |
-| iq of tia_out alone, 1.08 / 1.32 V (tia_out.limits) | 130 to 270 uA | 189.5 / 207.0 uA, 241.2 uA (ff_hot, 1.32 V) | - | met (signoff run tia_out.toml) |
+| row | limit | high step | low step | model | status |
+|---|---|---|---|---|---|
+| zt: transimpedance error at 100 kHz | within ±1 % | -0.34 / -0.54 % (ss_hot) | -0.20 / -0.33 % (ss_hot) | -0.34 / -0.54 %; -0.19 / -0.32 % | met |
+| bw: -3 dB bandwidth | ≥ 10 MHz | 21.9 / 13.5 MHz (ss_hot) | 28.2 / 18.0 MHz (ss_hot) | 22.1 / 13.5 MHz; 28.1 / 17.5 MHz | met |
+| pm: main-loop phase margin | ≥ 50 deg | 68.4 / 60.9 deg (ff_hot) | 59.7 / 52.3 deg (ff_cold) | - | met |
+| iq: output-stage Iq, 1.08 / 1.32 V | 130 to 270 uA | 189.5 / 207.0 uA, 159.4 to 241.2 uA | - (glo moves no bias) | - | met |
+| iq_mismatch: Iq over 30 samples at tt | 130 to 270 uA | 154.1 to 254.1 uA | - | - | met |
+| thd: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -79.4 / -63.5 dB (ss_hot) | -81.2 / -65.2 dB (ss_hot) | -76.4 / -62.4 dB (ss_hot) | met |
+| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 / 17.3 pA/rtHz (ss_hot) | 15.4 / 19.5 pA/rtHz (ss_hot) | - | met |
+| power: supply power at typical | ≤ 3.6 mW | 3.46 mW | *3.46 mW* | 3.46 mW | met |
+| thd_typ (stretch): THD at typical | ≤ -60 dB | -79.4 dB | -81.2 dB | -76.4 dB | met |
+| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.8 / 26.7 ohm (ss_hot) | *10.4 / 19.2 ohm (ss_hot)* | 14.7 / 26.6 ohm; 10.4 / 19.1 ohm | met |
+| function_typ: transimpedance at tt | 65.8 to 66.2 dBohm | 65.99 dBohm | *60.00 dBohm* | 65.99 dBohm; 60.00 dBohm | met |
+| function: fundamental against Id·Rf | within ±3 % | -0.42 / -0.79 % (ss_hot) | *-0.27 / -0.49 % (ss_hot)* | -0.4 / -0.8 % (ss_hot) | met |
+| vocm: output common mode | within ±20 mV | -2.4 / -3.7 mV (ss_hot) | -2.4 / -3.7 mV (ss_hot) | - | met |
+| ea_pm_idle: local loops at idle | ≥ 45 deg | 62.2 / 54.0 deg (ff_cold) | 64.2 / 56.1 deg (ff_cold) | - | met |
+| ea_pm_source: local loops sourcing the peak | ≥ 45 deg | 62.3 / 55.1 deg (ff_cold), 0.39 mA | 63.1 / 56.5 deg (ff_cold), 0.52 mA | - | met |
+| ea_pm_sink: local loops sinking the peak | ≥ 45 deg | 61.0 / 52.5 deg (ff_cold), 0.39 mA | 62.3 / 53.7 deg (ff_cold), 0.52 mA | - | met |
+| cm_pm: common-mode loop | ≥ 45 deg | 84.9 / 81.1 deg (ff_cold) | 80.0 / 75.2 deg (ff_cold) | - | met |
+| model: model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | +0.017 / +0.021 dB (ff_hot) | +0.010 / -0.012 dB (ss_hot) | (the comparison) | met |
+| iq of tia_out alone, 1.08 / 1.32 V (tia_out.limits) | 130 to 270 uA | 189.5 / 207.0 uA, 241.2 uA (ff_hot, 1.32 V) | - | - | met (signoff run tia_out.toml) |
 
 The project's own rows, in the same run:
 
-| row | limit | extracted | model | status |
-|---|---|---|---|---|
-| iq_ratio: Iq over its mismatch-free typical value (198.7 uA), corners and supplies | 0.65 to 1.35 | 0.80 to 1.21 | - | met |
-| iq_ratio_mismatch: the same over 30 samples at tt | 0.65 to 1.35 | 0.78 to 1.28 | - | met |
-| thd_mismatch: THD, every one of 30 samples at tt | ≤ -50 dB | -82.4 to -75.8 dB | - | met |
-| vocm_mismatch: output common mode, every one of 30 samples at tt | within ±20 mV | -7.4 to +3.1 mV | - | met |
-| offset_mean (printed): untrimmed differential output offset, mean of 30 samples | stretch ±5 mV | -0.38 mV | - | printed |
-| offset_sigma (printed): the same, sigma of 30 samples | stretch ≤ 5 mV | 2.87 mV | - | printed |
-| model_bw: the model's -3 dB bandwidth | ≥ 10 MHz | (model figure) | 22.0 / 13.5 MHz (ss_hot) | met |
+| row | limit | figure | status |
+|---|---|---|---|
+| iq_ratio: Iq over its mismatch-free typical value (198.7 uA), corners and supplies | 0.65 to 1.35 | 0.80 to 1.21 | met |
+| iq_ratio_mismatch: the same over 30 samples at tt | 0.65 to 1.35 | 0.78 to 1.28 | met |
+| thd_mismatch: THD, every one of 30 samples at tt | ≤ -50 dB | -82.8 to -75.9 dB | met |
+| vocm_mismatch: output common mode, every one of 30 samples at tt | within ±20 mV | -6.3 to +2.7 mV | met |
+| offset_mean (printed): untrimmed differential output offset, mean of 30 samples | ±5 mV | -0.38 mV | printed |
+| offset_sigma (printed): the same, sigma of 30 samples | ≤ 5 mV | 2.86 mV | printed |
+| model_bw: the model's -3 dB bandwidth | ≥ 10 MHz | 22.1 / 13.5 MHz (ss_hot), model | met |
+| step: Zt(high) over Zt(low) at 100 kHz | 6.02 ± 0.10 dB | 5.99 / 5.967 dB (ss_cold) | met |
+| settle: glo moved during a 1 MHz, 0.5 Vpp tone, both directions | ≤ 1 us | 0.030 / 0.050 us (ss_hot) | met |
+| glitch_dm (printed): differential DC step at the glo edge | ±5 mV | +1.5 / +2.3 mV (ss_hot) | printed |
+| glitch_cm (printed): common-mode excursion at the glo edge | ±50 mV | -24.6 / -33.8 mV (ff_cold) | printed |
+| psrr_dm (printed): supply to differential output at 1 MHz, worst of 30 samples at tt | ≥ 40 dB | 53.8 dB | printed |
+| psrr_cm (printed): supply to output common mode at 1 MHz | ≥ 20 dB | 9.6 / 9.1 dB (ss_cold) | printed, unmet (signoff/pending) |
+| oip3 (printed): two tones at 1.0 and 1.2 MHz, 0.5 Vpp each | ≥ +15 dBV | +28.9 / +21.3 dBV (ss_hot) | printed |
+| recovery (printed): from twice full scale to within 1 % | ≤ 1 us | 130 / 176 ns (ss_cold) | printed |
 
 The specification's Iq limit is relative to the typical value; the lock holds it as 130 to
 270 uA, which is that only at 200 uA, so iq_ratio holds the ratio itself. The noise comes
 from `.noise`, with the source and load resistors noiseless. The offset is untrimmed; its mean
-and sigma come from the mismatch run named above. The datasheet, doc/datasheet.md, gives the
-pins, the operating conditions, every row in all three views and the main curves
-(`make plots` for the transistor curves, `make sweeps` for the model's, `make layout-png` for
-the layout).
+and sigma come from the mismatch run named above. The receive-path rows, their definitions and
+the path that sets psrr_cm are described in doc/receive_path.md. The datasheet,
+doc/datasheet.md, gives the pins, the operating conditions, the gain steps and the mode change,
+every row in its views and the main curves (`make plots` for the transistor curves, THD
+against amplitude among them, `make sweeps` for the model's, `make layout-png` for the layout).
 
 Outside CI, recorded: the crossings of the specification's ranges (`make crossings`,
-`doc/crossings.md`: every row holds there, tia_out extracted), the Iq design runs over the 30
-seeds at the extreme corners (`make iqdesign`), which leave the window (`signoff/pending`,
-iq_room), and the long records on the model (`make sweeps`, doc/sweeps.md). Open items, with
-their figures and reasons, are listed in `signoff/pending`, which CI prints. Design failures
-and their fixes are in `doc/failures.md`, the design review and its closure in
-`doc/design_review.rst` and `doc/review.md`.
+`doc/crossings.md`, run before the gain step was added), the Iq design runs over the 30 seeds
+at the extreme corners (`make iqdesign`), which leave the window (`signoff/pending`, iq_room,
+with five recorded attempts), and the long records on the model (`make sweeps`,
+doc/sweeps.md). Open items, with their figures and reasons, are listed in `signoff/pending`,
+which CI prints. Design failures and their fixes are in `doc/failures.md`, the design review
+and its closure in `doc/design_review.rst` and `doc/review.md`.
 
 ## Model
 
 `model/tia.va` is a continuous-time Verilog-A model of the whole amplifier with the top
-cell's pins, compiled by OpenVAF (`make model`, into build/model/tia.osdi) and loaded by
-ngspice as OSDI. Its parameters (stage 1's transconductance, poles and output network, the
-output stage's closed gain, pole, output impedance and soft clip, the feedback network) come
-from block simulations at the same corner, which the command bench `model`
-(scripts/model_bench.py, scripts/model_fit.py) runs inside every sign-off; the bench then
-compares the model's |Zt| at 10 MHz with the transistors' in the ac bench's source and load.
-The planted fault tests/faults/shared_cc.patch (each compensation capacitor drawn at the size
-of one shared capacitor) moves the model's bandwidth under 10 MHz at ss_hot, where the
-model_bw row catches it; tests/faults/narrow_rf.patch (a circuit fault caught by the
-function_typ row) and the layout fault of signoff/tia_out.toml stay. The amplifier has no
-digital part, so it has no Icarus bench and goes through no OpenROAD flow.
+cell's pins, glo among them, compiled by OpenVAF (`make model`, into build/model/tia.osdi) and
+loaded by ngspice as OSDI. Its parameters (stage 1's transconductance, poles and output
+network, the output stage's closed gain, pole, output impedance and soft clip, the feedback
+network, and the low step's feedback branch and switched compensation) come from block
+simulations at the same corner and at both gain steps, which the command bench `model`
+(scripts/model_bench.py, scripts/model_fit.py) runs inside every sign-off. The low step's
+parts are scaled by a smooth function of V(glo), so the model has no events. The bench then
+compares the model's |Zt| at 10 MHz with the transistors' in the ac bench's source and load,
+at both steps (rows model and model_lo). The planted fault tests/faults/shared_cc.patch (each
+compensation capacitor drawn at the size of one shared capacitor) moves the model's bandwidth
+under 10 MHz at ss_hot, where the model_bw row catches it; tests/faults/narrow_rf.patch (the
+high step's feedback resistors drawn at half their width, caught by the function_typ row) and
+the layout fault of signoff/tia_out.toml stay. The amplifier has no digital part: glo is
+a static select, buffered by inverters inside the analog cells (two in tia_fb, one in
+tia_inp), so it has no Icarus bench and goes through no OpenROAD flow.
 
 ## Layout
 
@@ -168,11 +183,12 @@ long records on the model, and `make schematic` every row with all blocks from t
 
 | path | contents |
 |---|---|
+| requirements.txt | the pinned Python packages, installed by make into build/venv |
 | cells/ | one block a file: tia_bias, tia_inp, tia_out, tia_cmfb, tia_fb (leaves), tia (top) |
-| benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq; the model's block benches model_stage1, model_out, model_fb; design benches headroom, gain, noisesplit, noisespec, outblock; crossings.toml, the crossing corners |
+| benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq, the mode change (modechange) and the receive path (psrr, oip3, recovery); the model's block benches model_stage1, model_out, model_fb; design benches headroom, gain, noisesplit, noisespec, outblock, psrrsplit, fbstep; crossings.toml, the crossing corners |
 | model/ | tia.va, the Verilog-A model of the whole amplifier (OpenVAF, `make model`) |
-| scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py), the iq and model command benches and the model's fit (model_fit.py), the long records on the model (sweeps.py), the own layout rule check (layout_rules.py), gm/ID tables, error budget, plots |
+| scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py, modechange.py, oip3.py, recovery.py), the iq and model command benches and the model's fit (model_fit.py), the long records on the model (sweeps.py), the own layout rule check (layout_rules.py), gm/ID tables, error budget, plots |
 | tests/ | pytest cases of the measurement code, the model's fit and the bench wiring; inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | tia_out.py, the drawing of the output stage; plot.py, a picture of a GDS |
-| signoff/ | tia.toml (the sign-off configuration), tia_out.toml (the drawn output stage alone), the locked limits and the pending list |
-| doc/ | the datasheet (datasheet.md), plots and the layout picture, design review (design_review.rst) and its closure (review.md), design failures (failures.md), the crossings (crossings.md), the list of curves (curves.md), the long records on the model (sweeps.md) |
+| signoff/ | tia.toml (the sign-off configuration), tia_out.toml (the drawn output stage alone), the locked limits (tia_fb and tia_inp's for the drawings to come) and the pending list |
+| doc/ | the datasheet (datasheet.md), plots and the layout picture, design review (design_review.rst) and its closure (review.md), design failures (failures.md), the receive-path note (receive_path.md), the crossings (crossings.md), the list of curves (curves.md), the long records on the model (sweeps.md) |

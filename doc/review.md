@@ -13,6 +13,14 @@ closed, and its figure. Runs, all of 2026-12-25:
   name.
 - "crossings" is `make crossings` (`doc/crossings.md`), tia_out extracted.
 - "iqdesign" is `make iqdesign`, tia_out extracted.
+- "plots" is `make plots`, tia_out extracted, nominal devices.
+
+The DR to R3 rows give the figures of the sign-off run before the second gain step. The
+gain step's switch and its switched Cc moved the high step's figures by at most 0.2 deg and
+0.1 dB in the sign-off run after it (pm 60.9 deg at ff_hot, ea_pm_sink 52.5 deg at ff_cold,
+noise 17.33 pA/rtHz at ss_hot, THD -79.4 dB at tt), which README.md gives in full. The R4 and
+G rows come from that later run, in which every row also runs at the low step (glo at vdd)
+where the configuration asks for it.
 
 | ID | test or run | figure | state |
 |---|---|---|---|
@@ -35,6 +43,13 @@ closed, and its figure. Runs, all of 2026-12-25:
 | R3-5 | pm and ea_pm rows on the extracted stage (sign-off run) | frozen for drawing at 52.5 deg (local, sinking) and 56.0 deg (main) at ff_cold on the schematic; with the reworked stage 1 and tia_out extracted: local 52.6 deg, main 62.6 deg at ff_cold | closed |
 | R3-6 | headroom table; budget gain table | A1 56.0 dB at idle and 55.7 at the high peak at ss_hot (gain bench); PMOS cascodes xmd1/2 at 9 mV and top sources at 24 mV at the high peak of ss_hot | A1 closed; headroom under 30 mV for four stage-1 devices at ss_hot, stated |
 | R3-7 | thd_mismatch, vocm_mismatch, offset_mean, offset_sigma rows (sign-off run); the datasheet's offset figure | THD -82.4 to -75.8 dB at 1.0 Vpp; vocm -7.4 to +3.1 mV; offset mean -0.38 mV, sigma 2.87 mV, stated untrimmed in doc/datasheet.md with its run | closed |
+| R4-1 | budget Iq table; iqdesign | the landed output stage: ff_hot 1.32 V 205.5 to 280.2 uA, ss_cold 1.08 V 111.5 to 224.4 uA, x_ss_cold_bcs 105.1 to 198.1 uA; a fifth attempt (one error-amplifier pair shared by both gates, cascoded gate copies) met the window, 224.1 to 259.8, 144.3 to 195.2 and 147.8 to 193.7 uA (iqdesign, drawn and extracted, its own sign-off PASS), with a budget of 0.828 to 1.168 over corners and 16.1 % at 3 sigma, but cost the low step pm_lo 48.6 deg at ff_cold and noise_lo 20.09 pA/rtHz at ss_hot; degenerated mirrors found no room (`doc/failures.md`) | open: the attempt was not taken, iq_room stays in signoff/pending |
+| R4-2 | plots: the thd bench at 0.2, 0.5, 1.0, 1.2 and 1.4 Vpp at five corners (`doc/thd_transistors.png`, `doc/curves.md`) | transistors -115.8 / -102.0 / -79.5 / -64.3 / -49.7 dB at tt, -110.3 / -95.9 / -63.5 / -51.6 / -40.4 dB at ss_hot; the model reads 0.7 to 5.5 dB more at 1.0 Vpp and 2.3 to 4.6 dB less at 1.4 Vpp; the model has no floor under its clip (-143 to -155 dB at 0.2 Vpp), which the datasheet states | closed |
+| R4-3 | psrr_dm, psrr_cm, oip3 and recovery rows (sign-off run); `doc/receive_path.md` | psrr_dm 53.8 dB (worst of 30 samples at tt); psrr_cm 9.6 dB at tt, 9.1 dB at ss_cold against the printed 20 dB; oip3 +28.9 dBV at tt, +21.3 dBV at ss_hot; recovery 130 ns at tt, 176 ns at ss_cold; the supply reaches the output common mode through the stage-1 tail on the pbi line (0.42 mA per volt), which the common-mode loop, crossing at 0.6 to 1.5 MHz, does not remove at 1 MHz | figures closed; psrr_cm printed unmet, on signoff/pending |
+| G1 | pm_lo at every corner (sign-off run) | Cf2 = Cf1 across Rf2 and 9.6 pF of Cc a side switched in: pm_lo 59.7 deg at tt, 52.3 deg at ff_cold; the plan's +60 % of Cc gave 60.1 deg at ff_cold but broke the low step's noise budget (G4), so the switched part is a third of Cc | closed, with less margin than the high step |
+| G2 | the inpgm bench with the input stage's own sign-off | not built: it belongs to the drawing of tia_inp (signoff/pending, tia_inp_drawn) | open |
+| G3 | zt_lo and step rows (sign-off run); fbstep design bench | zt_lo -0.20 % at tt, -0.33 % at ss_hot against a tia_fb instance with glo at vdd and its a side at 0.4 V; step 5.967 (ss_cold) to 6.001 dB; switch Ron 22.4 ohm at ss_cold, 16.6 ohm at ss_hot (fbstep, 200u/0.13u nmos) | closed |
+| G4 | noise_lo at every corner (sign-off run); budget noise table at ss_hot for both steps (`make budget`, schematic) | noise_lo 15.4 pA/rtHz at tt, 19.46 at ss_hot; at ss_hot .noise 17.33 at the high step against a budget of 17.4, and 19.46 at the low step (hand 19.12) against 19.5 | closed, 0.54 pA/rtHz inside the row |
 
 ## Open items
 
@@ -46,3 +61,9 @@ closed, and its figure. Runs, all of 2026-12-25:
 - DR4, R3-6: above o1 at the high peak of ss_hot, the PMOS cascode and the top source share
   0.33 V; both run in weak inversion, and two of the four devices keep 9 mV over vdss.
 - DR7: vr is fed by a diode and a resistor, and its impedance rose with the stage-1 rework.
+- R4-1: the shared error-amplifier pair closes the Iq window but needs a faster and quieter
+  amplifier around it to keep the low step's margin and noise; iq_room stays open with the
+  fifth attempt's figures.
+- R4-3: psrr_cm is a printed row at 9.1 to 11.6 dB against 20 dB; `doc/receive_path.md`
+  names the path and the levers.
+- G2: comes with the drawing of tia_inp.
