@@ -29,12 +29,10 @@ cln outn 0 2p
 
 * feedback resistance in the same run: 1 V across one side, whose a side sits at the
 * 0.4 V input level as at the amplifier's inputs, so that a switch that is on has the VGS
-* it has there. The reference has a steady supply and select of its own, since the
-* operating point that sets the drive is taken at the start, before the ramps, where glo
-* and vdd are still at zero. Its other side rests at ground: with both of its ends on
-* fa, the model's transient stopped at the start of the tone with a timestep too small
-* at that source
-xfbref fa fb 0 0 gref vddref 0 tia_fb
+* it has there; the other side rests at that level. The reference has a steady supply and
+* select of its own, since the operating point that sets the drive is taken at the start,
+* before the ramps, where glo and vdd are still at zero
+xfbref fa fb fa fa gref vddref 0 tia_fb
 vddref vddref 0 {vdd}
 vgref gref 0 {lo*vdd}
 vfin fa 0 0.4

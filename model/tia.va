@@ -82,15 +82,16 @@ module tia_model(inp, inn, outp, outn, vcm, ibias, glo, vdd, vss);
         select = 0.5 * (1 + tanh((V(glo, vss) - select_level * V(vdd, vss)) / select_width));
 
         // feedback network: Rf || Cf with the shunt capacitance of each end, and the low
-        // step's branch scaled by the select
+        // step's branch scaled by the select; the switched capacitors as charges, so that
+        // no equation holds a derivative alone
         I(inp, outp) <+ V(inp, outp) / rf + cf * ddt(V(inp, outp));
         I(inn, outn) <+ V(inn, outn) / rf + cf * ddt(V(inn, outn));
-        I(inp, outp) <+ select * (V(inp, outp) / rf_lo + cf_lo * ddt(V(inp, outp)));
-        I(inn, outn) <+ select * (V(inn, outn) / rf_lo + cf_lo * ddt(V(inn, outn)));
-        I(inp, vss) <+ (cf_in + select * cf_in_lo) * ddt(V(inp, vss));
-        I(inn, vss) <+ (cf_in + select * cf_in_lo) * ddt(V(inn, vss));
-        I(outp, vss) <+ (cf_out + select * cf_out_lo) * ddt(V(outp, vss));
-        I(outn, vss) <+ (cf_out + select * cf_out_lo) * ddt(V(outn, vss));
+        I(inp, outp) <+ select * V(inp, outp) / rf_lo + ddt(select * cf_lo * V(inp, outp));
+        I(inn, outn) <+ select * V(inn, outn) / rf_lo + ddt(select * cf_lo * V(inn, outn));
+        I(inp, vss) <+ ddt((cf_in + select * cf_in_lo) * V(inp, vss));
+        I(inn, vss) <+ ddt((cf_in + select * cf_in_lo) * V(inn, vss));
+        I(outp, vss) <+ ddt((cf_out + select * cf_out_lo) * V(outp, vss));
+        I(outn, vss) <+ ddt((cf_out + select * cf_out_lo) * V(outn, vss));
 
         // input pair: differential input capacitance, next pole at the folding node
         vid = V(inp, inn);
@@ -102,7 +103,7 @@ module tia_model(inp, inn, outp, outn, vcm, ibias, glo, vdd, vss);
         I(o1, vss) <+ V(o1, vss) / r1 + c1 * ddt(V(o1, vss));
         I(o1, zero) <+ cc * ddt(V(o1, zero));
         I(zero, vss) <+ V(zero, vss) / rz;
-        I(o1, zero_lo) <+ select * cc_lo * ddt(V(o1, zero_lo));
+        I(o1, zero_lo) <+ ddt(select * cc_lo * V(o1, zero_lo));
         I(zero_lo, vss) <+ V(zero_lo, vss) / rz_lo;
 
         // output stage: each side takes half of o1 at its closed gain, with its pole

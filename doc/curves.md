@@ -32,7 +32,7 @@ doc/sweeps.md (`make sweeps`), read by scripts/plots.py rather than simulated ag
 has no point at 0.5 Vpp (its amplitudes are 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 and 1.4 Vpp).
 
 The model's THD is its output clip alone. It has no distortion below the clip and no floor, so
-it reads -143 to -155 dB at 0.2 Vpp and -154 to -160 dB at 0.1 Vpp, which is the numerical
+it reads -143 to -168 dB at 0.2 Vpp and -151 to -158 dB at 0.1 Vpp, which is the numerical
 floor of the record and not a property of the amplifier. Below its clip, the model's figure
 says nothing about the amplifier.
 
@@ -42,15 +42,15 @@ transistors' figure less the model's:
 
 | corner | 0.2 Vpp | 0.5 Vpp | 1.0 Vpp | 1.2 Vpp | 1.4 Vpp |
 |---|---|---|---|---|---|
-| tt | -115.8 / -150.6 (+34.8) | -102.0 / - | -79.5 / -76.4 (-3.1) | -64.3 / -63.9 (-0.4) | -49.7 / -52.7 (+3.0) |
-| ss_cold | -120.2 / -149.2 (+29.0) | -105.8 / - | -87.6 / -82.1 (-5.5) | -70.2 / -68.0 (-2.2) | -52.9 / -55.2 (+2.3) |
-| ss_hot | -110.3 / -143.1 (+32.8) | -95.9 / - | -63.5 / -62.4 (-1.1) | -51.6 / -52.8 (+1.2) | -40.4 / -43.8 (+3.4) |
-| ff_cold | -134.6 / -154.8 (+20.2) | -117.7 / - | -88.9 / -86.3 (-2.6) | -73.9 / -72.2 (-1.7) | -57.2 / -59.5 (+2.3) |
-| ff_hot | -116.8 / -149.8 (+33.0) | -103.1 / - | -67.7 / -67.0 (-0.7) | -55.4 / -57.2 (+1.8) | -43.6 / -48.2 (+4.6) |
+| tt | -115.8 / -167.8 (+52.0) | -101.9 / - | -79.4 / -76.3 (-3.1) | -64.3 / -63.9 (-0.4) | -49.6 / -52.6 (+3.0) |
+| ss_cold | -120.0 / -151.3 (+31.3) | -105.7 / - | -87.6 / -82.1 (-5.5) | -70.2 / -67.9 (-2.3) | -52.9 / -55.2 (+2.3) |
+| ss_hot | -110.3 / -143.3 (+33.0) | -95.9 / - | -63.5 / -62.4 (-1.1) | -51.6 / -52.7 (+1.1) | -40.4 / -43.7 (+3.3) |
+| ff_cold | -134.6 / -154.5 (+19.9) | -117.8 / - | -88.9 / -86.2 (-2.7) | -73.8 / -72.2 (-1.6) | -57.2 / -59.5 (+2.3) |
+| ff_hot | -116.9 / -149.4 (+32.5) | -103.5 / - | -68.0 / -67.0 (-1.0) | -55.6 / -57.2 (+1.6) | -43.9 / -48.1 (+4.2) |
 
-At 1.0 Vpp the model reads 0.7 to 5.5 dB more distortion than the transistors, and at 1.2 Vpp
-it lies within 2.2 dB of them. At 1.4 Vpp, deep in the clip, it reads 2.3 to 4.6 dB less, so
-there the model is the optimistic one. At 1.4 Vpp the transistors are at -49.7 dB at tt and
+At 1.0 Vpp the model reads 1.0 to 5.5 dB more distortion than the transistors, and at 1.2 Vpp
+it lies within 2.3 dB of them. At 1.4 Vpp, deep in the clip, it reads 2.3 to 4.2 dB less, so
+there the model is the optimistic one. At 1.4 Vpp the transistors are at -49.6 dB at tt and
 -40.4 dB at ss_hot, above the specification's -50 dB, which holds at 1.0 Vpp only. Below the
 clip the transistors have a floor of their own, -110 to -135 dB at 0.2 Vpp, which the model
 lacks. scripts/plots.py prints this table as it draws the plot.

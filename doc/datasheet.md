@@ -4,32 +4,37 @@ rivet-baseband is a fully differential baseband transimpedance amplifier for the
 receive path of a radio, on IHP SG13G2 (sg13_lv MOS, rppd resistors, cap_cmim capacitors). You
 feed it the current of a passive mixer and it returns a differential voltage at 66 dBohm,
 set by a 2 kohm rppd feedback resistor with 3 pF of cap_cmim in parallel, on one 1.08 to
-1.32 V supply from -40 to 125 C. A folded-cascode PMOS input stage drives a class-AB output
+1.32 V supply from -40 to 125 C. A second gain step of 60 dBohm, for twice the input current
+at the same output swing, is selected by the static pin glo. A folded-cascode PMOS input stage drives a class-AB output
 stage of common-source transistors whose gates are driven by error amplifiers, so the outputs
 swing close to both rails while the quiescent current of the output devices stays set by
 replica ratios. A continuous-time common-mode loop holds the outputs at the level of the vcm
-pin. The IP has no digital part, so no logic bench or digital flow belongs to it.
+pin. The IP has no digital part: glo is a static select, buffered by inverters inside the
+analog cells, so no logic bench or digital flow belongs to it.
 
 ## Block diagram
 
 ```
-             tia_fb (Rf 2 kohm || Cf 3 pF)
+             tia_fb: Rf1 2 kohm || Cf1 3 pF, and Rf2 || Cf2 switched in by glo
          +------------/\/\/\--||------------+
-         |                                  |
+         |     [sw]---/\/\/\--||---+        |
  inp o---+---+-----------+ o1p +---------+  |
              | tia_inp   |---->| tia_out |--+-----------o outp
              | folded    |     +---------+
              | cascode   | o1n +---------+
              | PMOS pair |---->| tia_out |--+-----------o outn
  inn o---+---+-----------+     +---------+  |
-         |         ^ cmc                    |
+         |     Cc, and Cc                   |
+         |     switched by glo              |
          +---------|---/\/\/\--||-----------+
-                   |   tia_fb
+                   |   tia_fb (the other side)
+                   ^ cmc
              +-----------+
              | tia_cmfb  |<---- senses outp, outn
              +-----------+<---------------------------o vcm
 
  ibias o---[ tia_bias ]---> bias lines and vr to every block
+ glo o---> select buffers in tia_fb and tia_inp
  vdd o, vss o
 ```
 
@@ -41,6 +46,7 @@ pin. The IP has no digital part, so no logic bench or digital flow belongs to it
 | outp, outn | output, voltage | 0.40 V common mode, 1.0 Vpp differential full scale | the next stage; characterised with 2 kohm between them and 2 pF from each to ground |
 | vcm | input, voltage | 0.40 V | the common-mode reference; it drives only gates of tia_cmfb, characterised through 1 kohm |
 | ibias | input, current | 20 uA into the pin from vdd; the pin sits at 0.42 V at tt | a current reference that follows vdd at power-up |
+| glo | input, CMOS level | vss: the high step, 66 dBohm; vdd: the low step, 60 dBohm | a static gain select; it drives the gates of two small inverters and draws no static current |
 | vdd | supply | 1.08 to 1.32 V | 2.88 mA at tt, ibias included |
 | vss | ground | 0 V | ground and substrate |
 
@@ -58,12 +64,13 @@ bench prints them as ibias_v, input_v, output_v and idd).
 | load | 2 kohm differential and 2 pF from each output to ground |
 | vcm | 0.40 V |
 | ibias | 20 uA |
+| glo | vss or vdd, static; it may move during a signal (see the mode change) |
 | corners signed off | tt at 1.20 V and 27 C; ss at 1.08 V with wcs passives, at -40 and 125 C; ff at 1.32 V with bcs passives, at -40 and 125 C |
 
 ## Performance
 
-Each row of the specification, with its limit, at tt and at its worst corner. The three
-views are:
+Each row of the specification, with its limit, at the high step (glo at vss), at tt and at its
+worst corner. The three views are:
 - **schematic**: every block from its schematic (`make schematic`, that is
   `signoff sim signoff/tia.toml ... --schematic --samples 0`, 2026-12-25);
 - **extracted**: tia_out extracted from its drawing, the other blocks from their schematics
@@ -80,36 +87,36 @@ reason is under the table.
 |---|---|---|---|---|
 | zt: transimpedance at 100 kHz against Rf | within ±1 % | -0.34 / -0.54 % (ss_hot) | -0.34 / -0.54 % (ss_hot) | -0.34 / -0.54 % (ss_hot) |
 | function_typ: transimpedance at 100 kHz, tt | 65.8 to 66.2 dBohm | 65.99 dBohm | 65.99 dBohm | 65.99 dBohm |
-| bw: -3 dB bandwidth | ≥ 10 MHz | 21.4 / 13.3 MHz (ss_hot) | 21.8 / 13.5 MHz (ss_hot) | 22.0 / 13.5 MHz (ss_hot) |
-| pm: main-loop phase margin | ≥ 50 deg | 69.6 / 62.0 deg (ff_hot) | 68.6 / 61.1 deg (ff_hot) | - (a) |
+| bw: -3 dB bandwidth | ≥ 10 MHz | 21.5 / 13.3 MHz (ss_hot) | 21.9 / 13.5 MHz (ss_hot) | 22.1 / 13.5 MHz (ss_hot) |
+| pm: main-loop phase margin | ≥ 50 deg | 69.4 / 61.8 deg (ff_hot) | 68.4 / 60.9 deg (ff_hot) | - (a) |
 | iq: output-stage quiescent current, 1.08 / 1.32 V | 130 to 270 uA | 189.5 / 207.0, 159.4 to 241.2 uA | 189.5 / 207.0, 159.4 to 241.2 uA | - (b) |
-| iq_mismatch: the same over 30 samples at tt | 130 to 270 uA | - (c) | 154.0 to 254.1 uA | - (b) |
-| thd: THD at 1 MHz, 1.0 Vpp differential | ≤ -50 dB | -79.5 / -63.6 dB (ss_hot) | -79.5 / -63.6 dB (ss_hot) | -76.4 / -62.4 dB (ss_hot) |
+| iq_mismatch: the same over 30 samples at tt | 130 to 270 uA | - (c) | 154.1 to 254.1 uA | - (b) |
+| thd: THD at 1 MHz, 1.0 Vpp differential | ≤ -50 dB | -79.5 / -63.6 dB (ss_hot) | -79.4 / -63.5 dB (ss_hot) | -76.4 / -62.4 dB (ss_hot) |
 | function: 1 MHz fundamental against Id·Rf | within ±3 % | -0.42 / -0.80 % (ss_hot) | -0.42 / -0.79 % (ss_hot) | -0.4 / -0.8 % (ss_hot) (d) |
 | noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 / 17.3 pA/rtHz (ss_hot) | 13.6 / 17.3 pA/rtHz (ss_hot) | - (e) |
 | power: supply power at tt | ≤ 3.6 mW | 3.46 mW | 3.46 mW | 3.46 mW (f) |
 | vocm: output common mode against vcm | within ±20 mV | -2.4 / -3.7 mV (ss_hot) | -2.4 / -3.7 mV (ss_hot) | - (g) |
-| ea_pm_idle: local loops at idle | ≥ 45 deg | 63.7 / 55.4 deg (ff_cold) | 62.3 / 54.2 deg (ff_cold) | - (a) |
-| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 63.8 / 56.7 deg (ff_cold) | 62.4 / 55.3 deg (ff_cold) | - (a) |
-| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 62.2 / 53.5 deg (ff_cold) | 61.1 / 52.6 deg (ff_cold) | - (a) |
-| cm_pm: common-mode loop | ≥ 45 deg | 84.9 / 81.2 deg (ff_cold) | 85.0 / 81.2 deg (ff_cold) | - (a) |
-| model: the model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | -0.007 / -0.036 dB (ss_hot) | +0.017 / +0.021 dB (ff_hot) | this row compares the two |
-| thd_typ (stretch): THD at tt | ≤ -60 dB | -79.5 dB | -79.5 dB | -76.4 dB |
-| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.7 / 26.6 ohm (ss_hot) | 14.7 / 26.6 ohm (ss_hot) | 14.7 / 26.5 ohm (ss_hot) |
+| ea_pm_idle: local loops at idle | ≥ 45 deg | 63.6 / 55.3 deg (ff_cold) | 62.2 / 54.0 deg (ff_cold) | - (a) |
+| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 63.7 / 56.5 deg (ff_cold) | 62.3 / 55.1 deg (ff_cold) | - (a) |
+| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 62.1 / 53.4 deg (ff_cold) | 61.0 / 52.5 deg (ff_cold) | - (a) |
+| cm_pm: common-mode loop | ≥ 45 deg | 84.8 / 81.1 deg (ff_cold) | 84.9 / 81.1 deg (ff_cold) | - (a) |
+| model: the model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | -0.007 / -0.037 dB (ss_hot) | +0.017 / +0.021 dB (ff_hot) | this row compares the two |
+| thd_typ (stretch): THD at tt | ≤ -60 dB | -79.5 dB | -79.4 dB | -76.4 dB |
+| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.8 / 26.7 ohm (ss_hot) | 14.8 / 26.7 ohm (ss_hot) | 14.7 / 26.6 ohm (ss_hot) |
 
-The project's own rows, in the same runs:
+The project's own rows at the high step, in the same runs:
 
 | row | limit | schematic | extracted | model |
 |---|---|---|---|---|
 | iq_ratio: Iq over its mismatch-free typical value (198.7 uA) | 0.65 to 1.35 | 0.80 to 1.21 | 0.80 to 1.21 | - (b) |
 | iq_ratio_mismatch: the same over 30 samples at tt | 0.65 to 1.35 | - (c) | 0.78 to 1.28 | - (b) |
-| thd_mismatch: THD, each of 30 samples at tt | ≤ -50 dB | - (c) | -82.4 to -75.8 dB | - |
-| vocm_mismatch: output common mode, each of 30 samples at tt | within ±20 mV | - (c) | -7.4 to +3.1 mV | - (g) |
+| thd_mismatch: THD, each of 30 samples at tt | ≤ -50 dB | - (c) | -82.8 to -75.9 dB | - |
+| vocm_mismatch: output common mode, each of 30 samples at tt | within ±20 mV | - (c) | -6.3 to +2.7 mV | - (g) |
 | offset_mean (printed): untrimmed output offset, mean of 30 samples | ±5 mV | - (c) | -0.38 mV | - |
-| offset_sigma (printed): the same, sigma of 30 samples | ≤ 5 mV | - (c) | 2.87 mV | - |
-| model_bw: the model's -3 dB bandwidth | ≥ 10 MHz | 21.5 / 13.2 MHz (ss_hot) | not a transistor figure | 22.0 / 13.5 MHz (ss_hot) |
+| offset_sigma (printed): the same, sigma of 30 samples | ≤ 5 mV | - (c) | 2.86 mV | - |
+| model_bw: the model's -3 dB bandwidth | ≥ 10 MHz | 21.5 / 13.2 MHz (ss_hot) | not a transistor figure | 22.1 / 13.5 MHz (ss_hot) |
 
-Notes on the table:
+Notes on the tables:
 - (a) The model holds Rf and the output stages inside one module, so no probe can open its
   loops; every margin is a transistor figure.
 - (b) The model has no output devices. Iq is set by the replica ratios in tia_bias and
@@ -124,12 +131,89 @@ Notes on the table:
 
 The noise comes from ngspice's `.noise` with the source and load resistors noiseless
 (noisy=0), referred to the mixer's Norton current Id. The offset is untrimmed. Over the 30
-fixed-seed mismatch samples at tt its mean is -0.38 mV and its sigma 2.87 mV (extracted,
+fixed-seed mismatch samples at tt its mean is -0.38 mV and its sigma 2.86 mV (extracted,
 `signoff run signoff/tia.toml`).
 
 At the extreme corners the Iq over mismatch leaves the window in design runs (`make iqdesign`,
 tia_out extracted): 205.5 to 280.2 uA at ff_hot and 1.32 V, and 111.5 to 224.4 uA at ss_cold
-and 1.08 V. The locked mismatch row at tt holds. This is listed as open in signoff/pending.
+and 1.08 V. The locked mismatch row at tt holds. This is listed as open in signoff/pending,
+with the five attempts in doc/failures.md.
+
+## Gain steps
+
+| step | glo | Zt at 100 kHz, tt | feedback per side |
+|---|---|---|---|
+| high, the specification's | vss | 65.99 dBohm | Rf1 = 2.000 kohm with Cf1 = 3 pF across it |
+| low | vdd | 60.00 dBohm | Rf1 and Cf1, in parallel with Rf2 = Rf1 and Cf2 = Cf1 behind an nmos switch |
+
+At the low step you get the same 1.0 Vpp full scale from twice the input current. The switch
+(200u/0.13u, one a side) sits at the virtual-ground end of its branch, where both of its
+terminals stay within a few mV of the input level, so its resistance does not move with the
+signal: 22.4 ohm at ss_cold, the worst corner, and 4.6 to 16.6 ohm elsewhere (design bench
+fbstep, schematic). Rf2 Cf2 equals Rf1 Cf1, which matches the source's Rs Cs, so the feedback
+factor stays flat through the crossover; 9.6 pF of Cc a side is switched in with glo to bring
+the main loop's crossover back down. The switched capacitors of the two sides meet at one pmos
+switch between their far ends, a point that is ground to the differential signal, so the glo
+edge moves no charge into the common mode. The locked rows are signed off at the high step.
+
+The project's rows at the low step, every corner, with the views as above (the schematic
+column from `make schematic`, the extracted one from `signoff run signoff/tia.toml`, the model
+from the model bench in that run):
+
+| row | limit | schematic | extracted | model |
+|---|---|---|---|---|
+| zt_lo: Zt at 100 kHz against a tia_fb instance with glo at vdd | within ±1 % | -0.20 / -0.33 % (ss_hot) | -0.20 / -0.33 % (ss_hot) | -0.19 / -0.32 % (ss_hot) |
+| step: Zt(high) over Zt(low) at 100 kHz, one run | 6.02 ± 0.10 dB | 5.99 / 5.967 dB (ss_cold) | 5.99 / 5.967 dB (ss_cold) | - |
+| bw_lo: -3 dB bandwidth | ≥ 10 MHz | 27.2 / 17.5 MHz (ss_hot) | 28.2 / 18.0 MHz (ss_hot) | 28.1 / 17.5 MHz (ss_hot) |
+| pm_lo: main-loop phase margin | ≥ 50 deg | 61.4 / 54.5 deg (ff_cold) | 59.7 / 52.3 deg (ff_cold) | - (a) |
+| ea_pm_idle_lo: local loops at idle | ≥ 45 deg | 65.7 / 57.4 deg (ff_cold) | 64.2 / 56.1 deg (ff_cold) | - (a) |
+| ea_pm_source_lo: local loops sourcing 0.52 mA | ≥ 45 deg | 64.2 / 57.8 deg (ff_cold) | 63.1 / 56.5 deg (ff_cold) | - (a) |
+| ea_pm_sink_lo: local loops sinking 0.52 mA | ≥ 45 deg | 63.5 / 54.6 deg (ff_cold) | 62.3 / 53.7 deg (ff_cold) | - (a) |
+| cm_pm_lo: common-mode loop | ≥ 45 deg | 80.0 / 75.1 deg (ff_cold) | 80.0 / 75.2 deg (ff_cold) | - (a) |
+| thd_lo: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -81.2 / -65.3 dB (ss_hot) | -81.2 / -65.2 dB (ss_hot) | - |
+| noise_lo: input current noise at 1 MHz | ≤ 20 pA/rtHz | 15.4 / 19.5 pA/rtHz (ss_hot) | 15.4 / 19.5 pA/rtHz (ss_hot) | - (e) |
+| vocm_lo: output common mode after a power-up with glo at vdd | within ±20 mV | -2.4 / -3.7 mV (ss_hot) | -2.4 / -3.7 mV (ss_hot) | - (g) |
+| model_lo: the model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | -0.010 / -0.047 dB (ss_hot) | +0.010 / -0.012 dB (ss_hot) | this row compares the two |
+
+The same benches at the low step also give, where no row judges them (extracted, the same
+run): Zin 10.4 ohm at tt and 19.2 ohm at ss_hot, the 1 MHz fundamental within -0.27 % at tt
+and -0.49 % at ss_hot of Id·Rf, and 3.46 mW at tt. The low step keeps less main-loop margin
+than the high step because of its noise: the output stage's noise reaches the input through
+the admittance at o1, so the switched Cc is held to a third of Cc by the 19.5 pA/rtHz budget
+at ss_hot (doc/failures.md). The model gives no THD at the low step, since `make sweeps` runs
+the high step only.
+
+## Mode change
+
+You may move glo while a signal is present. The modechange bench drives a 1 MHz tone of
+0.5 Vpp at the output of the high step, moves glo with 1 ns edges from a 1 kohm driver on a
+peak of the tone, from high to low and back, and measures each edge (scripts/modechange.py):
+
+| figure | limit | tt | worst |
+|---|---|---|---|
+| settle: time until the output stays within 1 % of the new tone's amplitude | ≤ 1 us | 0.030 us | 0.050 us (ss_hot) |
+| glitch_dm (printed): differential DC step, the mean over the period after the edge less the period before | ±5 mV | +1.5 mV | +2.3 mV (ss_hot) |
+| glitch_cm (printed): largest excursion of the output common mode | ±50 mV | -24.6 mV | -33.8 mV (ff_cold) |
+
+Figures are extracted (`signoff run signoff/tia.toml`), the worse of the two directions.
+
+## Receive-path figures
+
+Each is a plain bench at the high step and a printed row (it gates nothing), extracted, from
+`signoff run signoff/tia.toml`. doc/receive_path.md gives the definitions in full and the path
+that sets the common-mode supply rejection.
+
+| row | limit | tt | worst |
+|---|---|---|---|
+| psrr_dm: supply to differential output at 1 MHz, 30 samples at tt | ≥ 40 dB | 53.8 dB (worst sample) | - |
+| psrr_cm: supply to output common mode at 1 MHz | ≥ 20 dB | 9.6 dB | 9.1 dB (ss_cold), unmet |
+| oip3: output intercept from two tones at 1.0 and 1.2 MHz, 0.5 Vpp each, the worse IM3 side | ≥ +15 dBV | +28.9 dBV | +21.3 dBV (ss_hot) |
+| recovery: from an input current twice full scale to within 10 mV of the final output | ≤ 1 us | 130 ns | 176 ns (ss_cold) |
+
+The output common mode follows the supply at 1 MHz: the supply reaches it through the common
+mode of stage 1's outputs, as current in the stage-1 tail, and the common-mode loop, which
+crosses 0 dB at 0.6 to 1.5 MHz, removes little of it at 1 MHz. This row stays on
+signoff/pending.
 
 ## Curves
 
@@ -139,36 +223,45 @@ and 1.08 V. The locked mismatch row at tt holds. This is listed as open in signo
 | main loop gain at the five corners | doc/loop_gain.png | extracted | make plots |
 | input current noise spectrum, 10 kHz to 100 MHz | doc/noise.png | extracted | make plots |
 | Iq against temperature at 1.08 and 1.32 V, tt | doc/iq_temp.png | extracted | make plots |
+| THD against output amplitude, 0.2 to 1.4 Vpp at 1 MHz, five corners, with the model's beside it | doc/thd_transistors.png | extracted; model dashed | make plots, make sweeps |
 | THD against output amplitude, 0.1 to 1.4 Vpp at 1 MHz | doc/thd_amplitude.png | model | make sweeps |
 | \|Zt\| and phase of the model, 1 kHz to 1 GHz | doc/model_zt.png | model | make sweeps |
 | layout of tia_out | doc/tia_out_layout.png | layout | make layout-png |
 
-doc/curves.md lists the transistor curves with their runs, and doc/sweeps.md holds the model's
-records in tables, with their misses.
+Every curve is at the high step. doc/curves.md lists the transistor curves with their runs and
+the THD table behind doc/thd_transistors.png, and doc/sweeps.md holds the model's records in
+tables, with their misses.
 
 ![Zt at the corners](zt.png)
 ![Main loop gain](loop_gain.png)
 ![Input current noise](noise.png)
 ![Iq against temperature](iq_temp.png)
-![THD against amplitude, model](thd_amplitude.png)
+![THD against amplitude, transistors and model](thd_transistors.png)
 ![tia_out layout](tia_out_layout.png)
 
-THD on the model rises from below -100 dB at 0.4 Vpp to -52.7 dB at 1.4 Vpp at tt, and
--43.8 dB at 1.4 Vpp at ss_hot (`make sweeps`). The model's distortion comes only from the
-output stage's clip, so it leaves out the input stage's and the small-signal curvature of the
-output devices. At 1.0 Vpp it reads 0.9 to 5.5 dB worse than the transistors at every corner
-(-76.4 against -79.5 dB at tt, -62.4 against -63.6 dB at ss_hot).
+THD from the transistors (extracted, `make plots`) rises from -115.8 dB at 0.2 Vpp to
+-79.4 dB at 1.0 Vpp and -49.6 dB at 1.4 Vpp at tt, and from -110.3 to -63.5 and -40.4 dB at
+ss_hot. Above 1.0 Vpp the output stage nears its clip; the specification's -50 dB holds at
+1.0 Vpp. The model's distortion comes only from the output stage's clip, so it has no floor
+under the clip: it reads -143 to -168 dB at 0.2 Vpp, the numerical floor of its record, where
+the transistors read -110 to -135 dB. Near full scale it follows the transistors: at 1.0 Vpp it
+reads 1.0 to 5.5 dB more distortion, at 1.2 Vpp within 2.3 dB, and at 1.4 Vpp 2.3 to 4.2 dB
+less.
 
 ## Behavioural model
 
 model/tia.va is a Verilog-A model of the whole amplifier, with the same pins as the
-transistor top cell (inp inn outp outn vcm ibias vdd vss). It is continuous-time, with no
+transistor top cell (inp inn outp outn vcm ibias glo vdd vss). It is continuous-time, with no
 events. `make model` compiles it with OpenVAF into build/model/tia.osdi. Its equations:
+- the select s = (1 + tanh((V(glo) - V(vdd)/2) / 20 mV)) / 2, 0 at the high step and 1 at
+  the low step, smooth between;
 - the feedback network of each side: Rf in parallel with Cf, with the shunt capacitance of
-  each end;
+  each end, and the low step's branch, rf_lo in parallel with cf_lo and its shunts, scaled
+  by s;
 - stage 1: the pair's differential input capacitance cin, a transconductance gm1 with its
   next pole f2 (the folding node) into each side's output node, whose impedance is r1 in
-  parallel with c1 and with the compensation cc in series with rz;
+  parallel with c1, with the compensation cc in series with rz, and with the switched
+  compensation cc_lo in series with rz_lo, scaled by s;
 - the output stage of each side: its closed gain gain_out with its pole f_out, a soft clip
   u / (1 + |u / swing|^order)^(1/order) with its own swing and order above and below the
   common mode, and the output impedance rout in series with lout;
@@ -179,14 +272,16 @@ The model bench (`scripts/model_bench.py`, bench `model` in signoff/tia.toml) ru
 simulations at each corner: stage 1 read across the stage in the closed loop (its gain, its
 output impedance from a current injected at o1, its input admittance), both output stages
 alone with their load (a drive and a current injection for the closed gain and the output
-impedance, a DC sweep for the clip), and the feedback network alone. `scripts/model_fit.py`
+impedance, a DC sweep for the clip), and the feedback network alone. Stage 1 and the network
+run at both steps: the low step's branch is what the network's admittances gain from the high
+step to the low one, and the switched compensation what stage 1's output admittance gains. `scripts/model_fit.py`
 fits the parameters and writes them into a `.model` card (tia_fit.spice in the run folder).
-The model and the transistors are then simulated in the ac bench's source and load. To use the
-model in your own deck, include a card and load the compiled module:
+The model and the transistors are then simulated in the ac bench's source and load at both
+steps. To use the model in your own deck, include a card and load the compiled module:
 
 ```
 .include tia_fit.spice
-ndut inp inn outp outn vcm ibias vdd 0 tia_fit
+ndut inp inn outp outn vcm ibias glo vdd 0 tia_fit
 .control
 pre_osdi build/model/tia.osdi
 ...
@@ -199,12 +294,14 @@ Fitted parameters at tt and ss_hot (extracted, `signoff run signoff/tia.toml`):
 |---|---|---|---|
 | rf | feedback resistance | 2000.5 ohm | 2238.1 ohm |
 | cf | feedback capacitance | 3.004 pF | 3.305 pF |
+| rf_lo, cf_lo | the low step's branch, its switch included | 2008.2 ohm, 2.980 pF | 2254.7 ohm, 3.253 pF |
 | cin | differential input capacitance | 5.74 pF | 5.25 pF |
 | gm1 | pair transconductance, per device | 12.29 mS | 9.25 mS |
 | f2 | next pole of stage 1 | 190 MHz | 144 MHz |
 | r1 | stage-1 output resistance, per side | 66.9 kohm | 67.9 kohm |
-| c1 | stage-1 output capacitance besides cc | 0.48 pF | 0.48 pF |
-| cc, rz | compensation, per side | 27.9 pF, 61.3 ohm | 30.7 pF, 67.3 ohm |
+| c1 | stage-1 output capacitance besides cc | 0.62 pF | 0.63 pF |
+| cc, rz | compensation, per side | 27.9 pF, 61.3 ohm | 30.7 pF, 67.2 ohm |
+| cc_lo, rz_lo | compensation switched in at the low step, per side | 9.50 pF, 315 ohm | 10.47 pF, 345 ohm |
 | gain_out | output stage's closed gain | 4.81 | 4.75 |
 | f_out | its pole | 66.0 MHz | 44.5 MHz |
 | rout, lout | output impedance | 141 ohm, 0.29 uH | 223 ohm, 0.28 uH |
@@ -212,8 +309,8 @@ Fitted parameters at tt and ss_hot (extracted, `signoff run signoff/tia.toml`):
 | swing_down, order_down | clip below the common mode | 0.465 V, 7.9 | 0.509 V, 5.7 |
 | idd | supply current | 2.88 mA | 2.71 mA |
 
-The model's |Zt| at 10 MHz lies within 0.021 dB of the transistors' at every corner
-(extracted), against the specification's 0.5 dB.
+The model's |Zt| at 10 MHz lies within 0.021 dB of the transistors' at every corner at the high
+step, and within 0.012 dB at the low step (extracted), against the specification's 0.5 dB.
 
 A planted fault shows that the model follows the cells: with each compensation capacitor
 drawn at the size of one capacitor for both sides (tests/faults/shared_cc.patch), the model's

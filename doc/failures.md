@@ -282,3 +282,12 @@ switched Cc trades one against the other and cannot meet both: 8.6 pF gave 20.02
 signed-off output stage stays. The shared pair with cascoded copies is the lever that closed
 the window; it needs a faster and quieter amplifier around it (more current than the 3.6 mW
 row leaves, or a lower-noise fold), and iq_room stays open with this attempt's figures.
+
+## The model's transient stalled at the start of a tone
+With glo as a pin, the model first scaled its switched capacitors' currents by the select,
+select * C * ddt(V). OpenVAF turns such a product into an implicit equation whose unknown is
+the derivative itself, and at the start of the thd bench's tone, where the simulator cuts its
+step at the breakpoint, that equation did not converge: 20 of the 40 THD runs of `make sweeps`
+stopped with a timestep too small (2.5e-21 s), ngspice naming the reference's source or the
+model's implicit equation. The switched capacitors are now charges, ddt(select * C * V), which
+is the same at a fixed select, and every run of the sweeps completes.

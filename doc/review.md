@@ -44,7 +44,7 @@ where the configuration asks for it.
 | R3-6 | headroom table; budget gain table | A1 56.0 dB at idle and 55.7 at the high peak at ss_hot (gain bench); PMOS cascodes xmd1/2 at 9 mV and top sources at 24 mV at the high peak of ss_hot | A1 closed; headroom under 30 mV for four stage-1 devices at ss_hot, stated |
 | R3-7 | thd_mismatch, vocm_mismatch, offset_mean, offset_sigma rows (sign-off run); the datasheet's offset figure | THD -82.4 to -75.8 dB at 1.0 Vpp; vocm -7.4 to +3.1 mV; offset mean -0.38 mV, sigma 2.87 mV, stated untrimmed in doc/datasheet.md with its run | closed |
 | R4-1 | budget Iq table; iqdesign | the landed output stage: ff_hot 1.32 V 205.5 to 280.2 uA, ss_cold 1.08 V 111.5 to 224.4 uA, x_ss_cold_bcs 105.1 to 198.1 uA; a fifth attempt (one error-amplifier pair shared by both gates, cascoded gate copies) met the window, 224.1 to 259.8, 144.3 to 195.2 and 147.8 to 193.7 uA (iqdesign, drawn and extracted, its own sign-off PASS), with a budget of 0.828 to 1.168 over corners and 16.1 % at 3 sigma, but cost the low step pm_lo 48.6 deg at ff_cold and noise_lo 20.09 pA/rtHz at ss_hot; degenerated mirrors found no room (`doc/failures.md`) | open: the attempt was not taken, iq_room stays in signoff/pending |
-| R4-2 | plots: the thd bench at 0.2, 0.5, 1.0, 1.2 and 1.4 Vpp at five corners (`doc/thd_transistors.png`, `doc/curves.md`) | transistors -115.8 / -102.0 / -79.5 / -64.3 / -49.7 dB at tt, -110.3 / -95.9 / -63.5 / -51.6 / -40.4 dB at ss_hot; the model reads 0.7 to 5.5 dB more at 1.0 Vpp and 2.3 to 4.6 dB less at 1.4 Vpp; the model has no floor under its clip (-143 to -155 dB at 0.2 Vpp), which the datasheet states | closed |
+| R4-2 | plots: the thd bench at 0.2, 0.5, 1.0, 1.2 and 1.4 Vpp at five corners (`doc/thd_transistors.png`, `doc/curves.md`) | transistors -115.8 / -101.9 / -79.4 / -64.3 / -49.6 dB at tt, -110.3 / -95.9 / -63.5 / -51.6 / -40.4 dB at ss_hot; the model reads 1.0 to 5.5 dB more at 1.0 Vpp and 2.3 to 4.2 dB less at 1.4 Vpp; the model has no floor under its clip (-143 to -168 dB at 0.2 Vpp), which the datasheet states | closed |
 | R4-3 | psrr_dm, psrr_cm, oip3 and recovery rows (sign-off run); `doc/receive_path.md` | psrr_dm 53.8 dB (worst of 30 samples at tt); psrr_cm 9.6 dB at tt, 9.1 dB at ss_cold against the printed 20 dB; oip3 +28.9 dBV at tt, +21.3 dBV at ss_hot; recovery 130 ns at tt, 176 ns at ss_cold; the supply reaches the output common mode through the stage-1 tail on the pbi line (0.42 mA per volt), which the common-mode loop, crossing at 0.6 to 1.5 MHz, does not remove at 1 MHz | figures closed; psrr_cm printed unmet, on signoff/pending |
 | G1 | pm_lo at every corner (sign-off run) | Cf2 = Cf1 across Rf2 and 9.6 pF of Cc a side switched in: pm_lo 59.7 deg at tt, 52.3 deg at ff_cold; the plan's +60 % of Cc gave 60.1 deg at ff_cold but broke the low step's noise budget (G4), so the switched part is a third of Cc | closed, with less margin than the high step |
 | G2 | the inpgm bench with the input stage's own sign-off | not built: it belongs to the drawing of tia_inp (signoff/pending, tia_inp_drawn) | open |

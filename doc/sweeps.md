@@ -21,20 +21,20 @@ THD (dB):
 
 | corner | 0.1 Vpp | 0.2 Vpp | 0.4 Vpp | 0.6 Vpp | 0.8 Vpp | 1.0 Vpp | 1.2 Vpp | 1.4 Vpp |
 |---|---|---|---|---|---|---|---|---|
-| tt | failed | failed | failed | failed | failed | failed | failed | -52.6 |
-| ss_cold | failed | failed | failed | -120.1 | failed | -82.1 | -68.0 | failed |
-| ss_hot | -152.3 | -142.4 | -108.6 | -88.3 | -73.8 | -62.4 | -52.7 | -43.7 |
-| ff_cold | failed | failed | failed | failed | failed | failed | failed | failed |
-| ff_hot | -160.1 | -148.7 | -114.3 | -93.4 | -78.6 | -67.0 | -57.2 | -48.1 |
+| tt | -153.2 | -167.8 | -136.7 | -110.2 | -91.2 | -76.3 | -63.9 | -52.6 |
+| ss_cold | -150.7 | -151.3 | -147.5 | -120.1 | -98.9 | -82.1 | -67.9 | -55.2 |
+| ss_hot | -154.6 | -143.3 | -108.6 | -88.3 | -73.8 | -62.4 | -52.7 | -43.7 |
+| ff_cold | -154.1 | -154.5 | -151.3 | -123.8 | -102.9 | -86.2 | -72.2 | -59.5 |
+| ff_hot | -158.2 | -149.4 | -114.3 | -93.4 | -78.6 | -67.0 | -57.2 | -48.1 |
 
 Measured Vpp of the fundamental:
 
 | corner | 0.1 Vpp | 0.2 Vpp | 0.4 Vpp | 0.6 Vpp | 0.8 Vpp | 1.0 Vpp | 1.2 Vpp | 1.4 Vpp |
 |---|---|---|---|---|---|---|---|---|
-| tt | failed | failed | failed | failed | failed | failed | failed | 1.394 |
-| ss_cold | failed | failed | failed | 0.597 | failed | 0.996 | 1.195 | failed |
+| tt | 0.100 | 0.199 | 0.398 | 0.597 | 0.797 | 0.996 | 1.195 | 1.394 |
+| ss_cold | 0.100 | 0.199 | 0.398 | 0.597 | 0.797 | 0.996 | 1.195 | 1.394 |
 | ss_hot | 0.099 | 0.198 | 0.397 | 0.595 | 0.794 | 0.992 | 1.190 | 1.388 |
-| ff_cold | failed | failed | failed | failed | failed | failed | failed | failed |
+| ff_cold | 0.100 | 0.199 | 0.399 | 0.598 | 0.798 | 0.997 | 1.197 | 1.396 |
 | ff_hot | 0.100 | 0.199 | 0.398 | 0.597 | 0.796 | 0.995 | 1.194 | 1.393 |
 
 ![THD against amplitude](thd_amplitude.png)
@@ -57,25 +57,4 @@ Measured Vpp of the fundamental:
 
 ## Misses and failures
 
-- miss: tt: no THD at 1.0 Vpp, its run failed
-- miss: ff_cold: no THD at 1.0 Vpp, its run failed
-- run failed: tt thd 0.1 Vpp: ngspice failed on /work/main/build/sweeps/thd/tt/0.1/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 3.99991e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: tt thd 0.2 Vpp: ngspice failed on /work/main/build/sweeps/thd/tt/0.2/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: tt thd 0.4 Vpp: ngspice failed on /work/main/build/sweeps/thd/tt/0.4/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 3.99997e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: tt thd 0.6 Vpp: ngspice failed on /work/main/build/sweeps/thd/tt/0.6/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: tt thd 0.8 Vpp: ngspice failed on /work/main/build/sweeps/thd/tt/0.8/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: tt thd 1 Vpp: ngspice failed on /work/main/build/sweeps/thd/tt/1/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: tt thd 1.2 Vpp: ngspice failed on /work/main/build/sweeps/thd/tt/1.2/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 3.99997e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ss_cold thd 0.1 Vpp: ngspice failed on /work/main/build/sweeps/thd/ss_cold/0.1/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 3.99996e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ss_cold thd 0.2 Vpp: ngspice failed on /work/main/build/sweeps/thd/ss_cold/0.2/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ss_cold thd 0.4 Vpp: ngspice failed on /work/main/build/sweeps/thd/ss_cold/0.4/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ss_cold thd 0.8 Vpp: ngspice failed on /work/main/build/sweeps/thd/ss_cold/0.8/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 3.99998e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ss_cold thd 1.4 Vpp: ngspice failed on /work/main/build/sweeps/thd/ss_cold/1.4/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ff_cold thd 0.1 Vpp: ngspice failed on /work/main/build/sweeps/thd/ff_cold/0.1/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ff_cold thd 0.2 Vpp: ngspice failed on /work/main/build/sweeps/thd/ff_cold/0.2/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ff_cold thd 0.4 Vpp: ngspice failed on /work/main/build/sweeps/thd/ff_cold/0.4/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 3.99994e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ff_cold thd 0.6 Vpp: ngspice failed on /work/main/build/sweeps/thd/ff_cold/0.6/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ff_cold thd 0.8 Vpp: ngspice failed on /work/main/build/sweeps/thd/ff_cold/0.8/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 3.99999e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ff_cold thd 1 Vpp: ngspice failed on /work/main/build/sweeps/thd/ff_cold/1/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 3.99997e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ff_cold thd 1.2 Vpp: ngspice failed on /work/main/build/sweeps/thd/ff_cold/1.2/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vfin#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
-- run failed: ff_cold thd 1.4 Vpp: ngspice failed on /work/main/build/sweeps/thd/ff_cold/1.4/thd_model.sp: ['doAnalyses: TRAN:  Timestep too small; time = 4e-06, timestep = 2.5e-21: trouble with node "vddref#branch"', 'Error: scale vector time, frequency or ?-sweep has no data.']
+None: every run gave its record, and every corner is at or below -50 dB at 1.0 Vpp on the model.
