@@ -20,14 +20,13 @@ gain step, falling from the low to the high step.
 Each figure is printed for each direction, and as the worst over both (the longest settling,
 the glitch of largest magnitude, with its sign).
 """
-import argparse
 import os
 import sys
 
 import numpy
 
 from quiescent import mean_between
-from records import RecordError, read_prints, read_table
+from records import RecordError, read_prints, read_table, run_folder
 
 WINDOW_PERIODS = 2
 HARMONICS = 5
@@ -153,12 +152,7 @@ def measure_folder(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="settling and glitches of modechange.dat")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder of the records (default $SIGNOFF_DIR)")
-    folder = parser.parse_args().dir
-    if not folder:
-        parser.error("no --dir given and SIGNOFF_DIR is not set")
+    folder = run_folder("settling and glitches of modechange.dat")
     # measure each edge
     try:
         results, worst = measure_folder(folder)

@@ -1,12 +1,11 @@
 # OIP3 from two tones by FFT of a coherent record
-import argparse
 import math
 import os
 import sys
 
 import numpy
 
-from records import RecordError, read_prints, read_table
+from records import RecordError, print_figures, read_prints, read_table, run_folder
 
 # wrdata prints 9 significant digits: a time difference is off by up to 1e-8 of the largest time
 ROUNDING = 1e-8
@@ -97,12 +96,7 @@ def measure_folder(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="OIP3 of oip3_vod.dat against oip3_ref.txt")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder of the records (default $SIGNOFF_DIR)")
-    folder = parser.parse_args().dir
-    if not folder:
-        parser.error("no --dir given and SIGNOFF_DIR is not set")
+    folder = run_folder("OIP3 of oip3_vod.dat against oip3_ref.txt")
     # read and measure the records
     try:
         reference, figures = measure_folder(folder)
@@ -110,9 +104,7 @@ def main():
         sys.exit(f"oip3: {error}")
     print(f"# oip3: tones {reference['f1']:g} and {reference['f2']:g} Hz, "
           f"{reference['span']:g} s record")
-    # print figures
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

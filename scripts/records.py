@@ -1,4 +1,5 @@
 # Readers of ngspice records
+import argparse
 import math
 import os
 import re
@@ -75,3 +76,20 @@ def complex_columns(path, names):
     header = ["frequency"] + [name for name in names for _ in range(2)]
     table = read_table(path, header)
     return table[0], [table[1 + 2 * k] + 1j * table[2 + 2 * k] for k in range(len(names))]
+
+
+def run_folder(description):
+    """The folder of a post script's records: --dir, or $SIGNOFF_DIR where signoff runs it."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="folder of the records (default $SIGNOFF_DIR)")
+    folder = parser.parse_args().dir
+    if not folder:
+        parser.error("no --dir given and SIGNOFF_DIR is not set")
+    return folder
+
+
+def print_figures(figures):
+    """Each figure as signoff reads it, name = number."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -1,11 +1,10 @@
 # Overload recovery time of the differential output
-import argparse
 import os
 import sys
 
 import numpy
 
-from records import RecordError, read_prints, read_table
+from records import RecordError, print_figures, read_prints, read_table, run_folder
 
 # the final value is the mean of the last part of each window, which must stay in the band
 FINAL_SHARE = 0.2
@@ -63,12 +62,7 @@ def measure_folder(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="recovery of recovery_vod.dat against recovery_ref.txt")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder of the records (default $SIGNOFF_DIR)")
-    folder = parser.parse_args().dir
-    if not folder:
-        parser.error("no --dir given and SIGNOFF_DIR is not set")
+    folder = run_folder("recovery of recovery_vod.dat against recovery_ref.txt")
     # read and measure the records
     try:
         reference, figures = measure_folder(folder)
@@ -76,9 +70,7 @@ def main():
         sys.exit(f"recovery: {error}")
     print(f"# recovery: releases at {reference['release_low']:g} and {reference['release_high']:g} s, "
           f"band {reference['band']:g} V")
-    # print figures
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

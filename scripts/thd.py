@@ -1,11 +1,10 @@
 # THD by FFT of a coherent record
-import argparse
 import os
 import sys
 
 import numpy
 
-from records import RecordError, read_prints, read_table
+from records import RecordError, print_figures, read_prints, read_table, run_folder
 
 HARMONICS = 10
 # wrdata prints 9 significant digits: a time difference is off by up to 1e-8 of the largest time
@@ -67,21 +66,14 @@ def measure_folder(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="THD of thd_vod.dat against thd_ref.txt")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
-                        help="folder of the records (default $SIGNOFF_DIR)")
-    folder = parser.parse_args().dir
-    if not folder:
-        parser.error("no --dir given and SIGNOFF_DIR is not set")
+    folder = run_folder("THD of thd_vod.dat against thd_ref.txt")
     # read and measure the records
     try:
         reference, figures = measure_folder(folder)
     except RecordError as error:
         sys.exit(f"thd: {error}")
     print(f"# thd: {reference['periods']:g} periods of {reference['f0']:g} Hz")
-    # print figures
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
