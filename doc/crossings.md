@@ -2,7 +2,8 @@
 
 The specification's ranges (process, supply 1.08 to 1.32 V, -40 to 125 C, passives) allow
 corners that the five sign-off corners do not take. Each bench of the amplifier was run once,
-outside CI, at the crossings below, on 2026-12-25:
+outside CI, at the crossings below, on 2026-12-25, before the second gain step; the run after
+it is the last section.
 
 ```
 make crossings
@@ -92,3 +93,43 @@ is 55.7 dB at idle and 55.5 dB at the high peak (54 dB or more is the budget). A
 crossings, idle / high peak: 60.3 / 60.3 (x_ss_cold_bcs), 59.8 / 59.8 (x_ff_cold_wcs),
 58.2 / 58.2 (x_sf), 58.4 / 58.4 dB (x_fs), from
 `signoff sim benches/crossings.toml gain --corner x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_sf,x_fs --samples 0`.
+
+## After the second gain step
+
+Every bench was run again at the crossings with the switched feedback network and the switched
+Cc in place, at both gain steps where a row asks for the low one:
+
+```
+signoff sim benches/crossings.toml ac loop ealoop cmloop noise thd idle iq modechange \
+    --corner x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_sf,x_fs --samples 0 -j 6
+```
+
+View as above: tia_out extracted, every other block from its schematic. The high step's rows
+moved little from the table above, with one exception: THD at x_ff_hot_low is -66.3 dB against
+-71.3 dB before, and -86.3 dB at x_ff_cold_wcs against -80.5 dB; the fundamental stays within
+0.51 % of Id·Rf at both, so the drive is the same. The cause was not traced; both stay far
+inside -50 dB. The low step's rows and the mode change:
+
+| figure | limit | x_ss_cold_bcs | x_ff_hot_low | x_ff_cold_wcs | x_sf | x_fs |
+|---|---|---|---|---|---|---|
+| zt_lo error at 100 kHz (%) | ±1 | -0.155 | -0.298 | -0.165 | -0.207 | -0.197 |
+| step (dB) | 6.02 ± 0.10 | 5.959 | 5.981 | 6.002 | 5.991 | 5.994 |
+| bw_lo (MHz) | ≥ 10 | 50.1 | 35.4 | 19.8 | 28.6 | 27.8 |
+| pm_lo (deg) | ≥ 50 | 50.3 | 53.7 | 64.2 | 59.3 | 60.1 |
+| local loops at idle, low step (deg) | ≥ 45 | 63.9 | 72.3 | 56.0 | 64.7 | 63.6 |
+| local loops sourcing 0.52 mA (deg) | ≥ 45 | 62.1 | 70.1 | 56.6 | 63.4 | 62.8 |
+| local loops sinking 0.52 mA (deg) | ≥ 45 | 61.0 | 70.1 | 54.5 | 62.8 | 61.8 |
+| cm_pm_lo (deg) | ≥ 45 | 92.7 | 82.3 | 74.3 | 81.0 | 79.7 |
+| thd_lo, 1.0 Vpp (dB) | ≤ -50 | -76.9 | -68.5 | -90.8 | -80.3 | -81.5 |
+| noise_lo at 1 MHz (pA/rtHz) | ≤ 20 | 13.3 | 19.3 | 12.3 | 15.3 | 15.4 |
+| vocm_lo (mV) | ±20 | -1.1 | -4.0 | -2.9 | -1.8 | -2.9 |
+| settle (us) | ≤ 1 | 0.031 | 0.037 | 0.037 | 0.030 | 0.030 |
+| glitch_dm (mV, printed) | ±5 | +1.2 | +1.5 | +1.6 | +1.5 | +1.5 |
+| glitch_cm (mV, printed) | ±50 | -25.1 | -20.2 | -33.3 | -24.9 | -24.3 |
+
+Every row holds at every crossing. The thinnest is pm_lo at x_ss_cold_bcs, 50.3 deg: slow and
+cold with bcs passives, where the smaller Cf and Rf raise the low step's feedback factor while
+the slow devices leave the output stage slower. It is not a sign-off corner, so no row guards
+it; the drawing of tia_inp and tia_fb, whose extraction adds capacitance at the inputs and at
+o1, must keep it above 50 deg. The power-up with glo at vdd ends at the common mode at every
+crossing.
