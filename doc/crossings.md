@@ -127,9 +127,8 @@ inside -50 dB. The low step's rows and the mode change:
 | glitch_dm (mV, printed) | ±5 | +1.2 | +1.5 | +1.6 | +1.5 | +1.5 |
 | glitch_cm (mV, printed) | ±50 | -25.1 | -20.2 | -33.3 | -24.9 | -24.3 |
 
-Every row holds at every crossing. The thinnest is pm_lo at x_ss_cold_bcs, 50.3 deg: slow and
-cold with bcs passives, where the smaller Cf and Rf raise the low step's feedback factor while
-the slow devices leave the output stage slower. It is not a sign-off corner, so no row guards
-it; the drawing of tia_inp and tia_fb, whose extraction adds capacitance at the inputs and at
+Every row holds at every crossing. The thinnest is pm_lo at x_ss_cold_bcs, 50.3 deg, against
+54.5 deg at ss_cold with wcs passives (schematic column of the datasheet); the split between
+the passives and the devices was not run. It is not a sign-off corner, so no row guards it; the drawing of tia_inp and tia_fb, whose extraction adds capacitance at the inputs and at
 o1, must keep it above 50 deg. The power-up with glo at vdd ends at the common mode at every
 crossing.
