@@ -128,7 +128,9 @@ inside -50 dB. The low step's rows and the mode change:
 | glitch_cm (mV, printed) | ±50 | -25.1 | -20.2 | -33.3 | -24.9 | -24.3 |
 
 Every row holds at every crossing. The thinnest is pm_lo at x_ss_cold_bcs, 50.3 deg, against
-54.5 deg at ss_cold with wcs passives (schematic column of the datasheet); the split between
-the passives and the devices was not run. It is not a sign-off corner, so no row guards it; the drawing of tia_inp and tia_fb, whose extraction adds capacitance at the inputs and at
+63.8 deg at ss_cold with wcs passives (sign-off run), so the bcs passives take about 13 deg
+there, as at ff_cold (52.3 deg, also bcs). With bcs passives Rf Cf falls under the source's
+Rs Cs, and the feedback factor lags at the low step's higher crossover, the case of design
+review G1; no further split was run. It is not a sign-off corner, so no row guards it; the drawing of tia_inp and tia_fb, whose extraction adds capacitance at the inputs and at
 o1, must keep it above 50 deg. The power-up with glo at vdd ends at the common mode at every
 crossing.
