@@ -22,6 +22,14 @@ def write(folder, name, lines):
     print(f"# wrote {path.relative_to(CASES)}, {len(lines)} lines")
 
 
+def write_cases(cases, record_name, reference_name):
+    """Each case's record (none for a missing-record case) and its reference print."""
+    for folder, (record, reference) in cases.items():
+        if record:
+            write(folder, record_name, record)
+        write(folder, reference_name, reference)
+
+
 def thd_record(amplitudes, periods=3, per_period=64, step_jitter=0.0):
     """Sum of harmonics of F0 (h: peak volts) over whole periods, offset 3 mV."""
     index = numpy.arange(round(periods * per_period))
@@ -113,10 +121,7 @@ def main():
         "thd_missing": (None, thd_reference(2)),
         "thd_badref": (thd_record({1: -VREF}, **short), thd_reference(2)[:2] + [f"vref {VREF:.6e}"]),
     }
-    for folder, (record, reference) in thd_cases.items():
-        if record:
-            write(folder, "thd_vod.dat", record)
-        write(folder, "thd_ref.txt", reference)
+    write_cases(thd_cases, "thd_vod.dat", "thd_ref.txt")
     # write loop records, 100 Hz to 10 GHz at 40 points a decade
     frequency = numpy.logspace(2, 10, 321)
     loop_case("fast.dat", frequency)
@@ -179,10 +184,7 @@ def main():
         "oip3_missing": (None, oip3_reference()),
         "oip3_badref": (high_worse, oip3_reference()[:2]),
     }
-    for folder, (record, reference) in oip3_cases.items():
-        if record:
-            write(folder, "oip3_vod.dat", record)
-        write(folder, "oip3_ref.txt", reference)
+    write_cases(oip3_cases, "oip3_vod.dat", "oip3_ref.txt")
     # write recovery records, time constants in both orders
     slow_high = recovery_record(40e-9, 80e-9)
     recovery_cases = {
@@ -197,10 +199,7 @@ def main():
         "recovery_missing": (None, recovery_reference()),
         "recovery_badref": (slow_high, recovery_reference()[:4] + ["fullscale 0.5"]),
     }
-    for folder, (record, reference) in recovery_cases.items():
-        if record:
-            write(folder, "recovery_vod.dat", record)
-        write(folder, "recovery_ref.txt", reference)
+    write_cases(recovery_cases, "recovery_vod.dat", "recovery_ref.txt")
 
 
 if __name__ == "__main__":

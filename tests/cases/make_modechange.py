@@ -4,7 +4,7 @@ import pathlib
 
 import numpy
 
-from make_cases import table, write
+from make_cases import table, write_cases
 
 F0 = 1e6
 STEP = 10e-9
@@ -98,10 +98,7 @@ def main():
         "modechange_missing": (None, reference),
         "modechange_badref": (good, ["f0 1.000000e+06"]),
     }
-    for folder, (lines, printed) in cases.items():
-        if lines:
-            write(folder, "modechange.dat", lines)
-        write(folder, "modechange_ref.txt", printed)
+    write_cases(cases, "modechange.dat", "modechange_ref.txt")
 
 
 if __name__ == "__main__":
