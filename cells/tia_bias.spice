@@ -4,7 +4,11 @@
 * input diode, kept off the bias lines
 * 20 uA at 5 A/m, gm/ID 10 at L = 1 um; the stage-1 line takes half of it
 xmn0 ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
-xmn1 pb ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
+xmn1 pbc ibias vss vss sg13_lv_nmos w=4u l=1u ng=2
+* cascode of the pb line's source: its drain sits at the folding-node level at every
+* supply, where it followed vdd and moved the output stage's replica currents 8 %
+* between 1.08 and 1.32 V
+xmn1c pb ncas pbc vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmn3 pbi ibias vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * output-stage pmos reference
