@@ -56,49 +56,61 @@ xrz1 z1 vss vss rppd w=10u l=2.1u
 xcc2 o1n z2 cap_cmim w=136.3u l=136.3u
 xrz2 z2 vss vss rppd w=10u l=2.1u
 
-* compensation switched in at the low step
+* input network switched in at the low step
 * the low step's feedback factor is 0.167 against 0.091, which would move the main-loop
-* crossover up by about 1.8 times. 9.6 pF more a side (a third of Cc) holds it to 1.3 to
-* 1.4 times, 52 deg at ff_cold. Noise sets the size: the output stage's noise reaches the
-* input through the admittance at o1, and +60 % of Cc gives 19.7 pA/rtHz at ss_hot, over
-* the low step's budget of 19.5
-xcs1 o1p zs1 cap_cmim w=80u l=80u
-xcs2 o1n zs2 cap_cmim w=80u l=80u
+* crossover up by about 1.8 times. A series RC across the inputs brings the factor back
+* down above the network's zero; capacitance at o1 did it by lowering stage 1's gain, which
+* also referred the output stage's noise to the input. 52 pF a side (26 pF across the
+* inputs) adds 0.33 mS at 1 MHz to the 6 mS that refer the stage's noise to the input:
+* 19.35 pA/rtHz at ss_hot and 57 deg at the thinnest corner; 58 pF gives 19.39 for 0.4 to
+* 1.2 deg more. The input is the top plate
+xcn1 inp zn1 cap_cmim w=186u l=186u
+xcn2 inn zn2 cap_cmim w=186u l=186u
 
 * zero resistors
-* 278 ohm and half the switch put each branch's zero at 49 to 56 MHz, near the low step's
-* highest crossover (50 MHz at ff_cold); larger resistors cost ff_cold its margin
-xrs1 zs1 ms1 vss rppd w=10u l=10.5u
-xrs2 zs2 ms2 vss rppd w=10u l=10.5u
+* 200 ohm a side, as the source's: above the network's zero (15 MHz) the factor falls back
+* to the high step's, under the low step's crossover (24 to 53 MHz). Without it the factor
+* lags 8 to 18 deg more; 180 ohm costs ff_hot 0.7 deg and 220 ohm ff_cold 1.9 deg
+xrn1 zn1 mn1 vss rppd w=10u l=7.47u
+xrn2 zn2 mn2 vss rppd w=10u l=7.47u
 
-* switch between the two branches
-* their far ends meet at a point that is ground to the differential signal, so the common
-* mode sees no added capacitance, and no charge moves at the edge: each capacitor holds
-* about 0 V in both steps. Both ends sit at o1's level (0.64 to 0.68 V), where an nmos
-* would not turn on at 1.08 V; this pmos has 119 ohm at ss_cold, half of it in each branch
-xss ms1 glob ms2 vdd sg13_lv_pmos w=200u l=0.13u ng=20
+* switch between the two sides
+* their switch nodes meet at a point that is ground to the differential signal, and no
+* charge moves at the edge: each capacitor holds about 0 V in both steps. Both terminals
+* sit near the 0.4 V input level, so an nmos with its gate at vdd turns on at 1.08 V:
+* 24 ohm at ss_cold and 6 ohm at ff_hot beside the 400 ohm of the two resistors
+xsn mn1 lo mn2 vss sg13_lv_nmos w=200u l=0.13u ng=20
 
-* ties to o1
-* 1.5 to 3.6 Mohm from each far plate to its own o1, so that the plate never floats; at the
-* high step a capacitor then carries only the current of its far plate's wiring
-xtp zs1 vss o1p vdd sg13_lv_pmos w=0.15u l=10u ng=1
-xtn zs2 vss o1n vdd sg13_lv_pmos w=0.15u l=10u ng=1
+* ties to the inputs
+* 0.7 to 2.6 Mohm (ff_cold to ss_hot) from each far plate to its own input, so that the
+* plate never floats and the switch stays off at the high step; a capacitor then carries
+* only the current of its far plate's parasitics. An nmos with its gate at vdd, since a
+* pmos with its gate at vss is off at the inputs' 0.4 V (10 Mohm to 3 Gohm)
+xtn1 zn1 vdd inp vss sg13_lv_nmos w=0.15u l=40u ng=1
+xtn2 zn2 vdd inn vss sg13_lv_nmos w=0.15u l=40u ng=1
 
 * select buffer
-* one inverter: the switch is on with its gate low, at the low step
-xi1n glob glo vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xi1p glob glo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* glo drives one small gate; the second inverter drives the switch gate, on at the low step
+xi1n glob glo vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xi1p glob glo vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xi2n lo glob vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xi2p lo glob vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * estimated wire loads, until the block is drawn
-* inputs across the pair, folding nodes across pair and sinks, outputs to tia_out
-cwip inp vss 100f
-cwin inn vss 100f
+* inputs across the pair and out to the input network's top plates, folding nodes across
+* pair and sinks, outputs to tia_out
+cwip inp vss 120f
+cwin inn vss 120f
 cwf1 f1 vss 50f
 cwf2 f2 vss 50f
 cwo1p o1p vss 30f
 cwo1n o1n vss 30f
-* switched branches to the switch between them, the select line
-cwms1 ms1 vss 20f
-cwms2 ms2 vss 20f
+* far plates: the Metal5 plate over the substrate, 7.1 aF/um2 and 28 aF/um of its edge
+* (the kit's extraction figures); switch nodes beside it, the select lines
+cwzn1 zn1 vss 270f
+cwzn2 zn2 vss 270f
+cwmn1 mn1 vss 20f
+cwmn2 mn2 vss 20f
 cwglob glob vss 10f
+cwlo lo vss 20f
 .ends tia_inp

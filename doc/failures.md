@@ -291,3 +291,26 @@ step at the breakpoint, that equation did not converge: 20 of the 40 THD runs of
 stopped with a timestep too small (2.5e-21 s), ngspice naming the reference's source or the
 model's implicit equation. The switched capacitors are now charges, ddt(select * C * V), which
 is the same at a fixed select, and every run of the sweeps completes.
+
+## Cf2 matched to the source with bcs passives took ff_cold's margin
+With the low step's input network in place of the switched Cc at o1 (52 pF and 200 ohm a
+side across the inputs) and Cf2 = Cf1, pm_lo was 60.6 / 57.4 / 55.8 deg at ff_cold /
+x_ss_cold_bcs / ff_hot (`signoff sim signoff/tia.toml loop --corner ff_cold --at lo=1
+--samples 0`, and the crossings' configuration for x_ss_cold_bcs). Raising Cf2 towards
+Rf Cf = Rs Cs with bcs passives (about 4.8 pF) lifted ff_hot but took ff_cold: at 4 pF,
+55.8 / 57.2 / 58.0 deg. A larger Cf raises the feedback factor above the network's zero,
+and the ff_cold crossover moved from 49 to 57 MHz. Cf2 is 3.6 pF, where the two corners
+meet: 58.3 / 57.5 / 57.2 deg, noise_lo 19.35 pA/rtHz at ss_hot.
+
+## The open input network took 0.36 deg from the high step
+Switched off, the low step's input network took the high step's margin at ff_hot from
+60.90 to 60.54 deg (ff_cold 62.46 to 62.24; `signoff sim signoff/tia.toml loop --corner
+ff_hot --samples 0`), against the 0.3 deg it was allowed and the 0.1 deg of the first trial,
+which had no wire loads on the new nodes. Each 52 pF capacitor ties its far plate to its
+input at the loop's frequencies, so the input carries the far plate's load: the Metal5
+plate over the substrate (270 fF estimated) costs 0.15 deg (60.69 without it) and the
+tie's gate 0.05 deg (60.59 with an ideal 1.4 Mohm tie). A run with no tie at all read
+60.84 deg, but its far plates sat at 0 V, where the open switch conducts (55 kohm at ff_hot
+against 0.6 Gohm at the 0.4 V that the tie holds): that is not the open state. No fix was
+kept: a tie of 10 um gives back 0.04 deg, a switch of half the width 0.03 deg. The high
+step keeps 10.5 deg over its 50 deg row.
