@@ -7,10 +7,10 @@ module tia_model(inp, inn, outp, outn, vcm, ibias, glo, vdd, vss);
     electrical inp, inn, outp, outn, vcm, ibias, glo, vdd, vss;
 
     // fold: the pair's signal at the folding node, o1: stage-1 output (differential),
-    // zero: the compensation capacitor's foot, zero_lo: the switched capacitor's foot,
-    // drive: one side's output-stage drive, srcp and srcn: the output stages' sources
-    // behind their output impedance
-    electrical fold, o1, zero, zero_lo, drive, srcp, srcn;
+    // zero: the compensation capacitor's foot, mid_lo: the middle of the low step's input
+    // network, drive: one side's output-stage drive, srcp and srcn: the output stages'
+    // sources behind their output impedance
+    electrical fold, o1, zero, mid_lo, drive, srcp, srcn;
 
     // feedback network, per side: Rf, Cf and the shunt capacitance at its input and output ends
     parameter real rf = 2.0e3 from (0:inf);
@@ -36,9 +36,10 @@ module tia_model(inp, inn, outp, outn, vcm, ibias, glo, vdd, vss);
     parameter real cc = 28e-12 from [0:inf);
     parameter real rz = 61 from (0:inf);
     parameter real f2 = 200e6 from (0:inf);
-    // the compensation branch switched in at the low step
-    parameter real cc_lo = 0 from [0:inf);
-    parameter real rz_lo = 100 from (0:inf);
+    // the input network switched in at the low step: a capacitor and its resistor in series
+    // across the inputs
+    parameter real cn_lo = 0 from [0:inf);
+    parameter real rn_lo = 400 from (0:inf);
 
     // output stage: closed gain, pole and output impedance; the swing of its source above
     // and below the common mode, and how sharply it levels off there
@@ -98,13 +99,16 @@ module tia_model(inp, inn, outp, outn, vcm, ibias, glo, vdd, vss);
         I(inp, inn) <+ cin * ddt(vid);
         I(fold, vss) <+ V(fold, vss) + vid + ddt(V(fold, vss)) / (`M_TWO_PI * f2);
 
+        // the low step's input network across the inputs, its capacitor as a charge scaled
+        // by the select
+        I(inp, mid_lo) <+ ddt(select * cn_lo * V(inp, mid_lo));
+        I(mid_lo, inn) <+ V(mid_lo, inn) / rn_lo;
+
         // stage-1 output: gm1 into r1 || c1 || (cc + rz), each side's impedance
         I(vss, o1) <+ gm1 * V(fold, vss);
         I(o1, vss) <+ V(o1, vss) / r1 + c1 * ddt(V(o1, vss));
         I(o1, zero) <+ cc * ddt(V(o1, zero));
         I(zero, vss) <+ V(zero, vss) / rz;
-        I(o1, zero_lo) <+ ddt(select * cc_lo * V(o1, zero_lo));
-        I(zero_lo, vss) <+ V(zero_lo, vss) / rz_lo;
 
         // output stage: each side takes half of o1 at its closed gain, with its pole
         I(drive, vss) <+ V(drive, vss) - gain_out * V(o1, vss) / 2

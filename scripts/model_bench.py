@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy
 
-from model_fit import (FitError, error_db, fit_clip, fit_feedback, fit_output, fit_stage1,
-                       fit_switched_compensation, model_card, stage1_impedance, zt_magnitude)
+from model_fit import (FitError, error_db, fit_clip, fit_feedback, fit_input_network, fit_output,
+                       fit_stage1, model_card, stage1_input_admittance, zt_magnitude)
 from records import RecordError, complex_columns, read_prints, read_table
 from spice_run import ROOT, DeckError, deck_body, replace_once, simulate
 
@@ -84,12 +84,12 @@ def main():
         frequency, (vid, vo1, iin) = complex_columns(folder / "stage1_drive.dat", ["vid", "vo1", "iin_stage"])
         _, (vid_b, vo1_b) = complex_columns(folder / "stage1_inject.dat", ["vid", "vo1"])
         stage1 = fit_stage1(frequency, vid, vo1, iin, vid_b, vo1_b)
-        frequency_lo, (vid_lo, vo1_lo, _) = complex_columns(folder / "stage1_drive_lo.dat", ["vid", "vo1", "iin_stage"])
-        _, (vid_b_lo, vo1_b_lo) = complex_columns(folder / "stage1_inject_lo.dat", ["vid", "vo1"])
+        frequency_lo, (vid_lo, _, iin_lo) = complex_columns(folder / "stage1_drive_lo.dat", ["vid", "vo1", "iin_stage"])
         if not numpy.array_equal(frequency, frequency_lo):
             raise FitError("the two steps' stage-1 records have other frequencies")
-        switched = fit_switched_compensation(frequency, stage1_impedance(frequency, vid, vo1, vid_b, vo1_b),
-                                             stage1_impedance(frequency, vid_lo, vo1_lo, vid_b_lo, vo1_b_lo))
+        # the low step's input network: what the stage-1 inputs gain when glo switches it in
+        network = fit_input_network(frequency, stage1_input_admittance(frequency, vid, iin),
+                                    stage1_input_admittance(frequency, vid_lo, iin_lo))
         frequency, (vpin_a, iout_a) = complex_columns(folder / "out_drive.dat", ["vpin", "iout"])
         _, (vpin_b, iout_b) = complex_columns(folder / "out_inject.dat", ["vpin", "iout"])
         output = fit_output(frequency, vpin_a, iout_a, vpin_b, iout_b)
@@ -111,7 +111,7 @@ def main():
         sys.exit(f"model_bench: {error}")
 
     # write the model card
-    parameters = {**feedback, **stage1, **switched, **output, **clip, "idd": levels["idd"],
+    parameters = {**feedback, **stage1, **network, **output, **clip, "idd": levels["idd"],
                   "r_ibias": levels["r_ibias"]}
     (folder / "tia_fit.spice").write_text(model_card("tia_fit", parameters))
     for name, value in parameters.items():

@@ -131,16 +131,23 @@ def series_rc(p, frequency):
     return 1 / (rz + 1 / (2j * numpy.pi * frequency * cc))
 
 
-def fit_switched_compensation(frequency, impedance_high, impedance_low):
-    """The compensation branch switched in at the low step, a capacitor and its zero resistor
-    in series: the admittance that stage 1's output gains from the high step to the low one."""
-    frequency = check_response(frequency, impedance_high, impedance_low)
-    branch = 1 / numpy.asarray(impedance_low) - 1 / numpy.asarray(impedance_high)
-    cc = capacitance_low(frequency, branch)
-    if cc <= 0:
-        raise FitError(f"the low step adds {cc:g} F at stage 1's output, not a capacitor")
-    cc, rz = fit_complex(series_rc, [cc, 100.0], frequency, branch, band_weights(frequency))
-    return {"cc_lo": float(cc), "rz_lo": float(rz)}
+def stage1_input_admittance(frequency, vid, iin):
+    """Admittance across the stage-1 inputs, iin/vid, with iin the current into the p side."""
+    check_response(frequency, vid, iin)
+    return numpy.asarray(iin) / numpy.asarray(vid)
+
+
+def fit_input_network(frequency, admittance_high, admittance_low):
+    """The input network switched in at the low step, a capacitor and its resistor in series
+    across the inputs: the admittance that the stage-1 inputs gain from the high step to the
+    low one."""
+    frequency = check_response(frequency, admittance_high, admittance_low)
+    branch = numpy.asarray(admittance_low) - numpy.asarray(admittance_high)
+    cn = capacitance_low(frequency, branch)
+    if cn <= 0:
+        raise FitError(f"the low step adds {cn:g} F across the inputs, not a capacitor")
+    cn, rn = fit_complex(series_rc, [cn, 100.0], frequency, branch, band_weights(frequency))
+    return {"cn_lo": float(cn), "rn_lo": float(rn)}
 
 
 def capacitance_low(frequency, admittance):

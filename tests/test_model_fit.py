@@ -8,8 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from model_fit import (FitError, clip_shape, error_db, fit_clip, fit_feedback,  # noqa: E402
-                       fit_output, fit_stage1, fit_switched_compensation, model_card,
-                       stage1_impedance, zt_magnitude)
+                       fit_input_network, fit_output, fit_stage1, model_card,
+                       stage1_input_admittance, zt_magnitude)
 from records import RecordError, complex_columns  # noqa: E402
 
 FREQUENCY = numpy.logspace(4, 9, 101)
@@ -60,33 +60,51 @@ def test_stage1_of_the_wrong_sign_fails():
         fit_stage1(frequency, vid, -vo1, iin, vid_b, impedance - (vo1 / vid) * vid_b)
 
 
-@pytest.mark.parametrize("cc_lo, rz_lo", [(16.8e-12, 102.0), (9e-12, 40.0)])
-def test_switched_compensation_comes_back(cc_lo, rz_lo):
-    print(f"fitting the switched branch: {cc_lo:g} F and {rz_lo:g} ohm on top of stage 1")
-    frequency, vid, vo1, _, vid_b, vo1_b = stage1_records(STAGE1)
-    high = stage1_impedance(frequency, vid, vo1, vid_b, vo1_b)
-    low = 1 / (1 / high + 1 / (rz_lo + 1 / (S * cc_lo)))
-    found = fit_switched_compensation(frequency, high, low)
-    assert close(found["cc_lo"], cc_lo) and close(found["rz_lo"], rz_lo)
+def input_records(cn_lo, rn_lo):
+    """Each step's drive at the stage-1 inputs: the pair's capacitance and a leak at both,
+    the series RC across the inputs added at the low step, each step's own input level."""
+    high = 2e-6 + S * STAGE1["cin"]
+    low = high + 1 / (rn_lo + 1 / (S * cn_lo))
+    vid = 1e-3 / (1 + 1j * FREQUENCY / 1e5)
+    vid_lo = 0.6e-3 / (1 + 1j * FREQUENCY / 2e5)
+    return vid, high * vid, vid_lo, low * vid_lo
 
 
-def test_switched_compensation_in_the_wrong_order_fails():
-    print("the two steps' impedances exchanged: the branch would be a negative capacitor")
-    frequency, vid, vo1, _, vid_b, vo1_b = stage1_records(STAGE1)
-    high = stage1_impedance(frequency, vid, vo1, vid_b, vo1_b)
-    low = 1 / (1 / high + 1 / (100.0 + 1 / (S * 16.8e-12)))
+def test_input_admittance_is_current_over_voltage():
+    print("2 mA into the inputs at 1 V across them reads 2 mS at every frequency")
+    found = stage1_input_admittance(FREQUENCY, numpy.full(FREQUENCY.shape, 1.0 + 0j),
+                                    numpy.full(FREQUENCY.shape, 2e-3 + 0j))
+    assert numpy.allclose(found, 2e-3)
+
+
+@pytest.mark.parametrize("cn_lo, rn_lo", [(26e-12, 417.0), (13e-12, 834.0), (52e-12, 208.0)])
+def test_input_network_comes_back(cn_lo, rn_lo):
+    # one zero (15 MHz) three ways: the fit must split it into its capacitor and resistor
+    print(f"fitting the input network: {cn_lo:g} F and {rn_lo:g} ohm across the pair's inputs")
+    vid, iin, vid_lo, iin_lo = input_records(cn_lo, rn_lo)
+    found = fit_input_network(FREQUENCY, stage1_input_admittance(FREQUENCY, vid, iin),
+                              stage1_input_admittance(FREQUENCY, vid_lo, iin_lo))
+    assert close(found["cn_lo"], cn_lo) and close(found["rn_lo"], rn_lo)
+
+
+def test_input_network_in_the_wrong_order_fails():
+    print("the two steps' admittances exchanged: the network would be a negative capacitor")
+    vid, iin, vid_lo, iin_lo = input_records(26e-12, 417.0)
     with pytest.raises(FitError, match="not a capacitor"):
-        fit_switched_compensation(frequency, low, high)
+        fit_input_network(FREQUENCY, stage1_input_admittance(FREQUENCY, vid_lo, iin_lo),
+                          stage1_input_admittance(FREQUENCY, vid, iin))
 
 
-def test_switched_compensation_of_a_garbled_record_fails():
-    print("a non-finite value in the low step's record")
-    frequency, vid, vo1, _, vid_b, vo1_b = stage1_records(STAGE1)
-    high = stage1_impedance(frequency, vid, vo1, vid_b, vo1_b)
-    low = high.copy()
-    low[40] = numpy.nan
+def test_input_network_of_a_garbled_record_fails():
+    print("a non-finite value in the low step's record, then a record cut short")
+    vid, iin, vid_lo, iin_lo = input_records(26e-12, 417.0)
+    iin_lo = iin_lo.copy()
+    iin_lo[40] = numpy.nan
     with pytest.raises(FitError, match="non-finite"):
-        fit_switched_compensation(frequency, high, low)
+        stage1_input_admittance(FREQUENCY, vid_lo, iin_lo)
+    high = stage1_input_admittance(FREQUENCY, vid, iin)
+    with pytest.raises(FitError, match="against"):
+        fit_input_network(FREQUENCY, high, high[:-1])
 
 
 def test_low_step_branch_of_the_network_comes_back():
