@@ -62,6 +62,7 @@ NOISE_BLOCKS = (
     ("folding sinks", ("xinp",), ("xms1", "xms2", "xmk1", "xmk2")),
     ("top sources", ("xinp",), ("xmu1", "xmu2")),
     ("cascodes", ("xinp",), ("xmc1", "xmc2", "xmd1", "xmd2")),
+    ("input network", ("xinp",), ("xrn1", "xrn2", "xsn", "xtn1", "xtn2")),
     ("stage-1 tail, bias, Cc", ("xinp",), None),
     ("feedback resistors", ("xfb",), None),
     ("output stage", ("xoutp", "xoutn"), None),
@@ -69,18 +70,20 @@ NOISE_BLOCKS = (
     ("bias", ("xbias",), None),
 )
 NOISE_ROWS = tuple(row for row, _, _ in NOISE_BLOCKS)
-STAGE_ONE = NOISE_ROWS[:5]
-REST = NOISE_ROWS[6:]
+STAGE_ONE = ("stage-1 pair", "folding sinks", "top sources", "cascodes", "stage-1 tail, bias, Cc")
+REST = ("output stage", "cmfb", "bias")
 # budget at ss_hot by gain step, pA/rtHz; the rows add in power to no more than the total. At the
-# low step the stage's rows grow with the noise transconductance (5.45 to 5.95 mS), the feedback
-# resistors with their halved resistance, and the output stage with the switched Cc at o1
+# low step the stage's rows and the output stage's grow with the noise transconductance (5.45 to
+# 5.98 mS: Rf2 and the input network's admittance), the feedback resistors with their halved
+# resistance, and the input network's resistors add their own row; Cc at o1 is the same at
+# both steps
 NOISE_BUDGET = {
     "high": {"stage-1 pair": 13.85, "folding sinks": 7.5, "top sources": 4.6, "cascodes": 0.8,
              "stage-1 tail, bias, Cc": 0.3, "feedback resistors": 4.45, "output stage": 3.6,
              "total": 17.4},
-    "low": {"stage-1 pair": 14.93, "folding sinks": 8.1, "top sources": 4.95, "cascodes": 0.85,
-            "stage-1 tail, bias, Cc": 0.3, "feedback resistors": 6.27, "output stage": 5.15,
-            "total": 19.5},
+    "low": {"stage-1 pair": 15.0, "folding sinks": 8.15, "top sources": 4.97, "cascodes": 0.85,
+            "input network": 1.2, "stage-1 tail, bias, Cc": 0.3, "feedback resistors": 6.27,
+            "output stage": 4.0, "total": 19.5},
 }
 
 
@@ -385,9 +388,23 @@ def gain_estimate(devices, silicon=False):
     return a1, g, t, open_loop_gain(a1, g, t)
 
 
+def input_network(step, frequency=FREQUENCY):
+    """Admittance (S, complex) of one side's input network at the low step: its capacitor and
+    resistor in series from the input to the switch, whose few ohms are left out; none at the
+    high step, where the switch is open."""
+    if step != "low":
+        return 0j
+    capacitance = CMIM_AREA * math.prod(sizes()["xinp.xcn1"][1:])
+    resistance = rppd(*sizes()["xinp.xrn1"][1:])
+    return 1 / (resistance + 1 / (2j * math.pi * frequency * capacitance))
+
+
 def noise_transconductance(step):
-    """Admittance that refers the stage's voltage noise to Id: the switched Rf2 adds its conductance."""
-    return NOISE_TRANSCONDUCTANCE + (1 / RF2 if step == "low" else 0.0)
+    """Admittance that refers the stage's voltage noise to Id: at the low step the switched Rf2
+    adds its conductance and the input network its admittance."""
+    if step != "low":
+        return NOISE_TRANSCONDUCTANCE
+    return abs(NOISE_TRANSCONDUCTANCE + 1 / RF2 + input_network(step))
 
 
 def feedback_noise(kelvin, step):
@@ -396,12 +413,15 @@ def feedback_noise(kelvin, step):
     return math.sqrt(2 * 4 * BOLTZMANN * kelvin * conductance)
 
 
-def compensation(step):
-    """Capacitance at each o1 (F): Cc, and the switched part at the low step."""
-    area = math.prod(sizes()["xinp.xcc1"][1:])
-    if step == "low":
-        area += math.prod(sizes()["xinp.xcs1"][1:])
-    return CMIM_AREA * area
+def input_network_noise(kelvin, step):
+    """Current noise of both sides' input-network resistors, A/rtHz referred to Id: each
+    resistor's voltage noise drives its branch's admittance into the input."""
+    return math.sqrt(2 * 4 * BOLTZMANN * kelvin * input_network(step).real)
+
+
+def compensation():
+    """Capacitance at each o1 (F): Cc, the same at both steps."""
+    return CMIM_AREA * math.prod(sizes()["xinp.xcc1"][1:])
 
 
 def noise_estimate(devices, corner, step="high"):
@@ -413,8 +433,8 @@ def noise_estimate(devices, corner, step="high"):
     down = parallel(1 / pair.gds, 1 / sink.gds, 1 / steer.gds)
     cascode = (ncas.noise() / (1 + ncas.gm * down) ** 2
                + pcas.noise() / (1 + pcas.gm / top.gds) ** 2)
-    # output stage through stage 1's gain at 1 MHz, which the switched Cc lowers at the low step
-    a1 = pair.gm / (2 * math.pi * FREQUENCY * compensation(step))
+    # output stage through stage 1's gain at 1 MHz, which Cc sets at both steps
+    a1 = pair.gm / (2 * math.pi * FREQUENCY * compensation())
     amplifier = devices["xoutp.xpa"]
     # input-referred voltage noise, both sides, V^2/Hz
     voltage = {"stage-1 pair": 2 * pair.noise() / pair.gm ** 2,
@@ -425,6 +445,7 @@ def noise_estimate(devices, corner, step="high"):
     rows = dict.fromkeys(NOISE_ROWS, 0.0)
     rows.update({row: math.sqrt(value) * noise_transconductance(step) for row, value in voltage.items()})
     rows["feedback resistors"] = feedback_noise(kelvin, step)
+    rows["input network"] = input_network_noise(kelvin, step)
     return rows
 
 
@@ -532,7 +553,8 @@ def gain_table(corner_names, runs, sweep):
 
 def noise_table(runs, sweep):
     print("\nNoise at 1 MHz referred to Id, pA/rtHz (hand: gm/ID, thermal and flicker, through "
-          "gm1 and 5.45 mS, 5.95 mS at the low step; sim: .noise by device)")
+          f"gm1 and {1e3 * noise_transconductance('high'):.2f} mS, "
+          f"{1e3 * noise_transconductance('low'):.2f} mS at the low step; sim: .noise by device)")
     columns, runs_used = [], []
     for corner, step in NOISE_POINTS:
         folder = runs.get(("headroom", corner))

@@ -44,3 +44,59 @@ def test_every_mos_gives_fingers(name):
     for line in elements(name):
         if "sg13_lv_" in line:
             assert all(re.search(rf"\b{key}=", line) for key in ("w", "l", "ng")), line
+
+
+def devices(text):
+    """Instances of a cell's text by name: (nodes, device, settings)."""
+    found = {}
+    for raw in text.split("\n"):
+        words = raw.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        found[words[0]] = (nodes[:-1], nodes[-1], dict(word.split("=") for word in words if "=" in word))
+    return found
+
+
+def check_input_network(text):
+    """The low step's input network of tia_inp: a capacitor from each input to its far plate,
+    a resistor to the switch node, one nmos joining the switch nodes, on with glo through two
+    inverters, each far plate tied to its own input; both sides of one size, nothing at o1
+    but Cc."""
+    cell = devices(text)
+    for side, pin in (("1", "inp"), ("2", "inn")):
+        assert cell[f"xcn{side}"][0] == [pin, f"zn{side}"], f"capacitor {side}"
+        assert cell[f"xrn{side}"][0] == [f"zn{side}", f"mn{side}", "vss"], f"resistor {side}"
+        # nmos d g s b: the tie from the far plate to its own input, its gate at vdd
+        assert cell[f"xtn{side}"][0] == [f"zn{side}", "vdd", pin, "vss"], f"tie {side}"
+    for first, second in (("xcn1", "xcn2"), ("xrn1", "xrn2"), ("xtn1", "xtn2")):
+        assert cell[first][1:] == cell[second][1:], f"{first} and {second} differ"
+    nodes, device, settings = cell["xsn"]
+    assert device == "sg13_lv_nmos" and sorted(nodes[::2]) == ["mn1", "mn2"]
+    assert nodes[1] == "lo" and nodes[3] == "vss"
+    # two inverters from glo: the switch's gate is high at the low step
+    assert cell["xi1n"][0][:2] == ["glob", "glo"] and cell["xi2n"][0][:2] == ["lo", "glob"]
+    at_o1 = sorted(name for name, (nodes, device, _) in cell.items()
+                   if device == "cap_cmim" and set(nodes) & {"o1p", "o1n"})
+    assert at_o1 == ["xcc1", "xcc2"], f"capacitors at o1: {at_o1}"
+    return settings
+
+
+def test_input_network_wiring():
+    print("reading the low step's input network in cells/tia_inp.spice")
+    switch = check_input_network((ROOT / "cells/tia_inp.spice").read_text())
+    assert switch["l"] == "0.13u"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xtn1 zn1 vdd inp vss", "xtn1 zn1 vdd inn vss"),   # a far plate tied to the other input
+    ("xcn2 inn zn2 cap_cmim w=186u", "xcn2 inn zn2 cap_cmim w=93u"),   # one side at a quarter
+    ("xsn mn1 lo mn2", "xsn mn1 glob mn2"),   # the switch on at the high step
+    ("xrz2 z2 vss vss rppd", "xcs2 o1n z2 cap_cmim w=80u l=80u\nxrz2 z2 vss vss rppd"),   # Cc switched at o1 again
+])
+def test_a_miswired_input_network_is_caught(old, new):
+    text = (ROOT / "cells/tia_inp.spice").read_text()
+    assert old in text
+    print(f"{old} -> {new}")
+    with pytest.raises(AssertionError):
+        check_input_network(text.replace(old, new))
