@@ -27,7 +27,8 @@ xfb inp outp inn outn glo vdd 0 tia_fb
 .param lo=0
 vglo glo 0 {lo*vdd}
 
-* probe: current into the stage-1 inputs, current injected at its outputs
+* probe: current into the stage-1 inputs (the pair and the low step's input network),
+* current injected at its outputs
 vprp inp pinp dc 0
 vprn inn pinn dc 0
 iprp 0 o1p dc 0 ac 0

@@ -18,10 +18,10 @@ rppd resistors and cap_cmim capacitors.
  inn ---+--[ folded  ]-- o1n --[ tia_out ]------------+--- outn
         |   PMOS pair  ^        EA_P, EA_N, MP, MN    |
         |   cascode,   | cmc    x = vr + (vo - vr)/5  |
-        |   Cc + Cc    +------[ tia_cmfb ]------------+   senses outp, outn
-        |   switched               ^ vcm 0.4 V
+        |   Cc; RC     +------[ tia_cmfb ]------------+   senses outp, outn
+        |   inp-inn, switched      ^ vcm 0.4 V
  ibias --[ tia_bias ]-- nb pb nbi pbi ncas pcas vr (to every block)
- glo ----> tia_fb switches (both sides), tia_inp's switched Cc
+ glo ----> tia_fb switches (both sides), tia_inp's input-network switch
 ```
 
 | pin | function |
@@ -115,7 +115,7 @@ and its closure in `doc/design_review.rst` and `doc/review.md`.
 cell's pins, glo among them, compiled by OpenVAF (`make model`, into build/model/tia.osdi) and
 loaded by ngspice as OSDI. Its parameters (stage 1's transconductance, poles and output
 network, the output stage's closed gain, pole, output impedance and soft clip, the feedback
-network, and the low step's feedback branch and switched compensation) come from block
+network, and the low step's feedback branch and input network) come from block
 simulations at the same corner and at both gain steps, which the command bench `model`
 (scripts/model_bench.py, scripts/model_fit.py) runs inside every sign-off. The low step's
 parts are scaled by a smooth function of V(glo), so the model has no events. The bench then
@@ -125,7 +125,7 @@ compensation capacitor drawn at the size of one shared capacitor) moves the mode
 under 10 MHz at ss_hot, where the model_bw row catches it; tests/faults/narrow_rf.patch (the
 high step's feedback resistors drawn at half their width, caught by the function_typ row) and
 the layout fault of signoff/tia_out.toml stay. The amplifier has no digital part: glo is
-a static select, buffered by inverters inside the analog cells (two in tia_fb, one in
+a static select, buffered by inverters inside the analog cells (two in tia_fb, two in
 tia_inp), so it has no Icarus bench and goes through no OpenROAD flow.
 
 ## Layout

@@ -144,17 +144,20 @@ with the five attempts in doc/failures.md.
 | step | glo | Zt at 100 kHz, tt | feedback per side |
 |---|---|---|---|
 | high, the specification's | vss | 65.99 dBohm | Rf1 = 2.000 kohm with Cf1 = 3 pF across it |
-| low | vdd | 60.00 dBohm | Rf1 and Cf1, in parallel with Rf2 = Rf1 and Cf2 = Cf1 behind an nmos switch |
+| low | vdd | 60.00 dBohm | Rf1 and Cf1, in parallel with Rf2 = Rf1 and Cf2 = 3.6 pF behind an nmos switch |
 
 At the low step you get the same 1.0 Vpp full scale from twice the input current. The switch
 (200u/0.13u, one a side) sits at the virtual-ground end of its branch, where both of its
 terminals stay within a few mV of the input level, so its resistance does not move with the
 signal: 22.4 ohm at ss_cold, the worst corner, and 4.6 to 16.6 ohm elsewhere (design bench
-fbstep, schematic). Rf2 Cf2 equals Rf1 Cf1, which matches the source's Rs Cs, so the feedback
-factor stays flat through the crossover; 9.6 pF of Cc a side is switched in with glo to bring
-the main loop's crossover back down. The switched capacitors of the two sides meet at one pmos
-switch between their far ends, a point that is ground to the differential signal, so the glo
-edge moves no charge into the common mode. The locked rows are signed off at the high step.
+fbstep, schematic). Cf2 is 3.6 pF, a little above Cf1 (Rf Cf 6.6 ns at the low step against
+6.0 ns), which balances the main loop's margin between ff_cold and ff_hot. To bring the main
+loop's crossover back down, glo also switches in a series RC across the inputs (tia_inp): per
+side 52 pF from the input to a far plate and 200 ohm to a switch node, the two switch nodes
+joined by one nmos switch, a point that is ground to the differential signal. Above the
+network's zero (15 MHz) the feedback factor falls back to the high step's. Each far plate is
+tied to its own input through a few Mohm, so each capacitor holds about 0 V in both steps and
+the glo edge moves no differential charge. The locked rows are signed off at the high step.
 
 The project's rows at the low step, every corner, with the views as above (the schematic
 column from `make schematic`, the extracted one from `signoff run signoff/tia.toml`, the model
@@ -178,10 +181,12 @@ from the model bench in that run):
 The same benches at the low step also give, where no row judges them (extracted, the same
 run): Zin 10.4 ohm at tt and 19.2 ohm at ss_hot, the 1 MHz fundamental within -0.27 % at tt
 and -0.49 % at ss_hot of Id·Rf, and 3.46 mW at tt. The low step keeps less main-loop margin
-than the high step because of its noise: the output stage's noise reaches the input through
-the admittance at o1, so the switched Cc is held to a third of Cc by the 19.5 pA/rtHz budget
-at ss_hot (doc/failures.md). The model gives no THD at the low step, since `make sweeps` runs
-the high step only.
+than the high step because of its noise. The figures in this section were taken with the
+earlier compensation of the low step, 9.6 pF a side switched in at o1; the input network took
+its place after that run (design runs, tia_out extracted: pm_lo 58.3 / 57.5 / 57.2 deg at
+ff_cold / x_ss_cold_bcs / ff_hot, noise_lo 19.35 pA/rtHz at ss_hot, bw_lo 16.0 MHz at ss_hot;
+doc/failures.md). The model gives no THD at the low step, since `make sweeps` runs the high
+step only.
 
 ## Mode change
 
@@ -258,10 +263,10 @@ events. `make model` compiles it with OpenVAF into build/model/tia.osdi. Its equ
 - the feedback network of each side: Rf in parallel with Cf, with the shunt capacitance of
   each end, and the low step's branch, rf_lo in parallel with cf_lo and its shunts, scaled
   by s;
-- stage 1: the pair's differential input capacitance cin, a transconductance gm1 with its
-  next pole f2 (the folding node) into each side's output node, whose impedance is r1 in
-  parallel with c1, with the compensation cc in series with rz, and with the switched
-  compensation cc_lo in series with rz_lo, scaled by s;
+- stage 1: the pair's differential input capacitance cin, with the low step's input network
+  across the inputs (cn_lo in series with rn_lo, its capacitor scaled by s), a
+  transconductance gm1 with its next pole f2 (the folding node) into each side's output node,
+  whose impedance is r1 in parallel with c1 and with the compensation cc in series with rz;
 - the output stage of each side: its closed gain gain_out with its pole f_out, a soft clip
   u / (1 + |u / swing|^order)^(1/order) with its own swing and order above and below the
   common mode, and the output impedance rout in series with lout;
@@ -274,7 +279,7 @@ output impedance from a current injected at o1, its input admittance), both outp
 alone with their load (a drive and a current injection for the closed gain and the output
 impedance, a DC sweep for the clip), and the feedback network alone. Stage 1 and the network
 run at both steps: the low step's branch is what the network's admittances gain from the high
-step to the low one, and the switched compensation what stage 1's output admittance gains. `scripts/model_fit.py`
+step to the low one, and the input network what stage 1's input admittance gains. `scripts/model_fit.py`
 fits the parameters and writes them into a `.model` card (tia_fit.spice in the run folder).
 The model and the transistors are then simulated in the ac bench's source and load at both
 steps. To use the model in your own deck, include a card and load the compiled module:
@@ -301,7 +306,7 @@ Fitted parameters at tt and ss_hot (extracted, `signoff run signoff/tia.toml`):
 | r1 | stage-1 output resistance, per side | 66.9 kohm | 67.9 kohm |
 | c1 | stage-1 output capacitance besides cc | 0.62 pF | 0.63 pF |
 | cc, rz | compensation, per side | 27.9 pF, 61.3 ohm | 30.7 pF, 67.2 ohm |
-| cc_lo, rz_lo | compensation switched in at the low step, per side | 9.50 pF, 315 ohm | 10.47 pF, 345 ohm |
+| cn_lo, rn_lo | input network switched in at the low step, across the inputs (design run, `signoff sim signoff/tia.toml model`) | 25.8 pF, 417 ohm | 28.4 pF, 472 ohm |
 | gain_out | output stage's closed gain | 4.81 | 4.75 |
 | f_out | its pole | 66.0 MHz | 44.5 MHz |
 | rout, lout | output impedance | 141 ohm, 0.29 uH | 223 ohm, 0.28 uH |
