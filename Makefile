@@ -30,12 +30,15 @@ typical: layout model venv
 # datasheet curves, tia_out extracted, nominal (no mismatch samples), two runs at once: ac, loop
 # and noisespec at their rows' corners, the five (a --corner list would judge the tt-only
 # function_typ row at every corner), Iq at tt over temperature at both supplies, THD against
-# amplitude at the five corners beside the model's (doc/sweeps.md, from make sweeps)
+# amplitude at the five corners beside the model's (doc/sweeps.md, from make sweeps); then Iq
+# over the 30 fixed seeds at ss_cold 1.08 V and ff_hot 1.32 V, drawn as histograms
 plots: layout venv
 	$(SIGNOFF) sim $(CONFIG) ac loop noisespec --samples 0 -j 2 --out $(SIM).curves
 	$(SIGNOFF) sim $(CONFIG) iq --corner tt --at temp=-40,-12.5,15,42.5,70,97.5,125 --at vdd=1.08,1.32 --samples 0 -j 2 --out $(SIM).iqtemp
 	$(SIGNOFF) sim $(CONFIG) thdamp --corner $(CORNERS) --at vpp=0.2,0.5,1.0,1.2,1.4 --samples 0 -j 2 --out $(SIM).thdamp
-	$(PYTHON) scripts/plots.py --curves $(SIM).curves/spec --iq $(SIM).iqtemp/spec --thd $(SIM).thdamp/spec --model-thd doc/sweeps.md --corners $(CORNERS) --out doc
+	$(SIGNOFF) sim $(CONFIG) iq --corner ss_cold --at vdd=1.08 --samples 30 -j 2 --out $(SIM).iqlow
+	$(SIGNOFF) sim $(CONFIG) iq --corner ff_hot --at vdd=1.32 --samples 30 -j 2 --out $(SIM).iqhigh
+	$(PYTHON) scripts/plots.py --curves $(SIM).curves/spec --iq $(SIM).iqtemp/spec --thd $(SIM).thdamp/spec --iq-mismatch $(SIM).iqlow/spec --iq-mismatch $(SIM).iqhigh/spec --model-thd doc/sweeps.md --corners $(CORNERS) --out doc
 
 # the behavioural model, compiled by OpenVAF for ngspice's OSDI
 model:

@@ -5,7 +5,8 @@
 --curves is the spec folder of a run of the ac, loop and noisespec benches, one folder a corner
 under each bench; --iq that of the iq bench at tt swept over temperature and supply; --thd that
 of the thdamp bench (benches/thd.sp) at each corner and amplitude, drawn beside the model's
-THD table in --model-thd (doc/sweeps.md, written by make sweeps). Each plot names the view of
+THD table in --model-thd (doc/sweeps.md, written by make sweeps); each --iq-mismatch that of the
+iq bench over the fixed-seed mismatch run at one corner and supply, drawn as one histogram. Each plot names the view of
 tia_out that its runs simulated, read from the cells beside each record. A record that is
 missing or unreadable stops the script before its plot is drawn.
 """
@@ -33,6 +34,9 @@ AMPLITUDES = (0.2, 0.5, 1.0, 1.2, 1.4)
 THD_RUN = re.compile(r"(?P<corner>[a-z0-9_]+)_vpp_(?P<vpp>[0-9.]+)$")
 # the specification's THD row
 THD_AT, THD_MAX_DB = 1.0, -50.0
+# the specification's Iq window as locked, uA
+IQ_WINDOW = (130.0, 270.0)
+IQ_SAMPLE = re.compile(r"(?P<point>[a-z0-9_.]+)_sample_(?P<seed>\d+)$")
 DPI = 80
 
 
@@ -194,6 +198,58 @@ def iq_temp_plot(folders, out, supplies=SUPPLIES):
     save(figure, out)
 
 
+def iq_samples(folder):
+    """(point, view, nominal iq_ua or None, sample iq_ua by seed) of one iq mismatch run: the
+    run folders POINT_sample_N and, where it is there, the nominal run POINT beside them. Every
+    sample must share one corner's header, and two samples are the least that make a spread."""
+    runs = sorted(path for path in folder.glob("*") if path.is_dir())
+    samples, points, headers = {}, set(), set()
+    for run in runs:
+        match = IQ_SAMPLE.match(run.name)
+        if not match:
+            continue
+        library, temp, vdd, iq = iq_point(run)
+        points.add(match["point"])
+        headers.add((library, temp, vdd))
+        samples[int(match["seed"])] = iq
+    if len(samples) < 2:
+        raise RecordError(f"{folder}: {len(samples)} mismatch samples, expected 2 or more")
+    if len(points) != 1 or len(headers) != 1:
+        raise RecordError(f"{folder}: samples of {len(points)} points and {len(headers)} corners, expected one")
+    point = points.pop()
+    nominal = folder / point
+    value = iq_point(nominal)[3] if nominal.is_dir() else None
+    return point, one_view(run for run in runs if IQ_SAMPLE.match(run.name)), value, samples
+
+
+def iq_mismatch_plot(sets, out, window=IQ_WINDOW):
+    """Histograms of Iq over the mismatch run, one a corner and supply, with the window."""
+    views = {view for _, view, _, _ in sets}
+    if len(views) != 1:
+        raise RecordError(f"iq mismatch runs of mixed views: {', '.join(sorted(views))}")
+    figure, axes = plt.subplots(figsize=(6, 4))
+    low = min(window[0], *(min(samples.values()) for *_, samples in sets)) - 10
+    high = max(window[1], *(max(samples.values()) for *_, samples in sets)) + 10
+    bins = np.arange(np.floor(low / 5) * 5, high + 5, 5)
+    for index, (point, _, nominal, samples) in enumerate(sets):
+        values = list(samples.values())
+        colour = f"C{index}"
+        axes.hist(values, bins=bins, color=colour, alpha=0.6,
+                  label=f"{point.replace('_vdd_', ', ')} V: {len(values)} samples, "
+                        f"{min(values):.0f} to {max(values):.0f} uA")
+        if nominal is not None:
+            axes.axvline(nominal, color=colour, lw=1.0, ls="--")
+    for edge in window:
+        axes.axvline(edge, color="grey", lw=1.2, ls=":")
+    axes.set_xlabel("output-stage Iq (uA)")
+    axes.set_ylabel("samples")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title(f"Iq over the fixed-seed mismatch run, {views.pop()}\n"
+                   f"window {window[0]:g} to {window[1]:g} uA dotted, nominal dashed", fontsize=10)
+    save(figure, out)
+
+
 def thd_runs(folder, corners, amplitudes=AMPLITUDES):
     """THD (dB) by (corner, vpp) of the thdamp runs under folder, one run folder CORNER_vpp_VPP
     each; every pair must be there once, and each record must be driven at its vpp."""
@@ -309,6 +365,9 @@ def main():
                         help="spec folder of a signoff sim of the iq bench at tt over temp and vdd")
     parser.add_argument("--thd", type=Path, required=True,
                         help="spec folder of a signoff sim of the thdamp bench at each corner and amplitude")
+    parser.add_argument("--iq-mismatch", type=Path, action="append", default=[],
+                        help="spec folder of a signoff sim of the iq bench over the mismatch run at one "
+                             "corner and supply; give it once for each")
     parser.add_argument("--model-thd", type=Path, default=Path("doc/sweeps.md"),
                         help="the model's THD table, written by make sweeps")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the curves, with commas")
@@ -329,6 +388,16 @@ def main():
             raise RecordError(f"{args.iq / 'iq'}: no iq runs")
         print(f"# plotting {len(folders)} iq runs into {args.out / 'iq_temp.png'}")
         iq_temp_plot(folders, args.out / "iq_temp.png")
+        # Iq over the mismatch run at each corner given
+        if args.iq_mismatch:
+            sets = [iq_samples(folder / "iq") for folder in args.iq_mismatch]
+            for point, view, nominal, samples in sets:
+                values = list(samples.values())
+                print(f"# iq {point} ({view}): {len(values)} samples, {min(values):.1f} to "
+                      f"{max(values):.1f} uA, mean {np.mean(values):.1f}, sigma {np.std(values, ddof=1):.1f}"
+                      + ("" if nominal is None else f", nominal {nominal:.1f}"))
+            print(f"# plotting {len(sets)} iq mismatch runs into {args.out / 'iq_mismatch.png'}")
+            iq_mismatch_plot(sets, args.out / "iq_mismatch.png")
         # THD of every corner and amplitude beside the model's
         runs = args.thd / "thdamp"
         print(f"# measuring the thd runs in {runs} and reading the model's THD from {args.model_thd}")

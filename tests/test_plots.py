@@ -322,3 +322,67 @@ def test_model_table_missing_fails(runs, tmp_path):
     result = draw(curves, iq, out)
     assert result.returncode != 0
     assert "sweeps.md: missing file" in result.stderr
+
+
+def mismatch_run(spec, point, values, nominal=None, library="mos_ss", temp=-40.0, vdd=1.08):
+    """An iq mismatch run: POINT_sample_N folders with the given Iq, and the nominal POINT."""
+    for seed, value in enumerate(values, 1):
+        iq_run(spec / "iq" / f"{point}_sample_{seed}", temp, vdd, value, library=f"{library}_mismatch")
+    if nominal is not None:
+        iq_run(spec / "iq" / point, temp, vdd, nominal, library=library)
+    return spec
+
+
+@pytest.mark.parametrize("values", [(150.0, 181.0, 203.0), (203.0, 181.0, 150.0)])
+def test_iq_samples_read_by_seed(tmp_path, values):
+    spec = mismatch_run(tmp_path / "spec", "ss_cold_vdd_1.08", values, nominal=177.6)
+    point, view, nominal, samples = plots.iq_samples(spec / "iq")
+    assert (point, view, nominal) == ("ss_cold_vdd_1.08", "tia_out extracted", 177.6)
+    assert samples == dict(enumerate(values, 1))
+    assert (min(samples.values()), max(samples.values())) == (150.0, 203.0)
+
+
+def test_iq_mismatch_histogram_drawn(tmp_path, runs):
+    curves, iq, out = runs
+    low = mismatch_run(tmp_path / "low", "ss_cold_vdd_1.08", (146.4, 170.2, 203.1), nominal=177.6)
+    high = mismatch_run(tmp_path / "high", "ff_hot_vdd_1.32", (214.6, 251.4), nominal=234.9,
+                        library="mos_ff", temp=125.0, vdd=1.32)
+    result = draw(curves, iq, out, "--iq-mismatch", str(low), "--iq-mismatch", str(high))
+    assert result.returncode == 0, result.stderr
+    assert "ss_cold_vdd_1.08 (tia_out extracted): 3 samples, 146.4 to 203.1 uA" in result.stdout
+    assert "ff_hot_vdd_1.32 (tia_out extracted): 2 samples, 214.6 to 251.4 uA" in result.stdout
+    assert (out / "iq_mismatch.png").read_bytes().startswith(PNG)
+
+
+def test_iq_mismatch_of_one_sample_fails(tmp_path):
+    spec = mismatch_run(tmp_path / "spec", "ss_cold_vdd_1.08", (150.0,))
+    with pytest.raises(RecordError, match="1 mismatch samples"):
+        plots.iq_samples(spec / "iq")
+
+
+def test_iq_mismatch_of_two_corners_fails(tmp_path):
+    spec = mismatch_run(tmp_path / "spec", "ss_cold_vdd_1.08", (150.0, 160.0))
+    iq_run(spec / "iq" / "ss_cold_vdd_1.08_sample_3", -40.0, 1.32, 170.0, library="mos_ss_mismatch")
+    with pytest.raises(RecordError, match="2 corners"):
+        plots.iq_samples(spec / "iq")
+
+
+def test_iq_mismatch_garbled_sample_fails(tmp_path):
+    spec = mismatch_run(tmp_path / "spec", "ss_cold_vdd_1.08", (150.0, 160.0))
+    log = spec / "iq" / "ss_cold_vdd_1.08_sample_2" / "command.log"
+    log.write_text(log.read_text().replace("iq_ua = 160.0", "iq_ua = 1x0"))
+    with pytest.raises(RecordError, match="sample_2/command.log"):
+        plots.iq_samples(spec / "iq")
+
+
+def test_iq_mismatch_of_mixed_views_fails(tmp_path):
+    low = mismatch_run(tmp_path / "low", "ss_cold_vdd_1.08", (150.0, 160.0))
+    high = mismatch_run(tmp_path / "high", "ff_hot_vdd_1.32", (220.0, 250.0), library="mos_ff")
+    (high / "iq" / "ff_hot_vdd_1.32_sample_1" / "cells.spice").write_text(SCHEMATIC)
+    with pytest.raises(RecordError, match="mixed views"):
+        plots.iq_samples(high / "iq")
+    (high / "iq" / "ff_hot_vdd_1.32_sample_2" / "cells.spice").write_text(SCHEMATIC)
+    sets = [plots.iq_samples(low / "iq"), plots.iq_samples(high / "iq")]
+    with pytest.raises(RecordError, match="iq mismatch runs of mixed views"):
+        plots.iq_mismatch_plot(sets, tmp_path / "iq.png")
+    assert not (tmp_path / "iq.png").exists()
