@@ -305,7 +305,7 @@ meet: 58.3 / 57.5 / 57.2 deg, noise_lo 19.35 pA/rtHz at ss_hot.
 ## The open input network took 0.36 deg from the high step
 Switched off, the low step's input network took the high step's margin at ff_hot from
 60.90 to 60.54 deg (ff_cold 62.46 to 62.24; `signoff sim signoff/tia.toml loop --corner
-ff_hot --samples 0`), against the 0.3 deg it was allowed and the 0.1 deg of the first trial,
+ff_hot --samples 0`), against the 0.3 deg that the design aimed at and the 0.1 deg of the first trial,
 which had no wire loads on the new nodes. Each 52 pF capacitor ties its far plate to its
 input at the loop's frequencies, so the input carries the far plate's load: the Metal5
 plate over the substrate (270 fF estimated) costs 0.15 deg (60.69 without it) and the
@@ -314,3 +314,50 @@ tie's gate 0.05 deg (60.59 with an ideal 1.4 Mohm tie). A run with no tie at all
 against 0.6 Gohm at the 0.4 V that the tie holds): that is not the open state. No fix was
 kept: a tie of 10 um gives back 0.04 deg, a switch of half the width 0.03 deg. The high
 step keeps 10.5 deg over its 50 deg row.
+
+## Iq at the extreme corners, sixth attempt: the shared pair's corner spread
+The output stage was rebuilt around one error-amplifier pair, as in the fifth attempt: pmos
+copies of one load and nmos copies of the other drive both gates, the copy beside each gate
+at that gate's level and the far one behind a cascode held at the same level. Its first cut
+(a 60 um pair on an 80 uA tail, Rmu 5.6 kohm) read 148.9 uA at ss_cold 1.08 V and 238.2 uA
+at ff_hot 1.32 V, 0.77 to 1.23 of typical, and over the 30 seeds 126.5 to 165.4 uA at
+ss_cold, three under 130 (`signoff sim signoff/tia.toml iq --corner ss_cold --at vdd=1.08
+--samples 30 --schematic`). Three terms of about 15 % each made the spread. The pb line's
+source (xmn1 in tia_bias) had its drain one pmos VSG under vdd, so the pb and nb lines, and
+the replica currents with them, rose 14 to 19 % from ss_cold 1.08 V to ff_hot 1.32 V. The
+pmos replica's sink saw 0.29 V at ss_cold against the 0.48 V of its nb reference. The
+replica's drain, one follower VGS under vr, lay 0.18 V under MP's at ss_cold. A cascode on
+xmn1 from the ncas line holds its drain at the folding-node level at every supply, and the
+follower's gate moved from vr to the cascode-gate stack cn, which puts the replica's drain
+near the nmos gate level (0.47 V at ss_cold, 0.32 V at ff_hot). Both terms then move Iq the
+right way at both ends: 172.5 and 229.7 uA at the two points, and over the 30 seeds 153.4 to
+193.1 and 215.8 to 242.1 uA (schematic).
+
+## Shared pair: local loops at 43 deg and the pair out of saturation at ss_hot
+With 90 fF Miller capacitors and the nmos copies at 10.5 um by 1.4 um, the local loops read
+44.4 / 43.0 / 43.4 deg at ff_cold (idle, source, sink; `signoff sim signoff/tia.toml ealoop
+--corner ff_cold --schematic`). Three copies and their diode on one node put its pole near
+180 MHz. The nmos copies went to L = 1 um and the Miller capacitors to 130 fF: 53.5 deg.
+THD at ss_hot then read -53.8 dB (`thd --corner ss_hot`): the 60 um pair in weak inversion
+sat 0.43 V above vss at 125 C and its drains one pmos VSG under vdd, 1 mV over vdss at idle
+and 36 to 76 mV under it at the swing peaks. The pair went to 40 um and its pmos loads to
+19.2 um (gm/ID 12, a lower VSG): 58 to 64 mV at idle, -60.6 dB, and with Rmu at 7.5 kohm
+(mu 4.9) -62.5 dB, where the two-amplifier stage gave -63.5 dB.
+
+## Shared pair: the near nmos copy 5 mV over vdss at ff_hot
+With copies of 7.5 um by 1 um (gm/ID 9) the nmos copy that drains gn, at MN's gate level of
+0.24 V, kept 5 mV over vdss at ff_hot (`headroom --corner ff_hot`), the case of the fifth
+attempt. At 12 um (gm/ID 12.7) it keeps 36 mV at ff_hot and 35 mV at x_ff_hot_low; it falls
+under vdss at the high swing peak there, where the gate it drains is pulled up by its other
+copy.
+
+## Shared pair: supply power at 3.585 mW
+An 80 uA tail and 10 uA cascode-gate stacks took the amplifier to 3.585 mW at tt against the
+3.6 mW row (`idle --corner tt`). The tail went to 67 uA (Rmu raised to keep mu) and the
+stacks to 3 and 5 uA, whose level moves a few mV with it: 3.50 mW.
+
+## Shared pair: high-step noise 0.05 pA/rtHz over its design target
+At ss_hot the high step reads 17.45 pA/rtHz against the 17.4 that the budget aims at, with
+the shared pair's loads 3.5 % of the noise power (`noisesplit --corner ss_hot`). Loads and
+copies at L = 0.5 um (flicker) gave 17.40 but took the local loops to 51.0 deg at ff_cold,
+so they stay at 0.42 um. The row's limit is 20 pA/rtHz.
