@@ -342,8 +342,8 @@ THD at ss_hot then read -53.8 dB (`thd --corner ss_hot`): the 60 um pair in weak
 sat 0.43 V above vss at 125 C and its drains one pmos VSG under vdd, 1 mV over vdss at idle
 and 36 to 76 mV under it at the swing peaks. The pair went to 40 um and its pmos loads to
 19.2 um (gm/ID 12, a lower VSG): 58 to 64 mV at idle and -60.6 dB; with Rmu at 7.5 kohm
-(mu 4.9) and a 67 uA tail, 65 to 73 mV and -62.6 dB, where the two-amplifier stage gave
--63.5 dB.
+(mu 4.9) and a 67 uA tail, 65 to 73 mV and -62.6 dB, where the two-amplifier stage
+gave -63.5 dB.
 
 ## Shared pair: the near nmos copy 5 mV over vdss at ff_hot
 With copies of 7.5 um by 1 um (gm/ID 9) the nmos copy that drains gn, at MN's gate level of
