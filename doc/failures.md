@@ -336,8 +336,8 @@ right way at both ends: 172.5 and 229.7 uA at the two points, and over the 30 se
 ## Shared pair: local loops at 43 deg and the pair out of saturation at ss_hot
 With 90 fF Miller capacitors and the nmos copies at 10.5 um by 1.4 um, the local loops read
 44.4 / 43.0 / 43.4 deg at ff_cold (idle, source, sink; `signoff sim signoff/tia.toml ealoop
---corner ff_cold --schematic`). Three copies and their diode on one node put its pole near
-180 MHz. The nmos copies went to L = 1 um and the Miller capacitors to 130 fF: 53.5 deg.
+--corner ff_cold --schematic`). The nm node carries its diode and both copies, 44 um2 of
+gate, which puts its pole near 180 MHz by hand. The nmos copies went to L = 1 um and the Miller capacitors to 130 fF: 53.5 deg.
 THD at ss_hot then read -53.8 dB (`thd --corner ss_hot`): the 60 um pair in weak inversion
 sat 0.43 V above vss at 125 C and its drains one pmos VSG under vdd, 1 mV over vdss at idle
 and 36 to 76 mV under it at the swing peaks. The pair went to 40 um and its pmos loads to
