@@ -25,13 +25,14 @@ LAYERS = [
 def main():
     source, target = sys.argv[1:3]
     cell = gdstk.read_gds(source).top_level()[0]
-    figure, axes = plt.subplots(figsize=(6, 6.6), dpi=110)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    # the plot area about 4.8 in wide, its height to the drawing's aspect, room for the legend
+    figure, axes = plt.subplots(figsize=(6.6, 1.2 + 4.8 * (y1 - y0) / (x1 - x0)), dpi=110)
     for (layer, datatype), name, colour, alpha in LAYERS:
         polygons = cell.get_polygons(layer=layer, datatype=datatype)
         if polygons:
             axes.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour,
                                                edgecolors="none", alpha=alpha, label=name))
-    (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 1, x1 + 1)
     axes.set_ylim(y0 - 1, y1 + 1)
     axes.set_aspect("equal")

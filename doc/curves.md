@@ -13,7 +13,7 @@ not committed; each plot's title names the view, read from the cells of its runs
 | doc/noise.png | input-referred current noise of Id (2·inoise, as the noise bench defines it), pA/rtHz, 10 kHz to 100 MHz, from the design bench noisespec (benches/noisespec.sp) | make plots | tt, ss_cold, ss_hot, ff_cold, ff_hot | tia_out extracted, other blocks schematic | 2026-12-25 |
 | doc/iq_temp.png | output-stage quiescent current (the iq bench's iq_ua) against temperature, -40 to 125 C in 7 steps of 27.5 C, at 1.08 and 1.32 V | make plots | tt process, `--at temp=... --at vdd=1.08,1.32`, nominal | tia_out extracted, tia_bias and tia_fb schematic | 2026-12-25 |
 | doc/thd_transistors.png | THD at 1 MHz against differential output amplitude, 0.2, 0.5, 1.0, 1.2 and 1.4 Vpp, from the thdamp bench (benches/thd.sp with `--at vpp=...`) measured by scripts/thd.py, with the model's curve from doc/sweeps.md dashed beside it | make plots | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors: tia_out extracted, other blocks schematic; the dashed curve: model | 2026-12-25; the model's, make sweeps on 2026-12-25 |
-| doc/tia_out_layout.png | the drawing of tia_out, 62 x 77 um | make layout-png | none | layout | as before, not redrawn here |
+| doc/tia_out_layout.png | the drawing of tia_out, 74 x 62 um: the output stage with one shared error-amplifier pair | make layout-png | none | layout | 2026-12-25 |
 
 The ac, loop and noisespec runs take each row's own corners, which are the five; a `--corner`
 list would also judge the tt-only row function_typ at the other four and fail the run. noisespec
