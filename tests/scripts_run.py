@@ -3,16 +3,18 @@
 import os
 import pathlib
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def run_script(script, *arguments, folder=None):
-    """Run scripts/SCRIPT from the project root, with SIGNOFF_DIR set to folder if given."""
+    """Run scripts/SCRIPT from the project root with the interpreter that runs the tests, with
+    SIGNOFF_DIR set to folder if given."""
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     if folder:
         environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run(["python3", f"scripts/{script}", *arguments], cwd=ROOT,
+    return subprocess.run([sys.executable, f"scripts/{script}", *arguments], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 

@@ -3,6 +3,7 @@ import os
 import pathlib
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -13,10 +14,11 @@ LAST = "n.xdut.xb.xm2.nsg13_l"
 
 
 def run(folder):
-    """Run headroom.py from the project root on a run folder."""
+    """Run headroom.py from the project root on a run folder, with the interpreter that runs
+    the tests."""
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run(["python3", "scripts/headroom.py"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "scripts/headroom.py"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
