@@ -1,11 +1,12 @@
 # Error budget of the transimpedance amplifier
 import argparse
+import concurrent.futures
 import functools
 import glob
 import math
-import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -14,17 +15,21 @@ import numpy
 
 import gmid
 import headroom
+import power
 from records import RecordError, number, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/tia.toml"
+# the crossings of the specification's ranges add their corners to the sign-off configuration
+CROSSINGS = "benches/crossings.toml"
 LIMITS = ROOT / "signoff" / "tia.limits.toml"
 OWN_RUNS = ROOT / "build" / "budget"
 SIGNOFF_RUNS = ROOT / "build" / "signoff"
 DUT = "xdut."
 LEAVES = ("tia_bias", "tia_inp", "tia_out", "tia_cmfb", "tia_fb")
 RECORDS = {"headroom": "headroom.txt", "ac": "run.log", "ealoop": "ea_idle_dm.dat",
-           "gain": "run.log", "noisesplit": "noise_parts.txt"}
+           "gain": "run.log", "noisesplit": "noise_parts.txt", "power": "power.txt",
+           "iq": "command.log"}
 
 # design values of the architecture
 BOLTZMANN = 1.380649e-23
@@ -38,13 +43,27 @@ NOISE_TRANSCONDUCTANCE = 5.45e-3
 RF2 = 2000.0
 FREQUENCY = 1e6
 FLAG_MV = 30.0
-IQ_WINDOW_PCT = 30.0
+# the shared pair's Iq budget: 3-sigma mismatch and corner spread against the typical value
+IQ_MISMATCH_PCT = 15.0
+IQ_SPREAD = (0.85, 1.15)
+# the locked window of one side's Iq
+IQ_WINDOW_UA = (130.0, 270.0)
+# Iq runs: every corner at both supplies, the lowest crossing at its supply, and 30 fixed
+# seeds at tt and at the two extreme corners, each at its own supply
+IQ_SUPPLIES = (1.08, 1.32)
+IQ_CROSSINGS = (("x_ss_cold_bcs", 1.08),)
+IQ_SAMPLES = 30
+IQ_SAMPLE_POINTS = (("tt", 1.2), ("ss_cold", 1.08), ("ff_hot", 1.32))
+# a 1 mV source in series with one gate copy's gate, in a copy of the project
+OFFSET_MV = 1.0
+OFFSET_COPIES = ("xcpp", "xcnn")
 # noise points: corner and gain step; the low step's run folder carries signoff's suffix of lo=1
-NOISE_POINTS = (("tt", "high"), ("ss_hot", "high"), ("ss_hot", "low"))
+NOISE_POINTS = (("tt", "high"), ("ss_hot", "high"), ("ss_hot", "low"),
+                ("x_ff_hot_low", "high"), ("x_ff_hot_low", "low"))
 STEP_SUFFIX = {"high": "", "low": "_lo_1.0"}
-IQ_SUPPLIES = (1.08, 1.20, 1.32)
-OUTPUT_LEVEL = 0.4
-VR_LEVEL = 0.80      # divider reference vr at tt, from the iq bench's operating point
+# the headroom runs give every hand estimate its VDS, so they run at the noise corners too
+EXTRA_HEADROOM = ("x_ff_hot_low",)
+POWER_CORNER = "tt"
 NOMINAL_VDS = 0.4
 
 # rppd and cap_cmim: sheet ohm/sq, ohm um of the two heads, F/um2
@@ -72,19 +91,21 @@ NOISE_BLOCKS = (
 NOISE_ROWS = tuple(row for row, _, _ in NOISE_BLOCKS)
 STAGE_ONE = ("stage-1 pair", "folding sinks", "top sources", "cascodes", "stage-1 tail, bias, Cc")
 REST = ("output stage", "cmfb", "bias")
-# budget at ss_hot by gain step, pA/rtHz; the rows add in power to no more than the total. At the
-# low step the stage's rows and the output stage's grow with the noise transconductance (5.45 to
-# 5.98 mS: Rf2 and the input network's admittance), the feedback resistors with their halved
-# resistance, and the input network's resistors add their own row; Cc at o1 is the same at
-# both steps
+# budget by gain step, pA/rtHz: the high step's at ss_hot, the low step's at ss_hot and at
+# x_ff_hot_low; the rows add in power to no more than the total. At the low step the stage's
+# rows and the output stage's grow with the noise transconductance (5.45 to 5.98 mS: Rf2 and
+# the input network's admittance), the feedback resistors with their halved resistance, and
+# the input network's resistors add their own row; Cc at o1 is the same at both steps
 NOISE_BUDGET = {
     "high": {"stage-1 pair": 13.85, "folding sinks": 7.5, "top sources": 4.6, "cascodes": 0.8,
              "stage-1 tail, bias, Cc": 0.3, "feedback resistors": 4.45, "output stage": 3.6,
              "total": 17.4},
     "low": {"stage-1 pair": 15.0, "folding sinks": 8.15, "top sources": 4.97, "cascodes": 0.85,
             "input network": 1.2, "stage-1 tail, bias, Cc": 0.3, "feedback resistors": 6.27,
-            "output stage": 4.0, "total": 19.5},
+            "output stage": 4.0, "total": 19.6},
 }
+# where each step's budget holds
+NOISE_BUDGET_CORNERS = {"high": ("ss_hot",), "low": ("ss_hot", "x_ff_hot_low")}
 
 
 class BudgetError(Exception):
@@ -129,6 +150,25 @@ def mirror_sigma(kind, gm_id, first, second):
     return math.hypot(gm_id * MISMATCH_VT[kind], MISMATCH_BETA[kind]) * math.sqrt(sum(areas))
 
 
+def device_sigma(kind, gm_id, size):
+    """1 sigma current error (fraction) of one device (w_um, l_um) at a fixed gate voltage."""
+    return math.hypot(gm_id * MISMATCH_VT[kind], MISMATCH_BETA[kind]) / math.sqrt(size[0] * size[1])
+
+
+def vgs_sigma(kind, gm_id, size):
+    """1 sigma gate-voltage error (V) of one diode (w_um, l_um) at a fixed current."""
+    return math.hypot(MISMATCH_VT[kind], MISMATCH_BETA[kind] / gm_id) / math.sqrt(size[0] * size[1])
+
+
+def copy_sensitivity(gm_id_p, gm_id_n, resistance):
+    """Iq change (fraction) per ampere of current into one output gate.
+
+    The current moves that gate alone by its resistance; the local loop moves both gates
+    together until the MP and MN currents balance again, so Iq changes by the two devices'
+    gm/ID in series. A current into gp lowers Iq, one into gn raises it."""
+    return gm_id_p * gm_id_n / (gm_id_p + gm_id_n) * resistance
+
+
 def rppd(w_um, l_um):
     return RPPD_SHEET * l_um / w_um + RPPD_HEADS / w_um
 
@@ -165,9 +205,20 @@ def ratio(instance):
     return w / l
 
 
+@functools.lru_cache
 def corners():
-    with open(LIMITS, "rb") as handle:
-        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    """Every corner by name: the specification's and the crossings', with the configuration
+    that holds it."""
+    found = {}
+    for config, path in ((CONFIG, LIMITS), (CROSSINGS, ROOT / CROSSINGS)):
+        with open(path, "rb") as handle:
+            for corner in tomllib.load(handle).get("corner", []):
+                found[corner["name"]] = dict(corner, config=config)
+    return found
+
+
+def signoff_corners():
+    return [name for name, corner in corners().items() if corner["config"] == CONFIG]
 
 
 @functools.lru_cache
@@ -253,45 +304,159 @@ def at_density(rows, density):
 
 # runs
 
-def run_folder(bench, corner, simulate, failures, step="high"):
-    """Run folder of a bench at a corner and gain step: run now, or else the newest that exists."""
-    point = corner + STEP_SUFFIX[step]
-    own = OWN_RUNS / bench / point
-    expected = RECORDS[bench]
-    if simulate:
-        print(f"# running {bench} at {corner}, {step} step", flush=True)
+class Job:
+    """One signoff sim of a bench on the schematic of every block, and the run folders it
+    writes under its own folder in build/budget: the budget reads devices by their schematic
+    names."""
+
+    def __init__(self, bench, corner, points, out, step="high", at=(), samples=0, jobs=1,
+                 project=ROOT, fallback=True, prepare=None):
+        self.bench, self.corner, self.points, self.out = bench, corner, points, out
+        self.step, self.at, self.samples, self.jobs = step, at, samples, jobs
+        self.project, self.fallback, self.prepare = project, fallback, prepare
+
+    def command(self):
+        command = ["signoff", "sim", corners()[self.corner]["config"], self.bench, "--corner",
+                   self.corner, "--schematic", "--samples", str(self.samples), "--out",
+                   str(self.out), "-j", str(self.jobs)]
+        for setting in (("lo=1",) if self.step == "low" else ()) + tuple(self.at):
+            command += ["--at", setting]
+        return command
+
+    def folder(self, point):
+        return self.out / "spec" / self.bench / point
+
+    def run(self):
+        """Run the bench; the folders that hold its record, and what went wrong."""
+        if self.prepare:
+            self.prepare()
+        command = self.command()
+        print("# running " + " ".join(command[2:]), flush=True)
         try:
-            # the schematic of every block: the budget reads devices by their schematic names
-            result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner,
-                                     "--schematic", "--out", str(own), "-j", "1"]
-                                    + (["--at", "lo=1"] if step == "low" else []), cwd=ROOT,
-                                    capture_output=True, text=True)
+            result = subprocess.run(command, cwd=self.project, capture_output=True, text=True)
         except FileNotFoundError:
             raise BudgetError("signoff not found; --no-sim uses the runs that exist") from None
-        folder = own / "spec" / bench / point
         output = (result.stdout + result.stderr).splitlines()
-        if not (folder / expected).is_file():
-            failures.append(f"signoff sim {bench} --corner {corner} exited {result.returncode} "
-                            f"and wrote no {expected}: {' '.join(output[-3:])}")
-            return None
-        # a row missed at a corner it does not name also exits non-zero
-        if result.returncode != 0:
-            print(f"# {bench} {corner}: signoff sim exited {result.returncode}: "
+        found = {point: self.folder(point) for point in self.points
+                 if (self.folder(point) / RECORDS[self.bench]).is_file()}
+        failures = []
+        if len(found) < len(self.points):
+            missing = [point for point in self.points if point not in found]
+            failures.append(f"{' '.join(command[2:])} exited {result.returncode} and wrote no "
+                            f"{RECORDS[self.bench]} at {', '.join(missing)}: {' '.join(output[-3:])}")
+        elif result.returncode != 0:
+            # a row missed at a corner it does not name also exits non-zero
+            print(f"# {self.bench} {self.corner}: signoff sim exited {result.returncode}: "
                   + "; ".join(line.strip() for line in output if "missed" in line))
-        return folder
-    # signoff run names the low step's folders lo_1, signoff sim lo_1.0
-    candidates = [own / "spec" / bench / point]
-    candidates += [pathlib.Path(path) for folder in sorted({point, point.removesuffix(".0")}) for path in
-                   glob.glob(str(SIGNOFF_RUNS / "*" / "spec" / bench / folder))]
-    existing = [path for path in candidates if (path / expected).is_file()]
-    return max(existing, key=lambda path: (path / expected).stat().st_mtime, default=None)
+        return found, failures
+
+    def existing(self):
+        """The newest folder of each point that holds its record: this job's own, or one of a
+        sign-off run in build/signoff (which names the low step's folders lo_1, where signoff
+        sim names them lo_1.0)."""
+        found = {}
+        for point in self.points:
+            candidates = [self.folder(point)]
+            if self.fallback:
+                candidates += [pathlib.Path(path) for folder in sorted({point, point.removesuffix(".0")})
+                               for path in glob.glob(str(SIGNOFF_RUNS / "*" / "spec" / self.bench / folder))]
+            existing = [path for path in candidates if (path / RECORDS[self.bench]).is_file()]
+            if existing:
+                found[point] = max(existing, key=lambda path: (path / RECORDS[self.bench]).stat().st_mtime)
+        return found
 
 
-def name(folder):
+def bench_job(bench, corner, step="high"):
+    """A bench at one corner and step, in build/budget/BENCH/POINT."""
+    point = corner + STEP_SUFFIX[step]
+    return Job(bench, corner, [point], OWN_RUNS / bench / point, step=step)
+
+
+def iq_point(corner, vdd):
+    """signoff's folder name of an iq run at a corner and supply."""
+    return f"{corner}_vdd_{vdd:g}"
+
+
+def run_jobs(jobs, simulate, failures, parallel=1):
+    """Folders by (bench, point) of every job: run now, at most parallel at once, or else the
+    newest that exist."""
+    if not simulate:
+        return {(job.bench, point): folder for job in jobs for point, folder in job.existing().items()}
+    folders = {}
+    with concurrent.futures.ThreadPoolExecutor(max(1, parallel)) as pool:
+        for job, (found, failed) in zip(jobs, pool.map(Job.run, jobs)):
+            folders.update({(job.bench, point): folder for point, folder in found.items()})
+            failures += failed
+    return folders
+
+
+def sample_folders(job, point):
+    """Sample folders of a mismatch run at one point, by sample number."""
+    found = {}
+    for path in glob.glob(str(job.folder(point + "_sample_*"))):
+        folder = pathlib.Path(path)
+        if (folder / RECORDS[job.bench]).is_file():
+            found[int(folder.name.rsplit("_", 1)[1])] = folder
+    return found
+
+
+# the scratch copy of the project for a run with one gate copy offset
+
+def offset_project(target, copy, millivolts):
+    """A copy of what the iq bench needs, at target, with a dc source of millivolts in series
+    with the gate of one tia_out instance (none if copy is None)."""
+    if target.exists():
+        shutil.rmtree(target)
+    for folder in ("cells", "scripts"):
+        shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (target / "benches").mkdir(parents=True)
+    shutil.copy(ROOT / "benches" / "iq.sp", target / "benches" / "iq.sp")
+    (target / "signoff").mkdir()
+    for config in ("tia.toml", "tia.limits.toml"):
+        shutil.copy(ROOT / "signoff" / config, target / "signoff" / config)
+    if copy is None:
+        return
+    path = target / "cells" / "tia_out.spice"
+    lines = path.read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [copy]]
+    if len(found) != 1:
+        raise BudgetError(f"{path}: {len(found)} instances {copy}, expected one")
+    words = lines[found[0]].split()
+    gate = words[2]
+    words[2] = f"{gate}_offset"
+    # the source lifts the gate above the net it copies
+    lines[found[0]:found[0] + 1] = [" ".join(words), f"voffset {gate}_offset {gate} dc {millivolts:g}m"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def offset_job(copy):
+    """The iq bench at tt and 1.20 V in a copy of the project with one gate copy offset by
+    OFFSET_MV (copy None: the copy without it)."""
+    folder = OWN_RUNS / "iqoffset" / (copy or "none")
+    return Job("iq", "tt", [iq_point("tt", 1.2)], folder / "run", at=("vdd=1.2",),
+               project=folder / "project", fallback=False,
+               prepare=lambda: offset_project(folder / "project", copy, OFFSET_MV))
+
+
+def iq_jobs():
+    """Iq at every corner and both supplies, at the lowest crossing, and the mismatch runs."""
+    spread = [Job("iq", corner, [iq_point(corner, vdd) for vdd in IQ_SUPPLIES], OWN_RUNS / "iq" / corner,
+                  at=("vdd=" + ",".join(f"{vdd:g}" for vdd in IQ_SUPPLIES),))
+              for corner in signoff_corners()]
+    spread += [Job("iq", corner, [iq_point(corner, vdd)], OWN_RUNS / "iq" / iq_point(corner, vdd),
+                   at=(f"vdd={vdd:g}",)) for corner, vdd in IQ_CROSSINGS]
+    samples = [Job("iq", corner, [iq_point(corner, vdd)], OWN_RUNS / "iqsamples" / iq_point(corner, vdd),
+                   at=(f"vdd={vdd:g}",), samples=IQ_SAMPLES, jobs=2, fallback=False)
+               for corner, vdd in IQ_SAMPLE_POINTS]
+    offsets = [offset_job(copy) for copy in (None,) + OFFSET_COPIES]
+    return spread, samples, offsets
+
+
+def name(folder, cells=ROOT / "cells"):
     """Run folder as printed, marked when its cells are not the ones in cells/ now."""
     if not folder:
         return "not run"
-    leaves = headroom.netlist([str(ROOT / "cells" / f"{cell}.spice") for cell in LEAVES])[0]
+    leaves = headroom.netlist([str(cells / f"{cell}.spice") for cell in LEAVES])[0]
     ran = headroom.netlist([str(folder / "cells.spice")])[0]
     current = all(leaves.get(cell) == body for cell, body in ran.items())
     return str(folder.relative_to(ROOT)) + ("" if current else " (older cells)")
@@ -355,6 +520,29 @@ def noise_row(device):
 
 # hand estimates
 
+def output_currents():
+    """Design currents (A) of one output stage's devices, followed from IBIAS by their ratios;
+    the output devices at Iq."""
+    line = IBIAS * ratio("xbias.xmn1") / ratio("xbias.xmn0")
+    nb = line * ratio("xbias.xmp1") / ratio("xbias.xmp0")
+    tail = nb * ratio("xoutp.xet") / ratio("xbias.xmnb")
+    sink = nb * ratio("xoutp.xpsk") / ratio("xbias.xmnb")
+    follower = line * ratio("xoutp.xpls") / ratio("xbias.xmp0")
+    currents = {"xoutp.xmp": IQ, "xoutp.xmn": IQ, "xoutp.xet": tail,
+                "xoutp.xmpr": sink - follower, "xoutp.xpsk": sink, "xoutp.xpls": follower,
+                "xoutp.xmnr": line * ratio("xoutp.xnsr") / ratio("xbias.xmp0"),
+                "xoutp.xnsr": line * ratio("xoutp.xnsr") / ratio("xbias.xmp0"),
+                "xoutp.xsp": nb * ratio("xoutp.xbcp") / ratio("xbias.xmnb"),
+                "xoutp.xsn": line * ratio("xoutp.xbcn") / ratio("xbias.xmp0")}
+    # the pair's halves, their loads and every copy of them
+    for instance in ("xea", "xeb", "xla", "xlb", "xcpp", "xcpn", "xcpm", "xdnm", "xcnn", "xcnp",
+                     "xkpn", "xknp"):
+        currents[f"xoutp.{instance}"] = tail / 2
+    for instance, diode in (("xlcp", "xoutp.xsp"), ("xlcn", "xoutp.xsn")):
+        currents[f"xoutp.{instance}"] = currents[diode]
+    return currents
+
+
 def stage_one(corner, vds, sweep):
     """Stage-1 devices at their mirror currents, and the output-stage devices."""
     # follow the lines: pbi from IBIAS, nbi from pbi, the top-source reference from nbi
@@ -363,11 +551,10 @@ def stage_one(corner, vds, sweep):
     tail = pbi * ratio("xinp.xmt") / ratio("xbias.xmp4")
     sink = nbi * ratio("xinp.xms1") / ratio("xbias.xmni")
     top = nbi * ratio("xinp.xmbt") / ratio("xbias.xmni") * ratio("xinp.xmu1") / ratio("xinp.xmut")
-    error_amplifier = IBIAS * ratio("xoutp.xpt") / ratio("xbias.xmnb") / 2
     currents = {"xinp.xm1": tail / 2, "xinp.xms1": sink, "xinp.xmk1": tail / 2 + top - sink,
-                "xinp.xmc1": top, "xinp.xmd1": top, "xinp.xmu1": top,
-                "xoutp.xmp": IQ, "xoutp.xmn": IQ, "xoutp.xpa": error_amplifier}
-    return {instance: Device(instance, current, vds.get(instance, NOMINAL_VDS), corner, sweep)
+                "xinp.xmc1": top, "xinp.xmd1": top, "xinp.xmu1": top}
+    currents.update(output_currents())
+    return {instance: Device(instance, current, abs(vds.get(instance, NOMINAL_VDS)), corner, sweep)
             for instance, current in currents.items()}
 
 
@@ -380,10 +567,9 @@ def gain_estimate(devices, silicon=False):
     down = ncas.gm * ro(ncas) * parallel(ro(pair), ro(sink), ro(steer))
     up = pcas.gm * ro(pcas) * ro(top)
     a1 = pair.gm * parallel(down, up)
-    # R1 is four equal segments in series, R2 one more
-    r1 = sum(rppd(*sizes()[f"xoutp.xr1{segment}"][1:]) for segment in "abcd")
-    g = 1 + r1 / rppd(*sizes()["xoutp.xr2"][1:])
-    mu = devices["xoutp.xpa"].gm * rppd(*sizes()["xoutp.xrmp"][1:])
+    r1, r2 = divider()
+    g = 1 + r1 / r2
+    mu = devices["xoutp.xea"].gm * rppd(*sizes()["xoutp.xrmp"][1:])
     t = mu * (devices["xoutp.xmp"].gm + devices["xoutp.xmn"].gm) * RL / g
     return a1, g, t, open_loop_gain(a1, g, t)
 
@@ -419,9 +605,14 @@ def input_network_noise(kelvin, step):
     return math.sqrt(2 * 4 * BOLTZMANN * kelvin * input_network(step).real)
 
 
-def compensation():
-    """Capacitance at each o1 (F): Cc, the same at both steps."""
-    return CMIM_AREA * math.prod(sizes()["xinp.xcc1"][1:])
+# cap_cmim's area capacitance at the kit's passive corners, over its typical
+CAP_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+
+
+def compensation(corner=None):
+    """Capacitance at each o1 (F): Cc, the same at both steps; at a corner's passives if given."""
+    scale = CAP_CORNER[corners()[corner].get("cap", "typ")] if corner else 1.0
+    return scale * CMIM_AREA * math.prod(sizes()["xinp.xcc1"][1:])
 
 
 def noise_estimate(devices, corner, step="high"):
@@ -433,15 +624,12 @@ def noise_estimate(devices, corner, step="high"):
     down = parallel(1 / pair.gds, 1 / sink.gds, 1 / steer.gds)
     cascode = (ncas.noise() / (1 + ncas.gm * down) ** 2
                + pcas.noise() / (1 + pcas.gm / top.gds) ** 2)
-    # output stage through stage 1's gain at 1 MHz, which Cc sets at both steps
-    a1 = pair.gm / (2 * math.pi * FREQUENCY * compensation())
-    amplifier = devices["xoutp.xpa"]
     # input-referred voltage noise, both sides, V^2/Hz
     voltage = {"stage-1 pair": 2 * pair.noise() / pair.gm ** 2,
                "folding sinks": 2 * (sink.noise() + steer.noise()) / pair.gm ** 2,
                "top sources": 2 * top.noise() / pair.gm ** 2,
                "cascodes": 2 * cascode / pair.gm ** 2,
-               "output stage": 2 * 2 * 2 * amplifier.noise() / amplifier.gm ** 2 / a1 ** 2}
+               "output stage": 2 * output_stage_noise(devices) / stage_one_gain(devices, corner) ** 2}
     rows = dict.fromkeys(NOISE_ROWS, 0.0)
     rows.update({row: math.sqrt(value) * noise_transconductance(step) for row, value in voltage.items()})
     rows["feedback resistors"] = feedback_noise(kelvin, step)
@@ -449,65 +637,177 @@ def noise_estimate(devices, corner, step="high"):
     return rows
 
 
-def iq_terms(devices, vdd_values):
-    """Iq terms (%, 1 sigma or systematic) of one output stage at the given devices."""
-    mp, mn, amplifier = devices["xoutp.xmp"], devices["xoutp.xmn"], devices["xoutp.xpa"]
+def stage_one_gain(devices, corner, frequency=FREQUENCY):
+    """Stage 1's gain at 1 MHz, which Cc at o1 sets at both steps: the pair's gm into Cc, less
+    the share of its current that the folding node keeps. The node's own conductance (the pair's,
+    the sinks') takes part of it from the cascode's source, whose input admittance falls with
+    o1's impedance over the cascode's output resistance."""
+    pair, sink, steer, ncas = (devices[instance] for instance in
+                               ("xinp.xm1", "xinp.xms1", "xinp.xmk1", "xinp.xmc1"))
+    load = 1 / (2j * math.pi * frequency * compensation(corner))
+    entry = (ncas.gm + ncas.gds) / (1 + ncas.gds * load)
+    share = entry / (entry + pair.gds + sink.gds + steer.gds)
+    return abs(share * pair.gm * load)
+
+
+def gate_weights(devices):
+    """Shares of a current into gp and into gn that the local loop refers to the pair: a
+    current into one gate moves that gate alone, where the pair moves both."""
+    gmp, gmn = devices["xoutp.xmp"].gm, devices["xoutp.xmn"].gm
+    return gmp / (gmp + gmn), gmn / (gmp + gmn)
+
+
+def divider():
+    """R1 and R2 (ohm) of the output stage's divider: R1 four equal segments, R2 one more."""
+    r1 = sum(rppd(*sizes()[f"xoutp.xr1{segment}"][1:]) for segment in "abcd")
+    return r1, rppd(*sizes()["xoutp.xr2"][1:])
+
+
+def output_stage_noise(devices, frequency=FREQUENCY):
+    """Voltage noise (V^2/Hz) of one output stage referred to its input vi.
+
+    The one error-amplifier pair reaches both gates alike through the copies, and so do its
+    loads and the nm diode and its feed, each with the gain of a unit mirror; a gate copy
+    reaches one gate only, weighted by that gate's share of the output current, and so does
+    each Rmu, whose voltage drives its gate's resistance. The divider's resistors sit at the
+    pair's other input, x."""
+    pair = devices["xoutp.xea"]
+    kelvin = pair.temp + 273.15
+    weight_p, weight_n = gate_weights(devices)
+    both = 2 * pair.noise(frequency) + sum(devices[f"xoutp.{instance}"].noise(frequency)
+                                           for instance in ("xla", "xlb", "xcpm", "xdnm"))
+    one = (weight_p ** 2 * (devices["xoutp.xcpp"].noise(frequency) + devices["xoutp.xcnp"].noise(frequency))
+           + weight_n ** 2 * (devices["xoutp.xcpn"].noise(frequency) + devices["xoutp.xcnn"].noise(frequency)))
+    rmu = rppd(*sizes()["xoutp.xrmp"][1:])
+    resistance = gate_resistances(devices)
+    gates = 4 * BOLTZMANN * kelvin / rmu * (weight_p ** 2 * (rmu / resistance["gp"]) ** 2
+                                            + weight_n ** 2 * (rmu / resistance["gn"]) ** 2)
+    return (both + one + gates) / pair.gm ** 2 + 4 * BOLTZMANN * kelvin * parallel(*divider())
+
+
+# the output stage's Iq
+
+# the gate that each copy drives, and whether it sources into it (+1) or sinks from it (-1)
+COPY_GATES = {"xcpp": ("gp", 1), "xcpn": ("gn", 1), "xcnn": ("gn", -1), "xcnp": ("gp", -1)}
+
+
+def gate_resistances(devices):
+    """Resistance (ohm) at gp and at gn: Rmu to the replica's gate, whose level moves by the
+    current over the replica's gm, in parallel with the near copy's output resistance."""
+    rmu = rppd(*sizes()["xoutp.xrmp"][1:])
+    return {"gp": parallel(rmu + 1 / devices["xoutp.xmpr"].gm, 1 / devices["xoutp.xcpp"].gds),
+            "gn": parallel(rmu + 1 / devices["xoutp.xmnr"].gm, 1 / devices["xoutp.xcnn"].gds)}
+
+
+def gate_sensitivities(devices):
+    """Iq change (fraction) per ampere into gp and into gn."""
+    gp, gn = devices["xoutp.xmp"].gm_id, devices["xoutp.xmn"].gm_id
+    return {gate: sign * copy_sensitivity(gp, gn, resistance)
+            for (gate, resistance), sign in zip(gate_resistances(devices).items(), (-1, 1))}
+
+
+def copy_offset_pct(devices, copy, millivolts):
+    """Iq change (%) for a dc source of millivolts in series with one copy's gate: it lifts the
+    gate, so a pmos copy sources less and an nmos copy sinks more."""
+    gate, sign = COPY_GATES[copy]
+    device = devices[f"xoutp.{copy}"]
+    change = -device.gm * 1e-3 * millivolts if "pmos" in device.kind else device.gm * 1e-3 * millivolts
+    return 100 * gate_sensitivities(devices)[gate] * sign * change
+
+
+def iq_terms(devices):
+    """Random Iq terms (% of Iq, 1 sigma) of one output stage at the given devices, each with
+    its basis."""
+    mp, mn = devices["xoutp.xmp"], devices["xoutp.xmn"]
     gp, gn = mp.gm_id, mn.gm_id
     corner, sweep = mp.corner, mp.sweep
-    mu = amplifier.gm * rppd(*sizes()["xoutp.xrmp"][1:])
     size = {instance: value[1:] for instance, value in sizes().items()}
+    sensitivity = gate_sensitivities(devices)
 
-    def gm_id(instance, current):
-        return Device(instance, current, NOMINAL_VDS, corner, sweep).gm_id
+    def sigma(instance):
+        device = devices[instance]
+        return device_sigma(device.kind, device.gm_id, size[instance])
 
-    def offset(kind, instance):
-        # mirror of the EA branch, referred to the input by its gm over the pair's
-        load = gm_id(instance, amplifier.current) / amplifier.gm_id
-        return load * math.sqrt(2 / math.prod(size[instance])) * MISMATCH_VT[kind]
+    def copies(instances):
+        # each copy's own error into its gate
+        return math.sqrt(sum((sensitivity[COPY_GATES[copy][0]] * devices[f"xoutp.{copy}"].current
+                              * sigma(f"xoutp.{copy}")) ** 2 for copy in instances))
 
-    # EA offset: pair and mirrors, the NMOS side folded through three
-    pair = math.sqrt(2 / math.prod(size["xoutp.xpa"])) * MISMATCH_VT["nmos"]
-    offset_p = math.hypot(pair, offset("pmos", "xoutp.xpc"))
-    offset_n = math.sqrt(pair ** 2 + offset("pmos", "xoutp.xnc") ** 2
-                         + offset("pmos", "xoutp.xnd") ** 2 + offset("nmos", "xoutp.xng") ** 2)
-    terms = [("EA offset x mu", "random",
-              100 * shared_sigma(gp * mu * offset_p, gn * mu * offset_n, gp, gn),
-              f"mu {mu:.1f}, offsets P {1e3 * offset_p:.2f} mV, N {1e3 * offset_n:.2f} mV")]
-    # replica against its output device
+    resistance = gate_resistances(devices)
+    basis = (f"{1e-3 * resistance['gp']:.2f} and {1e-3 * resistance['gn']:.2f} kohm at gp and gn, "
+             f"{abs(sensitivity['gp']) * 1e-6:.3f} and {sensitivity['gn'] * 1e-6:.3f} % per uA")
+    pmos, nmos = ("xcpp", "xcpn"), ("xcnn", "xcnp")
+    terms = [("pmos copies xcpp : xcpn", 100 * copies(pmos),
+              f"{devices['xoutp.xcpp'].current * 1e6:.1f} uA each at gm/ID {devices['xoutp.xcpp'].gm_id:.1f}, "
+              f"{100 * sigma('xoutp.xcpp'):.2f} % each; {basis}"),
+             ("nmos copies xcnn : xcnp", 100 * copies(nmos),
+              f"{devices['xoutp.xcnn'].current * 1e6:.1f} uA each at gm/ID {devices['xoutp.xcnn'].gm_id:.1f}, "
+              f"{100 * sigma('xoutp.xcnn'):.2f} % each")]
+    # replica against its output device; the local loop balances the two sides
     replica_p = mirror_sigma("pmos", gp, size["xoutp.xmp"], size["xoutp.xmpr"])
     replica_n = mirror_sigma("nmos", gn, size["xoutp.xmn"], size["xoutp.xmnr"])
-    terms.append(("replica mismatch", "random", 100 * shared_sigma(replica_p, replica_n, gp, gn),
+    terms.append(("replicas : MP, MN", 100 * shared_sigma(replica_p, replica_n, gp, gn),
                   f"P {100 * replica_p:.2f} %, N {100 * replica_n:.2f} %"))
-    # replica feeds from the nb and pb lines
-    line_n, line_p = gm_id("xbias.xmnb", IBIAS), gm_id("xbias.xmp0", IBIAS)
-    feed_p = math.sqrt(mirror_sigma("nmos", line_n, size["xoutp.xpsk"], size["xbias.xmnb"]) ** 2
-                       + mirror_sigma("pmos", line_p, size["xbias.xmp1"], size["xbias.xmp0"]) ** 2
-                       + mirror_sigma("pmos", line_p, size["xoutp.xpls"], size["xbias.xmp0"]) ** 2)
-    feed_n = mirror_sigma("pmos", line_p, size["xoutp.xnsr"], size["xbias.xmp0"])
-    terms.append(("mirror ratio", "random", 100 * shared_sigma(feed_p, feed_n, gp, gn),
-                  f"P feed {100 * feed_p:.2f} %, N feed {100 * feed_n:.2f} %"))
-    terms.append(("IBIAS mirror", "random",
-                  100 * mirror_sigma("nmos", gm_id("xbias.xmn0", IBIAS), size["xbias.xmn1"],
-                                     size["xbias.xmn0"]),
-                  "xmn1 against xmn0, both sides alike"))
-    # replica VDS against the output device's at the output level
-    # the replica drain sits one follower VGS under vr (body effect left out), MP's at the output
-    follower = Device("xoutp.xmlc", IBIAS * ratio("xoutp.xpls") / ratio("xbias.xmp0"),
-                      NOMINAL_VDS, corner, sweep)
-    drain_p = VR_LEVEL - follower.vgs
-    replica_p = Device("xoutp.xmpr", IQ / 4, 0.8, corner, sweep)
-    replica_n = Device("xoutp.xmnr", IQ / 4, OUTPUT_LEVEL, corner, sweep)
-    error_n = (OUTPUT_LEVEL - replica_n.vgs) * mn.gds / mn.gm * gn
-    worst, notes = 0.0, []
-    for vdd in vdd_values:
-        step = drain_p - OUTPUT_LEVEL
-        value = 100 * shared(step * mp.gds / mp.gm * gp, error_n, gp, gn)
-        silicon = 100 * shared(step * mp.nmos_gds() / mp.gm * gp, error_n, gp, gn)
-        notes.append(f"{vdd:g} V {value:+.1f} ({silicon:+.1f})")
-        worst = max(worst, value, silicon, key=abs)
-    terms.append(("replica VDS error", "systematic", worst,
-                  ", ".join(notes) + " %; brackets: PMOS gds as NMOS"))
+    # replica feeds: the pmos replica takes the sink's current less the follower's, the sink
+    # from the nb line (xmp1 into xmnb), the follower and the nmos replica from the pb line
+    lines = {instance: Device(instance, IBIAS, NOMINAL_VDS, corner, sweep)
+             for instance in ("xbias.xmp0", "xbias.xmp1", "xbias.xmnb", "xbias.xmn0")}
+    devices = dict(devices, **lines)
+    sink, follower = devices["xoutp.xpsk"].current, devices["xoutp.xpls"].current
+    share_sink, share_follower = sink / (sink - follower), follower / (sink - follower)
+    side_p, side_n = gn / (gp + gn), gp / (gp + gn)
+    coefficients = {"xoutp.xpsk": side_p * share_sink, "xbias.xmnb": -side_p * share_sink,
+                    "xbias.xmp1": side_p * share_sink, "xoutp.xpls": -side_p * share_follower,
+                    "xbias.xmp0": side_p * (share_follower - share_sink) - side_n,
+                    "xoutp.xnsr": side_n}
+    feeds = math.sqrt(sum((value * sigma(instance)) ** 2 for instance, value in coefficients.items()))
+    terms.append(("replica feeds", 100 * feeds,
+                  f"pmos replica {1e6 * sink:.0f} less {1e6 * follower:.0f} uA: xpsk, xmnb, xmp1 at "
+                  f"{share_sink:.2f}, xpls at {share_follower:.2f}; xnsr; xmp0 in both"))
+    terms.append(("IBIAS mirror", 100 * mirror_sigma("nmos", devices["xbias.xmn0"].gm_id,
+                                                     size["xbias.xmn1"], size["xbias.xmn0"]),
+                  "xmn1 against xmn0: every output-stage line, both sides alike"))
+    # cascode-gate stacks: the far copy's drain lies at the stack's two diodes less the cascode's
+    # VGS, where the near copy's lies at the output device's VGS; the level error moves the far
+    # copy's current by its output conductance
+    levels = {}
+    for copy, chain, feed in (("xcpn", ("xsp", "xlcp", "xkpn", "xmp"), ("xbcp", "xbias.xmnb")),
+                              ("xcnp", ("xsn", "xlcn", "xknp", "xmn"), ("xbcn", "xbias.xmp0"))):
+        stack = [f"xoutp.{instance}" for instance in chain]
+        level = math.sqrt(sum(vgs_sigma(devices[instance].kind, devices[instance].gm_id, size[instance]) ** 2
+                              for instance in stack))
+        # the stack's feed moves both its diodes
+        feed_kind = devices[feed[1]].kind
+        fed = mirror_sigma(feed_kind, devices[feed[1]].gm_id, size[f"xoutp.{feed[0]}"], size[feed[1]])
+        level = math.hypot(level, fed * sum(1 / devices[instance].gm_id for instance in stack[:2]))
+        far = devices[f"xoutp.{copy}"]
+        levels[copy] = (level, sensitivity[COPY_GATES[copy][0]] * far.gds * level)
+    terms.append(("cascode-gate levels", 100 * math.hypot(*(value for _, value in levels.values())),
+                  f"pk {1e3 * levels['xcpn'][0]:.1f} mV, nk {1e3 * levels['xcnp'][0]:.1f} mV at 1 sigma "
+                  "through the far copies' output conductance"))
     return terms
+
+
+def iq_systematic(devices, vds):
+    """Iq change (%) that the idle levels of a headroom run give against the design's equal
+    levels: the far copies' VDS against the near ones', and the replicas' against their output
+    devices'; with the PMOS gds taken as an NMOS's of the same L beside it."""
+    sensitivity = gate_sensitivities(devices)
+    found = {}
+    for label, silicon in (("model", False), ("silicon", True)):
+        def gds(instance):
+            device = devices[instance]
+            return device.nmos_gds() if silicon and device.kind == "pmos" else device.gds
+        # a far copy with more VDS than the near one carries more current into (or out of) its gate
+        copies = sum(sensitivity[COPY_GATES[copy][0]] * COPY_GATES[copy][1] * gds(f"xoutp.{copy}")
+                     * (vds[f"xoutp.{copy}"] - vds[f"xoutp.{near}"])
+                     for copy, near in (("xcpn", "xcpp"), ("xcnp", "xcnn")))
+        mp, mn = devices["xoutp.xmp"], devices["xoutp.xmn"]
+        replicas = shared((vds["xoutp.xmp"] - vds["xoutp.xmpr"]) * gds("xoutp.xmp") / mp.current,
+                          (vds["xoutp.xmn"] - vds["xoutp.xmnr"]) * gds("xoutp.xmn") / mn.current,
+                          mp.gm_id, mn.gm_id)
+        found[label] = (100 * copies, 100 * replicas)
+    return found
 
 
 # tables
@@ -551,6 +851,29 @@ def gain_table(corner_names, runs, sweep):
           f"run's idle point (else {NOMINAL_VDS:g} V), rppd at its typical sheet")
 
 
+def noise_split(folder):
+    """Simulated noise (A/rtHz referred to Id) by row, from a noisesplit run."""
+    parts, _, refer = noise_parts(folder)
+    split = dict.fromkeys(NOISE_ROWS, 0.0)
+    for device, value in parts.items():
+        split[noise_row(device)] += (value * refer) ** 2
+    return {row: math.sqrt(value) for row, value in split.items()}
+
+
+def root_sum(column, rows):
+    """Rows of a noise column added in power."""
+    return math.sqrt(sum(column[row] ** 2 for row in rows))
+
+
+def worst(values):
+    """The key and value of the largest of the values that were found (not None)."""
+    found = {key: value for key, value in values.items() if value is not None}
+    if not found:
+        return None, None
+    key = max(found, key=found.get)
+    return key, found[key]
+
+
 def noise_table(runs, sweep):
     print("\nNoise at 1 MHz referred to Id, pA/rtHz (hand: gm/ID, thermal and flicker, through "
           f"gm1 and {1e3 * noise_transconductance('high'):.2f} mS, "
@@ -564,42 +887,41 @@ def noise_table(runs, sweep):
         except (BudgetError, gmid.GmidError) as error:
             print(f"# {corner} {step}: no hand estimate: {error}")
             hand = None
-        simulated, split = runs.get(("noisesplit", corner + STEP_SUFFIX[step])), None
-        if simulated:
-            parts, _, refer = noise_parts(simulated)
-            split = dict.fromkeys(NOISE_ROWS, 0.0)
-            for device, value in parts.items():
-                split[noise_row(device)] += (value * refer) ** 2
-            split = {row: math.sqrt(value) for row, value in split.items()}
-        columns += [hand, split]
-        runs_used.append(f"# noisesplit {corner}, {step} step: {name(simulated)}")
-    header = "".join(f"{corner + ' ' + step + ' ' + kind:>18}"
-                     for corner, step in NOISE_POINTS for kind in ("hand", "sim"))
-    print(f"{'row':22}{header}" + "".join(f"{'budget ' + step:>13}" for step in NOISE_BUDGET))
-
-    def total(column, rows):
-        return math.sqrt(sum(column[row] ** 2 for row in rows)) if column else None
-
+        simulated = runs.get(("noisesplit", corner + STEP_SUFFIX[step]))
+        columns += [hand, noise_split(simulated) if simulated else None]
+        runs_used.append(f"# noisesplit {corner}, {step} step: {name(simulated)}; "
+                         f"hand at the idle VDS of {name(folder)}")
+    print(f"{'':22}" + "".join(f"{corner + ' ' + step:>20}" for corner, step in NOISE_POINTS)
+          + "".join(f"{'budget':>10}" for _ in NOISE_BUDGET))
+    print(f"{'row':22}" + "".join(f"{'hand':>10}{'sim':>10}" for _ in NOISE_POINTS)
+          + "".join(f"{step:>10}" for step in NOISE_BUDGET))
     lines = [(row, [column[row] if column else None for column in columns]) for row in NOISE_ROWS]
-    lines += [(row, [total(column, rows) for column in columns])
+    lines += [(row, [root_sum(column, rows) if column else None for column in columns])
               for row, rows in (("stage 1", STAGE_ONE), ("rest", REST), ("total", NOISE_ROWS))]
     for row, values in lines:
-        print(f"{row:22}" + "".join(f"{'not run':>18}" if value is None else f"{1e12 * value:18.2f}"
+        print(f"{row:22}" + "".join(f"{'not run':>10}" if value is None else f"{1e12 * value:10.2f}"
                                     for value in values)
-              + "".join(f"{budget.get(row, ''):>13}" for budget in NOISE_BUDGET.values()))
+              + "".join(f"{budget.get(row, ''):>10}" for budget in NOISE_BUDGET.values()))
     print("\n".join(runs_used))
-    print("# hand: tail, cmfb and bias move only the common mode and count 0; budget columns at ss_hot")
-    # hold each step's simulated total at ss_hot to its budget
-    for (corner, step), column in zip(NOISE_POINTS, columns[1::2]):
-        if corner != "ss_hot":
-            continue
+    print("# hand: tail, cmfb and bias move only the common mode and count 0; the output stage is its "
+          "one pair, the pair's loads and the nm diode and feed at both gates, and the four gate copies "
+          "at one gate each, through stage 1's gain at 1 MHz; budget columns: "
+          + "; ".join(f"{step} step at {' and '.join(where)}" for step, where in NOISE_BUDGET_CORNERS.items()))
+    # hold each step's simulated total to its budget where it holds, and name the worst
+    totals = {(corner, step): root_sum(column, NOISE_ROWS) if column else None
+              for (corner, step), column in zip(NOISE_POINTS, columns[1::2])}
+    for step, where in NOISE_BUDGET_CORNERS.items():
         limit = NOISE_BUDGET[step]["total"]
-        if column is None:
-            print(f"# ss_hot {step} step: not run, so not held to its budget of {limit:g} pA/rtHz")
-            continue
-        value = 1e12 * total(column, NOISE_ROWS)
-        verdict = "within" if value <= limit else "over"
-        print(f"# ss_hot {step} step: .noise {value:.2f} pA/rtHz, {verdict} its budget of {limit:g}")
+        for corner in where:
+            value = totals.get((corner, step))
+            if value is None:
+                print(f"# {corner} {step} step: not run, so not held to its budget of {limit:g} pA/rtHz")
+                continue
+            verdict = "within" if 1e12 * value <= limit else "over"
+            print(f"# {corner} {step} step: .noise {1e12 * value:.2f} pA/rtHz, {verdict} its budget of {limit:g}")
+        point, value = worst({(corner, step): totals.get((corner, step)) for corner in where})
+        if point:
+            print(f"# {step} step: the worse of {' and '.join(where)} is {point[0]}, {1e12 * value:.2f} pA/rtHz")
 
 
 def headroom_table(corner_names, runs):
@@ -627,74 +949,216 @@ def headroom_table(corner_names, runs):
             print(f"# {corner}: headroom not run")
 
 
-def iq_table(runs, sweep):
-    print(f"\nIq of one output stage at tt, % of its value (within +-{IQ_WINDOW_PCT:g} % at 3 sigma)")
+def iq_figures(folder):
+    """Iq (uA) of an iq run and its typical mismatch-free reference (uA), from its log."""
+    log = folder / RECORDS["iq"]
+    value, ratio = printed(log, "iq_ua"), printed(log, "iq_ratio")
+    if ratio <= 0:
+        raise BudgetError(f"{log}: iq_ratio {ratio:g} is not positive")
+    return value, value / ratio
+
+
+def spread(ratios):
+    """The lowest and the highest of the ratios by point, as ((point, ratio), (point, ratio))."""
+    if not ratios:
+        raise BudgetError("no ratio to spread")
+    low = min(ratios, key=ratios.get)
+    high = max(ratios, key=ratios.get)
+    return (low, ratios[low]), (high, ratios[high])
+
+
+def sample_statistics(values):
+    """Mean, 1 sigma (sample), lowest and highest of a list of Iq values (uA)."""
+    if len(values) < 2:
+        raise BudgetError(f"{len(values)} samples, at least 2 needed")
+    return (float(numpy.mean(values)), float(numpy.std(values, ddof=1)), min(values), max(values))
+
+
+def iq_table(runs, iq, sweep, failures):
+    """Iq of the output stage: the hand terms at tt, the simulated corner spread and mismatch runs;
+    a record that cannot be read goes to failures."""
+    spread_jobs, sample_jobs, offset_jobs = iq
+    print(f"\nIq of one output stage (one error-amplifier pair for both gates); budget: 3-sigma mismatch "
+          f"within +-{IQ_MISMATCH_PCT:g} %, corner spread within {IQ_SPREAD[0]:g} to {IQ_SPREAD[1]:g} "
+          "of the typical mismatch-free value")
     folder = runs.get(("headroom", "tt"))
+    devices = None
     try:
-        devices = stage_one("tt", idle_vds(folder) if folder else {}, sweep)
-        terms = iq_terms(devices, IQ_SUPPLIES)
-    except (BudgetError, gmid.GmidError) as error:
+        vds = idle_vds(folder) if folder else {}
+        devices = stage_one("tt", vds, sweep)
+        terms = iq_terms(devices)
+    except (BudgetError, gmid.GmidError, headroom.HeadroomError) as error:
         print(f"# no hand estimate: {error}")
-        return
-    print(f"{'hand   term':24}{'kind':>12}{'value %':>10}  basis")
-    for term, kind, value, basis in terms:
-        print(f"{'hand   ' + term:24}{kind:>12}{value:10.2f}  {basis}")
-    total = three_sigma_sum([value for _, kind, value, _ in terms if kind == "random"],
-                            [value for _, kind, value, _ in terms if kind == "systematic"])
-    verdict = "within" if total <= IQ_WINDOW_PCT else "outside"
-    print(f"{'hand   3 sigma sum':24}{'':>12}{total:10.2f}  {verdict} +-{IQ_WINDOW_PCT:g} %")
-    print("# Pelgrom terms from the kit's lv MOS mismatch parameters (delvto 3.9 and 2.2 mV um, "
-          "factuo 0.5 and 0.33 % um, NMOS and PMOS, one device); gm/ID from the tables, "
-          f"output devices at Iq {1e6 * IQ:g} uA and the idle VDS of {name(folder)}, replicas at Iq/4")
-    # simulated Iq: the newest iq run of each tt point; a post or a command prints iq_ua
-    logs = [path for pattern in ("post.log", "command.log")
-            for path in glob.glob(str(SIGNOFF_RUNS / "*" / "spec" / "iq" / "tt*" / pattern))]
-    newest = {}
-    for log in sorted(logs, key=os.path.getmtime):
-        newest[pathlib.Path(log).parent.name] = pathlib.Path(log)
-    if not newest:
-        print("sim    Iq at tt: no iq run in build/signoff")
-        return
-    samples, folders = [], set()
-    for point, log in sorted(newest.items()):
+        terms = []
+    if terms:
+        print(f"{'hand   term at tt':34}{'1 sigma %':>10}  basis")
+        for term, value, basis in terms:
+            print(f"{'hand   ' + term:34}{value:10.2f}  {basis}")
+        total = three_sigma_sum([value for _, value, _ in terms], [])
+        verdict = "within" if total <= IQ_MISMATCH_PCT else "outside"
+        print(f"{'hand   3-sigma sum':34}{total:10.2f}  {verdict} +-{IQ_MISMATCH_PCT:g} %")
+        print("# an offset of the pair, its loads, the nm diode and its feed move both gates alike, which "
+              "the loops remove (the EA tail moves Iq through the gates' small idle currents only); "
+              "Pelgrom terms from the kit's lv MOS mismatch parameters (delvto 3.9 and 2.2 mV um, factuo "
+              "0.5 and 0.33 % um, NMOS and PMOS, one device), gm/ID from the tables at the design "
+              f"currents and the idle VDS of {name(folder)}")
+    # the sensitivity of Iq to one copy, by hand and from the iq bench with a source at its gate
+    reference = runs.get(("iqoffset", "none"))
+    for copy in OFFSET_COPIES:
+        offset = runs.get(("iqoffset", copy))
+        hand = f"{copy_offset_pct(devices, copy, OFFSET_MV):+.2f} %" if devices else "none"
+        simulated = "not run"
+        if reference and offset:
+            try:
+                base, changed = iq_figures(reference)[0], iq_figures(offset)[0]
+                simulated = f"{100 * (changed / base - 1):+.2f} % ({base:.2f} to {changed:.2f} uA)"
+            except (BudgetError, RecordError) as error:
+                failures.append(str(error))
+                simulated = "none"
+        copied = offset.parents[3] / "project" / "cells" if offset else None
+        print(f"{'check  ' + copy + f' gate +{OFFSET_MV:g} mV':34}{hand:>10}  sim {simulated}, "
+              f"{name(offset, copied)} against {name(reference)}")
+    if devices and folder:
         try:
-            value = printed(log, "iq_ua")
-        except BudgetError as error:
-            print(f"{'sim    Iq ' + point:24}{'':>12}{'none':>10}  {error} (running or failed)")
+            found = iq_systematic(devices, {key: abs(value) for key, value in idle_vds(folder).items()})
+            (copies, replicas), (silicon_copies, silicon_replicas) = found["model"], found["silicon"]
+            print(f"{'hand   systematic at tt':34}{copies + replicas:+10.2f}  far copies' VDS {copies:+.2f} %, "
+                  f"replicas' VDS {replicas:+.2f} % (PMOS gds as NMOS: {silicon_copies:+.2f}, "
+                  f"{silicon_replicas:+.2f} %), idle levels of {name(folder)}; in the typical value, "
+                  "not in the mismatch sum")
+        except (BudgetError, gmid.GmidError, headroom.HeadroomError) as error:
+            print(f"# no systematic terms: {error}")
+    # corner spread: every corner at both supplies, and the lowest crossing
+    print(f"{'sim    Iq':22}{'corner':>14}{'vdd':>6}{'uA':>9}{'ratio':>8}  run folder")
+    ratios, typicals = {}, {}
+    for job in spread_jobs:
+        for point in job.points:
+            folder = runs.get(("iq", point))
+            vdd = point.rsplit("_", 1)[1]
+            try:
+                value, typical = iq_figures(folder) if folder else (None, None)
+            except (BudgetError, RecordError) as error:
+                print(f"{'sim    Iq':22}{job.corner:>14}{vdd:>6}{'none':>9}")
+                failures.append(str(error))
+                continue
+            if value is None:
+                print(f"{'sim    Iq':22}{job.corner:>14}{vdd:>6}{'not run':>9}")
+                continue
+            ratios[point], typicals[point] = value / typical, typical
+            print(f"{'sim    Iq':22}{job.corner:>14}{vdd:>6}{value:9.1f}{value / typical:8.3f}  {name(folder)}")
+    # the budget's spread over every corner at both supplies; the crossing beside it
+    crossing = {point for job in spread_jobs if job.corner not in signoff_corners() for point in job.points}
+    groups = [("corner spread", {point: value for point, value in ratios.items() if point not in crossing})]
+    if crossing & set(ratios):
+        groups.append(("with the crossing", ratios))
+    for label, group in groups:
+        if not group:
+            print(f"sim    {label}: no iq run")
             continue
-        if "_sample_" in point:
-            samples.append(value)
-            folders.add(name(log.parent).replace(point, "tt_sample_*"))
-        else:
-            print(f"{'sim    Iq ' + point:24}{'':>12}{value:10.1f}  uA, {name(log.parent)}")
-    if samples:
-        mean, sigma = numpy.mean(samples), numpy.std(samples, ddof=1)
-        print(f"{'sim    Iq mismatch':24}{'random':>12}{100 * sigma / mean:10.2f}  1 sigma %, "
-              f"3 sigma {300 * sigma / mean:.1f} %, {len(samples)} samples, mean {mean:.1f} uA, "
-              f"{min(samples):.1f} to {max(samples):.1f} uA, {', '.join(sorted(folders))}")
+        (low_point, low), (high_point, high) = spread(group)
+        verdict = "within" if IQ_SPREAD[0] <= low and high <= IQ_SPREAD[1] else "outside"
+        print(f"{'sim    ' + label:34}{low:10.3f}  to {high:.3f} of the typical {typicals[low_point]:.1f} uA "
+              f"(tt, 27 C, 1.20 V, mismatch-free: each run's own reference), {low_point} to {high_point}: "
+              f"{verdict} {IQ_SPREAD[0]:g} to {IQ_SPREAD[1]:g}")
+    # the mismatch runs
+    for job in sample_jobs:
+        point = job.points[0]
+        folders = sample_folders(job, point)
+        label = f"sim    {IQ_SAMPLES} samples {job.corner} {point.rsplit('_', 1)[1]} V"
+        if not folders:
+            print(f"{label:34}{'not run':>10}  {job.folder(point + '_sample_*').relative_to(ROOT)}")
+            continue
+        values, bad, first = [], [], folders[min(folders)]
+        for sample, folder in sorted(folders.items()):
+            try:
+                values.append(iq_figures(folder)[0])
+            except (BudgetError, RecordError) as error:
+                bad.append(f"sample {sample}: {error}")
+        missing = [sample for sample in range(1, IQ_SAMPLES + 1) if sample not in folders]
+        # a mismatch run short of samples does not stand for its corner
+        failures.extend(f"{job.corner} {point}: {line}" for line in
+                        bad + [f"sample {sample}: no run" for sample in missing])
+        try:
+            mean, sigma, lowest, highest = sample_statistics(values)
+        except BudgetError as error:
+            print(f"{label:34}{'none':>10}  {error}")
+            continue
+        outside = sum(not IQ_WINDOW_UA[0] <= value <= IQ_WINDOW_UA[1] for value in values)
+        verdict = "within" if 300 * sigma / mean <= IQ_MISMATCH_PCT else "outside"
+        print(f"{label:34}{100 * sigma / mean:10.2f}  1 sigma % of the mean {mean:.1f} uA ({sigma:.1f} uA; "
+              f"3 sigma {300 * sigma / mean:.1f} %, {verdict} +-{IQ_MISMATCH_PCT:g} %), {lowest:.1f} to "
+              f"{highest:.1f} uA, {outside} of {len(values)} outside {IQ_WINDOW_UA[0]:g} to "
+              f"{IQ_WINDOW_UA[1]:g} uA; {name(first).replace(first.name, point + '_sample_*')}")
+
+
+def power_limit():
+    """The power row's limit (mW) from the locked limits."""
+    with open(LIMITS, "rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row["name"] == "power"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise BudgetError(f"{LIMITS}: no power row with a max")
+    return rows[0]["max"]
+
+
+def power_table(runs):
+    """Supply current and power branch by branch at tt from the power bench."""
+    folder = runs.get(("power", POWER_CORNER))
+    corner = corners()[POWER_CORNER]
+    print(f"\nPower at {POWER_CORNER} ({corner['temp']:g} C, {corner['vdd']:.2f} V), branch by branch from the "
+          "supply at the end of a power-up (power bench, schematic)")
+    if not folder:
+        print(f"# power {POWER_CORNER}: not run")
+        return
+    vdd, idd, bias, table = power.branches(str(folder))
+    added = power.check_sum(idd, [bias] + [current for _, _, current, _ in table])
+    print(f"{'block':8}{'branch':46}{'uA':>9}{'uW':>9}{'share %':>9}  devices")
+    rows = [("bench", power.BIAS_SOURCE, bias, ("iib",))]
+    rows += [(block.removeprefix(DUT), branch, current, members) for block, branch, current, members in table]
+    subtotals = {}
+    for block, branch, current, members in rows:
+        subtotals[block] = subtotals.get(block, 0.0) + current
+        print(f"{block:8}{branch:46}{1e6 * current:9.2f}{1e6 * current * vdd:9.1f}"
+              f"{100 * current / idd:9.2f}  {' '.join(members)}")
+    for block, current in subtotals.items():
+        print(f"{block:8}{'subtotal':46}{1e6 * current:9.2f}{1e6 * current * vdd:9.1f}{100 * current / idd:9.2f}")
+    limit = power_limit()
+    verdict = "within" if 1e3 * idd * vdd <= limit else "over"
+    print(f"{'total':8}{'branches added':46}{1e6 * added:9.2f}{1e6 * added * vdd:9.1f}")
+    print(f"{'total':8}{'supply':46}{1e6 * idd:9.2f}{1e6 * idd * vdd:9.1f}  {1e3 * idd * vdd:.3f} mW, "
+          f"{verdict} the {limit:g} mW row")
+    print(f"# power {POWER_CORNER}: {name(folder)}; the branches add to the supply's current within "
+          f"{1e6 * abs(added - idd) / idd:.1f} ppm")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="error budget: noise, gain, headroom and Iq")
+    parser = argparse.ArgumentParser(description="error budget: noise, gain, headroom, Iq and power")
     parser.add_argument("--no-sim", action="store_true",
                         help="use the runs that exist, run no bench and sweep no table")
+    parser.add_argument("-j", "--jobs", type=int, default=2,
+                        help="benches run at once, one ngspice each (default 2)")
     options = parser.parse_args()
     simulate = not options.no_sim
-    corner_names = list(corners())
-    failures, runs = [], {}
-    # run or find every bench
-    plan = [("headroom", corner) for corner in corner_names]
-    plan += [(bench, corner) for bench in ("gain", "ac", "ealoop") for corner in corner_names]
+    corner_names = signoff_corners()
+    failures = []
+    # run or find every bench: one ngspice each, several at once; the mismatch runs one after
+    # another, each on as many cores
+    plan = [bench_job("headroom", corner) for corner in corner_names + list(EXTRA_HEADROOM)]
+    plan += [bench_job(bench, corner) for bench in ("gain", "ac", "ealoop") for corner in corner_names]
+    plan += [bench_job("noisesplit", corner, step) for corner, step in NOISE_POINTS]
+    plan += [bench_job("power", POWER_CORNER)]
+    spread_jobs, sample_jobs, offset_jobs = iq_jobs()
     try:
-        for bench, corner in plan:
-            runs[bench, corner] = run_folder(bench, corner, simulate, failures)
-        for corner, step in NOISE_POINTS:
-            runs["noisesplit", corner + STEP_SUFFIX[step]] = run_folder("noisesplit", corner, simulate,
-                                                                         failures, step)
+        runs = run_jobs(plan + spread_jobs, simulate, failures, options.jobs)
+        for job in offset_jobs:
+            found = run_jobs([job], simulate, failures)
+            runs[("iqoffset", job.out.parent.name)] = found.get(("iq", job.points[0]))
+        for job in sample_jobs:
+            run_jobs([job], simulate, failures)
         noise_table(runs, simulate)
         gain_table(corner_names, runs, simulate)
-        headroom_table(corner_names, runs)
-        iq_table(runs, simulate)
+        headroom_table(corner_names + list(EXTRA_HEADROOM), runs)
+        iq_table(runs, (spread_jobs, sample_jobs, offset_jobs), simulate, failures)
+        power_table(runs)
     except (BudgetError, RecordError, headroom.HeadroomError, gmid.GmidError) as error:
         failures.append(str(error))
     if failures:

@@ -175,7 +175,9 @@ make test
 ```
 
 While designing, one bench at one corner is `signoff sim signoff/tia.toml BENCH --corner tt`.
-`make gmid` writes the gm/ID tables, `make budget` prints the error budget (on the schematic),
+`make gmid` writes the gm/ID tables, `make budget` prints the error budget (on the schematic:
+noise at both steps at ss_hot and x_ff_hot_low, gain, headroom, Iq with its mismatch runs and
+power branch by branch; about ten minutes on two cores),
 `make headroom` and `make outblock` run the design benches at every corner, `make sweeps` the
 long records on the model, and `make schematic` every row with all blocks from their schematics.
 
@@ -185,9 +187,9 @@ long records on the model, and `make schematic` every row with all blocks from t
 |---|---|
 | requirements.txt | the pinned Python packages, installed by make into build/venv |
 | cells/ | one block a file: tia_bias, tia_inp, tia_out, tia_cmfb, tia_fb (leaves), tia (top) |
-| benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq, the mode change (modechange) and the receive path (psrr, oip3, recovery); the model's block benches model_stage1, model_out, model_fb; design benches headroom, gain, noisesplit, noisespec, outblock, psrrsplit, fbstep; crossings.toml, the crossing corners |
+| benches/ | ngspice benches: ac, loop, ealoop, cmloop, noise, thd, idle, iq, the mode change (modechange) and the receive path (psrr, oip3, recovery); the model's block benches model_stage1, model_out, model_fb; design benches headroom, gain, noisesplit, noisespec, outblock, psrrsplit, fbstep, power; crossings.toml, the crossing corners |
 | model/ | tia.va, the Verilog-A model of the whole amplifier (OpenVAF, `make model`) |
-| scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py, modechange.py, oip3.py, recovery.py), the iq and model command benches and the model's fit (model_fit.py), the long records on the model (sweeps.py), the own layout rule check (layout_rules.py), gm/ID tables, error budget, plots |
+| scripts/ | measurement code (thd.py, phase_margin.py, quiescent.py, modechange.py, oip3.py, recovery.py, power.py), the iq and model command benches and the model's fit (model_fit.py), the long records on the model (sweeps.py), the own layout rule check (layout_rules.py), gm/ID tables, error budget, plots |
 | tests/ | pytest cases of the measurement code, the model's fit and the bench wiring; inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | tia_out.py, the drawing of the output stage; plot.py, a picture of a GDS |
 | signoff/ | tia.toml (the sign-off configuration), tia_out.toml (the drawn output stage alone), the locked limits (tia_fb and tia_inp's for the drawings to come) and the pending list |
