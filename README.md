@@ -177,7 +177,7 @@ make test
 While designing, one bench at one corner is `signoff sim signoff/tia.toml BENCH --corner tt`.
 `make gmid` writes the gm/ID tables, `make budget` prints the error budget (on the schematic:
 noise at both steps at ss_hot and x_ff_hot_low, gain, headroom, Iq with its mismatch runs and
-power branch by branch; about ten minutes on two cores),
+power branch by branch; about seven minutes on two cores once the gm/ID tables exist),
 `make headroom` and `make outblock` run the design benches at every corner, `make sweeps` the
 long records on the model, and `make schematic` every row with all blocks from their schematics.
 
