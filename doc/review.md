@@ -7,7 +7,9 @@ closed, and its figure. Runs, all of 2026-12-25:
 - "tia_out sign-off" is `signoff run signoff/tia_out.toml`: DRC, LVS and the iq row of the
   drawn block, extracted.
 - "budget" is `make budget` (`scripts/budget.py`, which runs the headroom, gain, ealoop, ac and
-  noisesplit benches at each corner on the schematic of every block).
+  noisesplit benches at each corner, noisesplit and headroom at x_ff_hot_low too, iq at each
+  corner and supply with 30 fixed seeds at tt, ss_cold 1.08 V and ff_hot 1.32 V, and the power
+  bench at tt, on the schematic of every block).
 - "outblock" is `make outblock` (`signoff sim signoff/tia.toml outblock --corner
   tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`), on the schematic, since it reads devices by
   name.
