@@ -67,15 +67,16 @@ xrmp gp gpr vss rppd w=1u l=28.75u
 xrmn gn gnr vss rppd w=1u l=28.75u
 
 * pmos replica, k = 4
-* 55 uA at gm/ID 17: the 69 uA sink less the 14 uA that the follower passes; the sink
-* width trims typical Iq to 200 uA
+* 55 uA at gm/ID 17: the 69 uA sink less the 14 uA that the follower passes. The sink
+* width sets typical Iq to 208 uA, which centres the 30-seed runs at ss_cold 1.08 V and
+* ff_hot 1.32 V in the 130 to 270 uA window
 xmpr ap gpr vdd vdd sg13_lv_pmos w=54u l=0.3u ng=6
 xpsk ap nb vss vss sg13_lv_nmos w=13.8u l=1u ng=6
 
 * replica drain held near the output level
 * a flipped follower from cn: ap lies near the nmos gate level, 0.47 V at ss_cold and
 * 0.32 V at ff_hot, so the replica's VSD follows vdd as MP's does and the corner spread
-* of the sink and of MP against MPR shrinks (Iq 0.88 to 1.17 of typical)
+* of the sink and of MP against MPR shrinks (Iq 0.85 to 1.13 of typical)
 xpls gpr pb vdd vdd sg13_lv_pmos w=8.4u l=0.5u ng=4
 xmlc gpr cn ap vss sg13_lv_nmos w=8u l=0.5u ng=4
 
