@@ -6,8 +6,10 @@ side by side and working concrete cases through them by hand. A second reading o
 followed the first circuits, and a third (R3) reviewed the first whole circuit: its netlists
 and benches read, its figures measured from a clean clone, and independent benches run beside
 its own. A fourth reading (R4) measured the signed-off amplifier the same way, and the plan for
-the second gain step was read by hand before it was built (G). Each case below held for the
-plan as it then stood. The table
+the second gain step was read by hand before it was built (G). A fifth reading (R5) measured
+the amplifier with both gain steps and read by hand the revision that shares one
+error-amplifier pair between the output gates. Each case below held for the plan as it then
+stood. The table
 gives the failing case, its severity, the fix, and the test or run that covers it. How each
 case was closed in the circuit, with its figure, is in ``doc/review.md``.
 
@@ -199,3 +201,37 @@ case was closed in the circuit, with its figure, is in ``doc/review.md``.
      - Budget at ss_hot of 17.4 pA/rtHz at the high step and 19.5 at the low one, with the
        switched Cc inside it.
      - noise_lo at every corner; the budget's noise table at ss_hot for both steps.
+   * - R5-1
+     - The shared pair reaches both gates alike and about doubles the output stage's noise
+       term: 17.33 to 17.67 pA/rtHz at the high step and 19.46 to 20.09 at the low step at
+       ss_hot. With the low step's switched Cc at o1, 53 deg of pm_lo takes about 12 pF and
+       gives about 20.3 pA/rtHz; holding 19.6 needs a pair tail about twice as large, 3.69 mW.
+     - high
+     - The low step's added compensation moves from o1 to the inputs; the shared pair's
+       noise from its width at the same current; a power table branch by branch.
+     - The budget's noise table for both steps at ss_hot and x_ff_hot_low; noise_lo at every
+       corner and at the crossings; the power row.
+   * - R5-2
+     - A plain capacitor across the inputs lags about 19 deg at the size needed; the thin
+       corner is x_ss_cold_bcs, and extracting tia_out alone cost pm_lo 2.2 deg.
+     - high
+     - A series RC across the inputs (about 400 ohm with 26 pF, differential), its zero near
+       the crossover; pm_lo aimed at 53 deg at the worse of ff_cold and x_ss_cold_bcs with
+       bcs passives.
+     - The loop bench at the low step at ff_cold and x_ss_cold_bcs; pm_lo at every corner.
+   * - R5-3
+     - Gate copies at a lower gm/ID put the nmos copy that drains gn into triode at ff_hot
+       (2 mV over vdss at gn = 0.25 V); the copies' conductance then sets Iq and the top seed
+       at ff_hot lands near 290 uA.
+     - high
+     - The copies keep or raise their gm/ID; both gate stacks hold 30 mV over vdss at ff_hot
+       and x_ff_hot_low before any noise work.
+     - The headroom table at ff_hot and x_ff_hot_low; iq_mismatch_corners at ff_hot.
+   * - R5-4
+     - Landing the shared pair alone fails CI: pm_lo and noise_lo are met rows, and the newly
+       locked iq_mismatch_corners fails on the two-amplifier stage.
+     - high
+     - The shared pair lands together with the low step's new compensation; until the Iq row
+       is met it stands in ``signoff/pending`` under its own key.
+     - ``signoff run signoff/tia.toml``: iq_mismatch_corners met, no pm_lo or noise_lo row on
+       ``signoff/pending``.
