@@ -98,12 +98,13 @@ rules: layout
 crossings: venv
 	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_sf,x_fs --samples 0
 
-# Iq design runs over the 30 fixed seeds at the corner of highest Iq and at that of lowest
-# (both run, and a miss in either fails the target)
+# Iq design runs over the 30 fixed seeds at the corner of highest Iq, at that of lowest and at
+# the crossing below it with bcs passives (all three run, and a miss in any fails the target)
 iqdesign: venv
-	$(SIGNOFF) sim $(CONFIG) iq --corner ff_hot --at vdd=1.32 --samples 30; high=$$?; \
-	$(SIGNOFF) sim $(CONFIG) iq --corner ss_cold --at vdd=1.08 --samples 30; low=$$?; \
-	exit $$((high || low))
+	$(SIGNOFF) sim $(CONFIG) iq --corner ff_hot --at vdd=1.32 --samples 30 -j 2; high=$$?; \
+	$(SIGNOFF) sim $(CONFIG) iq --corner ss_cold --at vdd=1.08 --samples 30 -j 2; low=$$?; \
+	$(SIGNOFF) sim benches/crossings.toml iq --corner x_ss_cold_bcs --at vdd=1.08 --samples 30 -j 2; crossing=$$?; \
+	exit $$((high || low || crossing))
 
 # run once, outside CI: long records on the behavioural model, THD against amplitude and Zt
 # from 1 kHz to 1 GHz at every corner, each on the card fitted at that corner; the fit runs
