@@ -2,8 +2,8 @@
 
 The specification's ranges (process, supply 1.08 to 1.32 V, -40 to 125 C, passives) allow
 corners that the five sign-off corners do not take. Each bench of the amplifier was run once,
-outside CI, at the crossings below, on 2026-12-25, before the second gain step; the run after
-it is the last section.
+outside CI, at the crossings below, on 2026-12-25, before the second gain step; the runs after
+it and after the shared error-amplifier pair are the last two sections.
 
 ```
 make crossings
@@ -134,3 +134,62 @@ Rs Cs, and the feedback factor lags at the low step's higher crossover, the case
 review G1; no further split was run. It is not a sign-off corner, so no row guards it; the drawing of tia_inp and tia_fb, whose extraction adds capacitance at the inputs and at
 o1, must keep it above 50 deg. The power-up with glo at vdd ends at the common mode at every
 crossing.
+
+## After the shared error-amplifier pair
+
+Every bench was run again at the crossings with the output stage that shares one
+error-amplifier pair between its gates (drawn and extracted), the low step's input network in
+place of the switched Cc at o1, and Cf2 at 3.6 pF, at both gain steps where a row asks for the
+low one:
+
+```
+make crossings
+# = signoff sim benches/crossings.toml ac loop ealoop cmloop noise thd idle iq modechange \
+#     psrr oip3 recovery --corner x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_sf,x_fs --samples 0
+```
+
+View: tia_out extracted from its drawing, every other block from its schematic, nominal
+devices. The high step:
+
+| figure | limit | x_ss_cold_bcs | x_ff_hot_low | x_ff_cold_wcs | x_sf | x_fs |
+|---|---|---|---|---|---|---|
+| zt error at 100 kHz (%) | ±1 | -0.245 | -0.484 | -0.282 | -0.347 | -0.334 |
+| bandwidth (MHz) | ≥ 10 | 34.7 | 26.8 | 18.4 | 23.3 | 23.0 |
+| zin at 1 MHz (ohm) | ≤ 30 (stretch) | 10.8 | 17.5 | 12.6 | 14.9 | 14.7 |
+| main loop pm (deg) | ≥ 50 | 56.4 | 58.7 | 73.9 | 65.0 | 65.7 |
+| local loops idle / source / sink (deg) | ≥ 45 | 60.1 / 58.0 / 60.5 | 67.2 / 64.0 / 68.6 | 55.6 / 54.6 / 55.7 | 63.3 / 60.9 / 64.2 | 62.3 / 60.1 / 63.1 |
+| common-mode loop pm (deg) | ≥ 45 | 96.4 | 86.3 | 81.8 | 85.4 | 84.9 |
+| input noise at 1 MHz (pA/rtHz) | ≤ 20 | 11.7 | 17.0 | 10.9 | 13.6 | 13.7 |
+| THD at 1 MHz, 1.0 Vpp (dB) | ≤ -50 | -84.7 | -64.7 | -85.6 | -78.1 | -77.5 |
+| supply power (mW) | ≤ 3.6 at tt only | 2.74 | 3.25 | 4.20 | 3.49 | 3.51 |
+| output common mode less vcm (mV) | ±20 | -1.1 | -4.0 | -2.9 | -1.8 | -3.0 |
+| Iq at 1.08 / 1.32 V (uA) | 130 to 270 | 174.2 / 193.6 | 224.0 / 234.9 | 211.3 / 228.6 | 198.0 / 211.6 | 202.5 / 217.8 |
+| OIP3 (dBV, printed) | ≥ +15 | +29.8 | +22.6 | +30.5 | +28.2 | +27.9 |
+| recovery (ns, printed) | ≤ 1000 | 148 | 120 | 184 | 142 | 132 |
+| psrr_cm (dB, printed) | ≥ 20 | 9.0 | 9.7 | 12.1 | 9.7 | 9.8 |
+
+The low step and the mode change:
+
+| figure | limit | x_ss_cold_bcs | x_ff_hot_low | x_ff_cold_wcs | x_sf | x_fs |
+|---|---|---|---|---|---|---|
+| zt_lo error at 100 kHz (%) | ±1 | -0.151 | -0.295 | -0.159 | -0.202 | -0.194 |
+| step (dB) | 6.02 ± 0.10 | 5.959 | 5.980 | 6.001 | 5.990 | 5.993 |
+| bw_lo (MHz) | ≥ 10 | 36.1 | 30.0 | 18.3 | 24.0 | 23.7 |
+| pm_lo (deg) | ≥ 50 | 55.2 | 53.7 | 65.3 | 63.6 | 64.4 |
+| local loops idle / source / sink, low step (deg) | ≥ 45 | 63.2 / 59.1 / 63.4 | 71.1 / 65.3 / 72.8 | 57.1 / 54.6 / 57.2 | 65.5 / 61.1 / 66.3 | 64.4 / 60.3 / 65.2 |
+| cm_pm_lo (deg) | ≥ 45 | 92.4 | 82.2 | 74.5 | 81.0 | 79.7 |
+| thd_lo, 1.0 Vpp (dB) | ≤ -50 | -86.8 | -68.0 | -90.7 | -81.6 | -81.4 |
+| noise_lo at 1 MHz (pA/rtHz) | ≤ 20 | 13.4 | 19.3 | 12.4 | 15.3 | 15.5 |
+| vocm_lo (mV) | ±20 | -1.1 | -4.0 | -2.9 | -1.8 | -3.0 |
+| settle (us) | ≤ 1 | 0.043 | 0.047 | 0.055 | 0.052 | 0.051 |
+| glitch_dm (mV, printed) | ±5 | +1.2 | +1.5 | +1.6 | +1.5 | +1.5 |
+| glitch_cm (mV, printed) | ±50 | -17.3 | -15.0 | -17.0 | -16.3 | -17.0 |
+
+Every row that holds at every corner holds at every crossing, at both steps; the run exits
+non-zero only for the rows read at typical alone (power, function_typ, as above) and for the
+printed psrr_cm, which stays on signoff/pending. The thinnest main-loop margin at the low step
+is now x_ff_hot_low, 53.7 deg, where the input network's zero sits lowest against the crossover;
+x_ss_cold_bcs, the thinnest before (50.3 deg), reads 55.2 deg. The low step's noise is 19.3
+pA/rtHz at x_ff_hot_low, inside the 19.6 that the budget holds for the drawing of the input
+side. Iq is lowest at x_ss_cold_bcs (174.2 uA at 1.08 V); its 30-sample run is `make iqdesign`
+(doc/failures.md and the README's results).
