@@ -282,6 +282,8 @@ switched Cc trades one against the other and cannot meet both: 8.6 pF gave 20.02
 signed-off output stage stays. The shared pair with cascoded copies is the lever that closed
 the window; it needs a faster and quieter amplifier around it (more current than the 3.6 mW
 row leaves, or a lower-noise fold), and iq_room stays open with this attempt's figures.
+Its cells and drawing were not kept as a patch; the sixth attempt below rebuilt the stage
+from this note, with the low step's compensation moved to the inputs, and was taken.
 
 ## The model's transient stalled at the start of a tone
 With glo as a pin, the model first scaled its switched capacitors' currents by the select,
