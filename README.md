@@ -5,8 +5,8 @@ receive path of a radio, on IHP SG13G2. It takes the current of a passive mixer 
 voltage at 66 dBohm (2 kohm feedback, 3 pF in parallel), or at 60 dBohm when the gain-step pin
 glo is high, from one 1.08 to 1.32 V supply over -40 to 125 C. A folded-cascode PMOS input
 stage drives a class-AB output stage of common-source transistors whose gates are driven by
-error amplifiers, so the output swings close to both rails while the quiescent current stays
-set by replica ratios. A continuous-time common-mode loop holds the outputs at 0.4 V from a
+one error-amplifier pair through copies of its currents, so the output swings close to both
+rails while the quiescent current stays set by replica ratios. A continuous-time common-mode loop holds the outputs at 0.4 V from a
 bench reference. The circuits are hand-written ngspice netlists on the kit's sg13_lv MOS,
 rppd resistors and cap_cmim capacitors.
 
@@ -16,7 +16,7 @@ rppd resistors and cap_cmim capacitors.
         |                 [sw]-/\/\/--||--+            |
  inp ---+--[ tia_inp ]-- o1p --[ tia_out ]------------+--- outp
  inn ---+--[ folded  ]-- o1n --[ tia_out ]------------+--- outn
-        |   PMOS pair  ^        EA_P, EA_N, MP, MN    |
+        |   PMOS pair  ^     one EA pair, MP, MN      |
         |   cascode,   | cmc    x = vr + (vo - vr)/5  |
         |   Cc; RC     +------[ tia_cmfb ]------------+   senses outp, outn
         |   inp-inn, switched      ^ vcm 0.4 V
@@ -38,76 +38,85 @@ rppd resistors and cap_cmim capacitors.
 Every row of the specification as locked, and the project's own rows, from
 `signoff run signoff/tia.toml` on 2026-12-25, which ends SIGNOFF PASS: the whole sign-off at
 five corners and both gain steps, with 30 fixed-seed mismatch samples at tt for the mismatch
-rows. Every figure below is **extracted**: tia_out from its drawing (`layout/tia_out.py`,
-extracted by signoff), the other four blocks from their schematics. signoff's own table prints
-"on the schematic" for these rows, since four of the five blocks are schematics, while the
-netlist it simulates for tia_out is the extracted one (build/signoff/tia/netlists/tia_out.spice).
-The **high step** (glo at vss, 66 dBohm) is the specification's; the locked rows are judged
-there. The **low step** (glo at vdd, 60 dBohm) column gives the project's row of the same
-bench at that step, or, in italics, the same bench's figure at the low step where no row
-judges it. The **model** column is the Verilog-A model (model/tia.va) with its parameters
-fitted to block simulations at each corner in the same run, at the high step / the low step,
-and `make sweeps` for THD (doc/sweeps.md). Figures are tt / worst (corner); a dash means that
-the view does not give the figure, for the reason in doc/datasheet.md.
+rows and at ss_cold 1.08 V and ff_hot 1.32 V for iq_mismatch_corners. Every figure below is
+**extracted**: tia_out from its drawing (`layout/tia_out.py`, extracted by signoff), the other
+four blocks from their schematics. signoff's own table prints "on the schematic" for these
+rows, since four of the five blocks are schematics, while the netlist it simulates for tia_out
+is the extracted one (build/signoff/tia/netlists/tia_out.spice). The **high step** (glo at
+vss, 66 dBohm) is the specification's; the locked rows are judged there. The **low step** (glo
+at vdd, 60 dBohm) column gives the project's row of the same bench at that step, or, in
+italics, the same bench's figure at the low step where no row judges it. The **model** column
+is the Verilog-A model (model/tia.va) with its parameters fitted to block simulations at each
+corner in the same run, at the high step / the low step, and `make sweeps` for THD
+(doc/sweeps.md). Figures are tt / worst (corner); a dash means that the view does not give the
+figure, for the reason in doc/datasheet.md.
 
 | row | limit | high step | low step | model | status |
 |---|---|---|---|---|---|
-| zt: transimpedance error at 100 kHz | within ±1 % | -0.34 / -0.54 % (ss_hot) | -0.20 / -0.33 % (ss_hot) | -0.34 / -0.54 %; -0.19 / -0.32 % | met |
-| bw: -3 dB bandwidth | ≥ 10 MHz | 21.9 / 13.5 MHz (ss_hot) | 28.2 / 18.0 MHz (ss_hot) | 22.1 / 13.5 MHz; 28.1 / 17.5 MHz | met |
-| pm: main-loop phase margin | ≥ 50 deg | 68.4 / 60.9 deg (ff_hot) | 59.7 / 52.3 deg (ff_cold) | - | met |
-| iq: output-stage Iq, 1.08 / 1.32 V | 130 to 270 uA | 189.5 / 207.0 uA, 159.4 to 241.2 uA | - (glo moves no bias) | - | met |
-| iq_mismatch: Iq over 30 samples at tt | 130 to 270 uA | 154.1 to 254.1 uA | - | - | met |
-| thd: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -79.4 / -63.5 dB (ss_hot) | -81.2 / -65.2 dB (ss_hot) | -76.4 / -62.4 dB (ss_hot) | met |
-| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 / 17.3 pA/rtHz (ss_hot) | 15.4 / 19.5 pA/rtHz (ss_hot) | - | met |
-| power: supply power at typical | ≤ 3.6 mW | 3.46 mW | *3.46 mW* | 3.46 mW | met |
-| thd_typ (stretch): THD at typical | ≤ -60 dB | -79.4 dB | -81.2 dB | -76.4 dB | met |
-| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.8 / 26.7 ohm (ss_hot) | *10.4 / 19.2 ohm (ss_hot)* | 14.7 / 26.6 ohm; 10.4 / 19.1 ohm | met |
+| zt: transimpedance error at 100 kHz | within ±1 % | -0.34 / -0.55 % (ss_hot) | -0.20 / -0.33 % (ss_hot) | -0.34 / -0.54 %; -0.20 / -0.32 % | met |
+| bw: -3 dB bandwidth | ≥ 10 MHz | 23.1 / 14.1 MHz (ss_hot) | 23.8 / 16.5 MHz (ss_hot) | 23.1 / 14.0 MHz; 23.7 / 16.3 MHz | met |
+| pm: main-loop phase margin | ≥ 50 deg | 65.3 / 58.1 deg (ff_hot) | 64.0 / 54.3 deg (ff_hot) | - | met |
+| iq: output-stage Iq, 1.08 / 1.32 V | 130 to 270 uA | 200.7 / 214.7 uA, 177.6 to 234.9 uA | - (glo moves no bias) | - | met |
+| iq_mismatch: Iq over 30 samples at tt | 130 to 270 uA | 174.7 to 244.4 uA | - | - | met |
+| iq_mismatch_corners: Iq over 30 samples at ss_cold 1.08 V and at ff_hot 1.32 V | 130 to 270 uA | 140.6 to 220.0 uA (ss_cold), 208.5 to 260.5 uA (ff_hot) | - | - | met |
+| thd: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -77.7 / -62.6 dB (ss_hot) | -81.4 / -65.3 dB (ss_hot) | -74.3 / -61.0 dB (ss_hot) | met |
+| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 / 17.4 pA/rtHz (ss_hot) | 15.4 / 19.5 pA/rtHz (ss_hot) | - | met |
+| power: supply power at typical | ≤ 3.6 mW | 3.50 mW | *3.50 mW* | 3.50 mW | met |
+| thd_typ (stretch): THD at typical | ≤ -60 dB | -77.7 dB | -81.4 dB | -74.3 dB | met |
+| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.8 / 26.7 ohm (ss_hot) | *7.9 / 14.4 ohm (ss_hot)* | 14.8 / 26.6 ohm; 7.9 / 14.4 ohm | met |
 | function_typ: transimpedance at tt | 65.8 to 66.2 dBohm | 65.99 dBohm | *60.00 dBohm* | 65.99 dBohm; 60.00 dBohm | met |
-| function: fundamental against Id·Rf | within ±3 % | -0.42 / -0.79 % (ss_hot) | *-0.27 / -0.49 % (ss_hot)* | -0.4 / -0.8 % (ss_hot) | met |
-| vocm: output common mode | within ±20 mV | -2.4 / -3.7 mV (ss_hot) | -2.4 / -3.7 mV (ss_hot) | - | met |
-| ea_pm_idle: local loops at idle | ≥ 45 deg | 62.2 / 54.0 deg (ff_cold) | 64.2 / 56.1 deg (ff_cold) | - | met |
-| ea_pm_source: local loops sourcing the peak | ≥ 45 deg | 62.3 / 55.1 deg (ff_cold), 0.39 mA | 63.1 / 56.5 deg (ff_cold), 0.52 mA | - | met |
-| ea_pm_sink: local loops sinking the peak | ≥ 45 deg | 61.0 / 52.5 deg (ff_cold), 0.39 mA | 62.3 / 53.7 deg (ff_cold), 0.52 mA | - | met |
-| cm_pm: common-mode loop | ≥ 45 deg | 84.9 / 81.1 deg (ff_cold) | 80.0 / 75.2 deg (ff_cold) | - | met |
-| model: model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | +0.017 / +0.021 dB (ff_hot) | +0.010 / -0.012 dB (ss_hot) | (the comparison) | met |
-| iq of tia_out alone, 1.08 / 1.32 V (tia_out.limits) | 130 to 270 uA | 189.5 / 207.0 uA, 241.2 uA (ff_hot, 1.32 V) | - | - | met (signoff run tia_out.toml) |
+| function: fundamental against Id·Rf | within ±3 % | -0.41 / -0.77 % (ss_hot) | *-0.14 / -0.22 % (ss_hot)* | -0.4 / -0.8 % (ss_hot) | met |
+| vocm: output common mode | within ±20 mV | -2.5 / -3.7 mV (ss_hot) | -2.5 / -3.7 mV (ss_hot) | - | met |
+| ea_pm_idle: local loops at idle | ≥ 45 deg | 62.9 / 54.3 deg (ff_cold) | 65.0 / 56.8 deg (ff_cold) | - | met |
+| ea_pm_source: local loops sourcing the peak | ≥ 45 deg | 60.6 / 52.8 deg (ff_cold), 0.39 mA | 60.8 / 53.7 deg (ff_cold), 0.52 mA | - | met |
+| ea_pm_sink: local loops sinking the peak | ≥ 45 deg | 63.7 / 54.5 deg (ff_cold), 0.39 mA | 65.8 / 56.9 deg (ff_cold), 0.52 mA | - | met |
+| cm_pm: common-mode loop | ≥ 45 deg | 84.9 / 81.3 deg (ff_cold) | 80.1 / 75.2 deg (ff_cold) | - | met |
+| model: model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | +0.029 / +0.062 dB (ff_hot) | +0.029 / +0.060 dB (ff_hot) | (the comparison) | met |
+| iq of tia_out alone, 1.08 / 1.32 V (tia_out.limits) | 130 to 270 uA | 200.7 / 214.7 uA, 234.9 uA (ff_hot, 1.32 V) | - | - | met (signoff run tia_out.toml) |
 
 The project's own rows, in the same run:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| iq_ratio: Iq over its mismatch-free typical value (198.7 uA), corners and supplies | 0.65 to 1.35 | 0.80 to 1.21 | met |
-| iq_ratio_mismatch: the same over 30 samples at tt | 0.65 to 1.35 | 0.78 to 1.28 | met |
-| thd_mismatch: THD, every one of 30 samples at tt | ≤ -50 dB | -82.8 to -75.9 dB | met |
-| vocm_mismatch: output common mode, every one of 30 samples at tt | within ±20 mV | -6.3 to +2.7 mV | met |
-| offset_mean (printed): untrimmed differential output offset, mean of 30 samples | ±5 mV | -0.38 mV | printed |
-| offset_sigma (printed): the same, sigma of 30 samples | ≤ 5 mV | 2.86 mV | printed |
-| model_bw: the model's -3 dB bandwidth | ≥ 10 MHz | 22.1 / 13.5 MHz (ss_hot), model | met |
+| iq_ratio: Iq over its mismatch-free typical value (208.3 uA), corners and supplies | 0.65 to 1.35 | 0.85 to 1.13 | met |
+| iq_ratio_mismatch: the same over 30 samples at tt | 0.65 to 1.35 | 0.84 to 1.17 | met |
+| thd_mismatch: THD, every one of 30 samples at tt | ≤ -50 dB | -79.4 to -75.5 dB | met |
+| vocm_mismatch: output common mode, every one of 30 samples at tt | within ±20 mV | -7.5 to +2.3 mV | met |
+| offset_mean (printed): untrimmed differential output offset, mean of 30 samples | ±5 mV | +0.001 mV | printed |
+| offset_sigma (printed): the same, sigma of 30 samples | ≤ 5 mV | 2.41 mV | printed |
+| model_bw: the model's -3 dB bandwidth | ≥ 10 MHz | 23.1 / 14.0 MHz (ss_hot), model | met |
 | step: Zt(high) over Zt(low) at 100 kHz | 6.02 ± 0.10 dB | 5.99 / 5.967 dB (ss_cold) | met |
-| settle: glo moved during a 1 MHz, 0.5 Vpp tone, both directions | ≤ 1 us | 0.030 / 0.050 us (ss_hot) | met |
+| settle: glo moved during a 1 MHz, 0.5 Vpp tone, both directions | ≤ 1 us | 0.051 / 0.072 us (ss_hot) | met |
 | glitch_dm (printed): differential DC step at the glo edge | ±5 mV | +1.5 / +2.3 mV (ss_hot) | printed |
-| glitch_cm (printed): common-mode excursion at the glo edge | ±50 mV | -24.6 / -33.8 mV (ff_cold) | printed |
-| psrr_dm (printed): supply to differential output at 1 MHz, worst of 30 samples at tt | ≥ 40 dB | 53.8 dB | printed |
-| psrr_cm (printed): supply to output common mode at 1 MHz | ≥ 20 dB | 9.6 / 9.1 dB (ss_cold) | printed, unmet (signoff/pending) |
-| oip3 (printed): two tones at 1.0 and 1.2 MHz, 0.5 Vpp each | ≥ +15 dBV | +28.9 / +21.3 dBV (ss_hot) | printed |
-| recovery (printed): from twice full scale to within 1 % | ≤ 1 us | 130 / 176 ns (ss_cold) | printed |
+| glitch_cm (printed): common-mode excursion at the glo edge | ±50 mV | -16.6 / -18.3 mV (ff_hot) | printed |
+| psrr_dm (printed): supply to differential output at 1 MHz, worst of 30 samples at tt | ≥ 40 dB | 56.5 dB | printed |
+| psrr_cm (printed): supply to output common mode at 1 MHz | ≥ 20 dB | 9.7 / 9.2 dB (ss_cold) | printed, unmet (signoff/pending) |
+| oip3 (printed): two tones at 1.0 and 1.2 MHz, 0.5 Vpp each | ≥ +15 dBV | +28.0 / +20.9 dBV (ss_hot) | printed |
+| recovery (printed): from twice full scale to within 1 % | ≤ 1 us | 130 / 180 ns (ss_hot) | printed |
 
 The specification's Iq limit is relative to the typical value; the lock holds it as 130 to
-270 uA, which is that only at 200 uA, so iq_ratio holds the ratio itself. The noise comes
-from `.noise`, with the source and load resistors noiseless. The offset is untrimmed; its mean
-and sigma come from the mismatch run named above. The receive-path rows, their definitions and
-the path that sets psrr_cm are described in doc/receive_path.md. The datasheet,
+270 uA, which is that only at 200 uA, so iq_ratio holds the ratio itself. The gates of the
+output devices are driven by one error-amplifier pair through copies of its currents, so
+the offset between two amplifiers no longer moves Iq; over the 30 seeds Iq spreads with a sigma
+of 16.7 uA at ss_cold 1.08 V, 11.4 uA at ff_hot 1.32 V and 14.8 uA at tt (same run). The noise
+comes from `.noise`, with the source and load resistors noiseless. The offset is untrimmed;
+its mean and sigma come from the mismatch run named above. The receive-path rows, their
+definitions and the path that sets psrr_cm are described in doc/receive_path.md. The datasheet,
 doc/datasheet.md, gives the pins, the operating conditions, the gain steps and the mode change,
 every row in its views and the main curves (`make plots` for the transistor curves, THD
-against amplitude among them, `make sweeps` for the model's, `make layout-png` for the layout).
+against amplitude and the Iq histograms over the 30 seeds among them, `make sweeps` for the
+model's, `make layout-png` for the layout).
 
 Outside CI, recorded: the crossings of the specification's ranges (`make crossings`,
-`doc/crossings.md`, run before the gain step was added), the Iq design runs over the 30 seeds
-at the extreme corners (`make iqdesign`), which leave the window (`signoff/pending`, iq_room,
-with five recorded attempts), and the long records on the model (`make sweeps`,
-doc/sweeps.md). Open items, with their figures and reasons, are listed in `signoff/pending`,
-which CI prints. Design failures and their fixes are in `doc/failures.md`, the design review
-and its closure in `doc/design_review.rst` and `doc/review.md`.
+`doc/crossings.md`), run three times: before the gain step was added, after it, and after the
+shared error-amplifier pair and the low step's input network (tia_out extracted; every row
+that holds at every corner holds at every crossing); the Iq design runs over the 30 seeds at
+ss_cold 1.08 V, ff_hot 1.32 V and the crossing x_ss_cold_bcs 1.08 V (`make iqdesign`, tia_out
+extracted: every sample inside 130 to 270 uA, 141.5 to 211.1 uA at x_ss_cold_bcs); and the
+long records on the model (`make sweeps`, doc/sweeps.md). Open items, with their figures and
+reasons, are listed in `signoff/pending`, which CI prints. Design failures and their fixes are
+in `doc/failures.md`, the design review and its closure in `doc/design_review.rst` and
+`doc/review.md`.
 
 ## Model
 
@@ -124,7 +133,9 @@ at both steps (rows model and model_lo). The planted fault tests/faults/shared_c
 compensation capacitor drawn at the size of one shared capacitor) moves the model's bandwidth
 under 10 MHz at ss_hot, where the model_bw row catches it; tests/faults/narrow_rf.patch (the
 high step's feedback resistors drawn at half their width, caught by the function_typ row) and
-the layout fault of signoff/tia_out.toml stay. The amplifier has no digital part: glo is
+tests/faults/short_far_copy.patch (the far pmos copy of the shared error-amplifier pair one
+finger short, caught by the iq row on a short bench at ss_cold) and the layout fault of
+signoff/tia_out.toml stay. The amplifier has no digital part: glo is
 a static select, buffered by inverters inside the analog cells (two in tia_fb, two in
 tia_inp), so it has no Icarus bench and goes through no OpenROAD flow.
 

@@ -65,9 +65,10 @@ signoff sim benches/crossings.toml iq --corner x_ss_cold_bcs --at vdd=1.08 --sam
 ```
 
 105.1 to 198.1 uA over the 30 fixed seeds (sigma 20.2 uA): 8 of 30 under 130 uA. This is a
-design run; the specification's mismatch row is held at tt, where all 30 samples hold (see
-`doc/failures.md`, "Iq over mismatch at the extreme corners"). It stays listed in
-`signoff/pending` as iq_room.
+design run; the specification's mismatch row was then held at tt, where all 30 samples hold (see
+`doc/failures.md`, "Iq over mismatch at the extreme corners"). It was listed in
+`signoff/pending` as iq_room until the shared error-amplifier pair: the last section gives the
+run after it.
 
 ## Headroom at the crossings
 
@@ -191,5 +192,5 @@ printed psrr_cm, which stays on signoff/pending. The thinnest main-loop margin a
 is now x_ff_hot_low, 53.7 deg, where the input network's zero sits lowest against the crossover;
 x_ss_cold_bcs, the thinnest before (50.3 deg), reads 55.2 deg. The low step's noise is 19.3
 pA/rtHz at x_ff_hot_low, inside the 19.6 that the budget holds for the drawing of the input
-side. Iq is lowest at x_ss_cold_bcs (174.2 uA at 1.08 V); its 30-sample run is `make iqdesign`
-(doc/failures.md and the README's results).
+side. Iq is lowest at x_ss_cold_bcs (174.2 uA at 1.08 V); its 30-sample run, `make iqdesign` with
+tia_out extracted, reads 141.5 to 211.1 uA (sigma 14.6 uA), every sample inside 130 to 270 uA.

@@ -6,9 +6,9 @@ feed it the current of a passive mixer and it returns a differential voltage at 
 set by a 2 kohm rppd feedback resistor with 3 pF of cap_cmim in parallel, on one 1.08 to
 1.32 V supply from -40 to 125 C. A second gain step of 60 dBohm, for twice the input current
 at the same output swing, is selected by the static pin glo. A folded-cascode PMOS input stage drives a class-AB output
-stage of common-source transistors whose gates are driven by error amplifiers, so the outputs
-swing close to both rails while the quiescent current of the output devices stays set by
-replica ratios. A continuous-time common-mode loop holds the outputs at the level of the vcm
+stage of common-source transistors whose gates are driven by one error-amplifier pair through
+copies of its currents, so the outputs swing close to both rails while the quiescent current
+of the output devices stays set by replica ratios. A continuous-time common-mode loop holds the outputs at the level of the vcm
 pin. The IP has no digital part: glo is a static select, buffered by inverters inside the
 analog cells, so no logic bench or digital flow belongs to it.
 
@@ -47,7 +47,7 @@ analog cells, so no logic bench or digital flow belongs to it.
 | vcm | input, voltage | 0.40 V | the common-mode reference; it drives only gates of tia_cmfb, characterised through 1 kohm |
 | ibias | input, current | 20 uA into the pin from vdd; the pin sits at 0.42 V at tt | a current reference that follows vdd at power-up |
 | glo | input, CMOS level | vss: the high step, 66 dBohm; vdd: the low step, 60 dBohm | a static gain select; it drives the gates of two small inverters and draws no static current |
-| vdd | supply | 1.08 to 1.32 V | 2.88 mA at tt, ibias included |
+| vdd | supply | 1.08 to 1.32 V | 2.92 mA at tt, ibias included |
 | vss | ground | 0 V | ground and substrate |
 
 The levels and the supply current at tt are those of the model bench's stage-1 operating
@@ -72,7 +72,7 @@ bench prints them as ibias_v, input_v, output_v and idd).
 Each row of the specification, with its limit, at the high step (glo at vss), at tt and at its
 worst corner. The three views are:
 - **schematic**: every block from its schematic (`make schematic`, that is
-  `signoff sim signoff/tia.toml ... --schematic --samples 0`, 2026-12-25);
+  `signoff sim signoff/tia.toml ... --schematic --samples 0`, 2026-12-26);
 - **extracted**: tia_out extracted from its drawing, the other blocks from their schematics
   (`signoff run signoff/tia.toml`, 2026-12-25, which ends SIGNOFF PASS); signoff's own table
   calls these rows "met on the schematic", because four of the five blocks are schematics;
@@ -85,36 +85,37 @@ reason is under the table.
 
 | row | limit | schematic | extracted | model |
 |---|---|---|---|---|
-| zt: transimpedance at 100 kHz against Rf | within ±1 % | -0.34 / -0.54 % (ss_hot) | -0.34 / -0.54 % (ss_hot) | -0.34 / -0.54 % (ss_hot) |
+| zt: transimpedance at 100 kHz against Rf | within ±1 % | -0.34 / -0.55 % (ss_hot) | -0.34 / -0.55 % (ss_hot) | -0.34 / -0.54 % (ss_hot) |
 | function_typ: transimpedance at 100 kHz, tt | 65.8 to 66.2 dBohm | 65.99 dBohm | 65.99 dBohm | 65.99 dBohm |
-| bw: -3 dB bandwidth | ≥ 10 MHz | 21.5 / 13.3 MHz (ss_hot) | 21.9 / 13.5 MHz (ss_hot) | 22.1 / 13.5 MHz (ss_hot) |
-| pm: main-loop phase margin | ≥ 50 deg | 69.4 / 61.8 deg (ff_hot) | 68.4 / 60.9 deg (ff_hot) | - (a) |
-| iq: output-stage quiescent current, 1.08 / 1.32 V | 130 to 270 uA | 189.5 / 207.0, 159.4 to 241.2 uA | 189.5 / 207.0, 159.4 to 241.2 uA | - (b) |
-| iq_mismatch: the same over 30 samples at tt | 130 to 270 uA | - (c) | 154.1 to 254.1 uA | - (b) |
-| thd: THD at 1 MHz, 1.0 Vpp differential | ≤ -50 dB | -79.5 / -63.6 dB (ss_hot) | -79.4 / -63.5 dB (ss_hot) | -76.4 / -62.4 dB (ss_hot) |
-| function: 1 MHz fundamental against Id·Rf | within ±3 % | -0.42 / -0.80 % (ss_hot) | -0.42 / -0.79 % (ss_hot) | -0.4 / -0.8 % (ss_hot) (d) |
-| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 / 17.3 pA/rtHz (ss_hot) | 13.6 / 17.3 pA/rtHz (ss_hot) | - (e) |
-| power: supply power at tt | ≤ 3.6 mW | 3.46 mW | 3.46 mW | 3.46 mW (f) |
-| vocm: output common mode against vcm | within ±20 mV | -2.4 / -3.7 mV (ss_hot) | -2.4 / -3.7 mV (ss_hot) | - (g) |
-| ea_pm_idle: local loops at idle | ≥ 45 deg | 63.6 / 55.3 deg (ff_cold) | 62.2 / 54.0 deg (ff_cold) | - (a) |
-| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 63.7 / 56.5 deg (ff_cold) | 62.3 / 55.1 deg (ff_cold) | - (a) |
-| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 62.1 / 53.4 deg (ff_cold) | 61.0 / 52.5 deg (ff_cold) | - (a) |
-| cm_pm: common-mode loop | ≥ 45 deg | 84.8 / 81.1 deg (ff_cold) | 84.9 / 81.1 deg (ff_cold) | - (a) |
-| model: the model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | -0.007 / -0.037 dB (ss_hot) | +0.017 / +0.021 dB (ff_hot) | this row compares the two |
-| thd_typ (stretch): THD at tt | ≤ -60 dB | -79.5 dB | -79.4 dB | -76.4 dB |
-| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.8 / 26.7 ohm (ss_hot) | 14.8 / 26.7 ohm (ss_hot) | 14.7 / 26.6 ohm (ss_hot) |
+| bw: -3 dB bandwidth | ≥ 10 MHz | 22.8 / 13.9 MHz (ss_hot) | 23.1 / 14.1 MHz (ss_hot) | 23.1 / 14.0 MHz (ss_hot) |
+| pm: main-loop phase margin | ≥ 50 deg | 66.0 / 58.9 deg (ff_hot) | 65.3 / 58.1 deg (ff_hot) | - (a) |
+| iq: output-stage quiescent current, 1.08 / 1.32 V | 130 to 270 uA | 200.7 / 214.7, 177.6 to 234.9 uA | 200.7 / 214.7, 177.6 to 234.9 uA | - (b) |
+| iq_mismatch: the same over 30 samples at tt | 130 to 270 uA | - (c) | 174.7 to 244.4 uA | - (b) |
+| iq_mismatch_corners: the same over 30 samples at ss_cold 1.08 V and ff_hot 1.32 V | 130 to 270 uA | - (c) | 140.6 to 220.0 uA (ss_cold), 208.5 to 260.5 uA (ff_hot) | - (b) |
+| thd: THD at 1 MHz, 1.0 Vpp differential | ≤ -50 dB | -77.7 / -62.6 dB (ss_hot) | -77.7 / -62.6 dB (ss_hot) | -74.3 / -61.0 dB (ss_hot) |
+| function: 1 MHz fundamental against Id·Rf | within ±3 % | -0.42 / -0.78 % (ss_hot) | -0.41 / -0.77 % (ss_hot) | -0.4 / -0.8 % (ss_hot) (d) |
+| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 / 17.4 pA/rtHz (ss_hot) | 13.6 / 17.4 pA/rtHz (ss_hot) | - (e) |
+| power: supply power at tt | ≤ 3.6 mW | 3.50 mW | 3.50 mW | 3.50 mW (f) |
+| vocm: output common mode against vcm | within ±20 mV | -2.5 / -3.7 mV (ss_hot) | -2.5 / -3.7 mV (ss_hot) | - (g) |
+| ea_pm_idle: local loops at idle | ≥ 45 deg | 64.4 / 55.7 deg (ff_cold) | 62.9 / 54.3 deg (ff_cold) | - (a) |
+| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 62.1 / 54.3 deg (ff_cold) | 60.6 / 52.8 deg (ff_cold) | - (a) |
+| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 65.0 / 55.5 deg (ff_cold) | 63.7 / 54.5 deg (ff_cold) | - (a) |
+| cm_pm: common-mode loop | ≥ 45 deg | 84.9 / 81.3 deg (ff_cold) | 84.9 / 81.3 deg (ff_cold) | - (a) |
+| model: the model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | +0.005 / +0.023 dB (ff_hot) | +0.029 / +0.062 dB (ff_hot) | this row compares the two |
+| thd_typ (stretch): THD at tt | ≤ -60 dB | -77.7 dB | -77.7 dB | -74.3 dB |
+| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.8 / 26.7 ohm (ss_hot) | 14.8 / 26.7 ohm (ss_hot) | 14.8 / 26.6 ohm (ss_hot) |
 
 The project's own rows at the high step, in the same runs:
 
 | row | limit | schematic | extracted | model |
 |---|---|---|---|---|
-| iq_ratio: Iq over its mismatch-free typical value (198.7 uA) | 0.65 to 1.35 | 0.80 to 1.21 | 0.80 to 1.21 | - (b) |
-| iq_ratio_mismatch: the same over 30 samples at tt | 0.65 to 1.35 | - (c) | 0.78 to 1.28 | - (b) |
-| thd_mismatch: THD, each of 30 samples at tt | ≤ -50 dB | - (c) | -82.8 to -75.9 dB | - |
-| vocm_mismatch: output common mode, each of 30 samples at tt | within ±20 mV | - (c) | -6.3 to +2.7 mV | - (g) |
-| offset_mean (printed): untrimmed output offset, mean of 30 samples | ±5 mV | - (c) | -0.38 mV | - |
-| offset_sigma (printed): the same, sigma of 30 samples | ≤ 5 mV | - (c) | 2.86 mV | - |
-| model_bw: the model's -3 dB bandwidth | ≥ 10 MHz | 21.5 / 13.2 MHz (ss_hot) | not a transistor figure | 22.1 / 13.5 MHz (ss_hot) |
+| iq_ratio: Iq over its mismatch-free typical value (208.3 uA) | 0.65 to 1.35 | 0.85 to 1.13 | 0.85 to 1.13 | - (b) |
+| iq_ratio_mismatch: the same over 30 samples at tt | 0.65 to 1.35 | - (c) | 0.84 to 1.17 | - (b) |
+| thd_mismatch: THD, each of 30 samples at tt | ≤ -50 dB | - (c) | -79.4 to -75.5 dB | - |
+| vocm_mismatch: output common mode, each of 30 samples at tt | within ±20 mV | - (c) | -7.5 to +2.3 mV | - (g) |
+| offset_mean (printed): untrimmed output offset, mean of 30 samples | ±5 mV | - (c) | +0.001 mV | - |
+| offset_sigma (printed): the same, sigma of 30 samples | ≤ 5 mV | - (c) | 2.41 mV | - |
+| model_bw: the model's -3 dB bandwidth | ≥ 10 MHz | 22.7 / 13.8 MHz (ss_hot) | not a transistor figure | 23.1 / 14.0 MHz (ss_hot) |
 
 Notes on the tables:
 - (a) The model holds Rf and the output stages inside one module, so no probe can open its
@@ -131,13 +132,36 @@ Notes on the tables:
 
 The noise comes from ngspice's `.noise` with the source and load resistors noiseless
 (noisy=0), referred to the mixer's Norton current Id. The offset is untrimmed. Over the 30
-fixed-seed mismatch samples at tt its mean is -0.38 mV and its sigma 2.86 mV (extracted,
+fixed-seed mismatch samples at tt its mean is +0.001 mV and its sigma 2.41 mV (extracted,
 `signoff run signoff/tia.toml`).
 
-At the extreme corners the Iq over mismatch leaves the window in design runs (`make iqdesign`,
-tia_out extracted): 205.5 to 280.2 uA at ff_hot and 1.32 V, and 111.5 to 224.4 uA at ss_cold
-and 1.08 V. The locked mismatch row at tt holds. This is listed as open in signoff/pending,
-with the five attempts in doc/failures.md.
+## Quiescent current over mismatch
+
+Both gates of the output stage are driven by one error-amplifier pair (cells/tia_out.spice):
+one nmos input pair compares the divided output with stage 1's output vi, pmos copies of its
+load currents source into both gates and nmos copies sink from both, and the far copy of each
+kind sits behind a cascode, so that both copies of a kind see one drain voltage and their
+output conductance does not set Iq. An offset of the pair moves both gates alike, which the
+loop takes out, so Iq no longer moves with the offset between two amplifiers (about 8.5 uA per
+mV in the stage with one amplifier a gate); what remains is the mismatch of the copies of each
+kind, of the replicas and of the ratio devices.
+Iq over the 30 fixed-seed mismatch samples (extracted, `signoff run signoff/tia.toml`, rows
+iq_mismatch and iq_mismatch_corners; at x_ss_cold_bcs `make iqdesign`):
+
+| corner, supply | nominal | 30 samples | mean, sigma |
+|---|---|---|---|
+| ss_cold, 1.08 V (lowest Iq) | 177.6 uA | 140.6 to 220.0 uA | 173.8, 16.6 uA |
+| tt, 1.20 V | 208.3 uA | 174.7 to 244.4 uA | 204.7, 14.8 uA |
+| ff_hot, 1.32 V (highest Iq) | 234.9 uA | 208.5 to 260.5 uA | 231.8, 11.4 uA |
+| x_ss_cold_bcs, 1.08 V (crossing, bcs passives) | 174.2 uA | 141.5 to 211.1 uA | sigma 14.6 uA |
+
+Every sample lies inside the 130 to 270 uA window. The histograms of the two extreme corners
+are doc/iq_mismatch.png (`make plots`, the same seeds and figures). The copies' match is what
+holds Iq: a planted fault that draws the far pmos copy one finger short
+(tests/faults/short_far_copy.patch) moves Iq at ss_cold 1.08 V to 106.2 uA on the schematic,
+where the iq row catches it (`signoff run signoff/tia.toml`, faults).
+
+![Iq over the mismatch run at ss_cold and ff_hot](iq_mismatch.png)
 
 ## Gain steps
 
@@ -165,28 +189,27 @@ from the model bench in that run):
 
 | row | limit | schematic | extracted | model |
 |---|---|---|---|---|
-| zt_lo: Zt at 100 kHz against a tia_fb instance with glo at vdd | within ±1 % | -0.20 / -0.33 % (ss_hot) | -0.20 / -0.33 % (ss_hot) | -0.19 / -0.32 % (ss_hot) |
+| zt_lo: Zt at 100 kHz against a tia_fb instance with glo at vdd | within ±1 % | -0.20 / -0.33 % (ss_hot) | -0.20 / -0.33 % (ss_hot) | -0.20 / -0.32 % (ss_hot) |
 | step: Zt(high) over Zt(low) at 100 kHz, one run | 6.02 ± 0.10 dB | 5.99 / 5.967 dB (ss_cold) | 5.99 / 5.967 dB (ss_cold) | - |
-| bw_lo: -3 dB bandwidth | ≥ 10 MHz | 27.2 / 17.5 MHz (ss_hot) | 28.2 / 18.0 MHz (ss_hot) | 28.1 / 17.5 MHz (ss_hot) |
-| pm_lo: main-loop phase margin | ≥ 50 deg | 61.4 / 54.5 deg (ff_cold) | 59.7 / 52.3 deg (ff_cold) | - (a) |
-| ea_pm_idle_lo: local loops at idle | ≥ 45 deg | 65.7 / 57.4 deg (ff_cold) | 64.2 / 56.1 deg (ff_cold) | - (a) |
-| ea_pm_source_lo: local loops sourcing 0.52 mA | ≥ 45 deg | 64.2 / 57.8 deg (ff_cold) | 63.1 / 56.5 deg (ff_cold) | - (a) |
-| ea_pm_sink_lo: local loops sinking 0.52 mA | ≥ 45 deg | 63.5 / 54.6 deg (ff_cold) | 62.3 / 53.7 deg (ff_cold) | - (a) |
-| cm_pm_lo: common-mode loop | ≥ 45 deg | 80.0 / 75.1 deg (ff_cold) | 80.0 / 75.2 deg (ff_cold) | - (a) |
-| thd_lo: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -81.2 / -65.3 dB (ss_hot) | -81.2 / -65.2 dB (ss_hot) | - |
+| bw_lo: -3 dB bandwidth | ≥ 10 MHz | 23.5 / 16.3 MHz (ss_hot) | 23.8 / 16.5 MHz (ss_hot) | 23.7 / 16.3 MHz (ss_hot) |
+| pm_lo: main-loop phase margin | ≥ 50 deg | 65.0 / 55.1 deg (ff_hot) | 64.0 / 54.3 deg (ff_hot) | - (a) |
+| ea_pm_idle_lo: local loops at idle | ≥ 45 deg | 66.5 / 58.2 deg (ff_cold) | 65.0 / 56.8 deg (ff_cold) | - (a) |
+| ea_pm_source_lo: local loops sourcing 0.52 mA | ≥ 45 deg | 61.9 / 55.0 deg (ff_cold) | 60.8 / 53.7 deg (ff_cold) | - (a) |
+| ea_pm_sink_lo: local loops sinking 0.52 mA | ≥ 45 deg | 67.1 / 57.9 deg (ff_cold) | 65.8 / 56.9 deg (ff_cold) | - (a) |
+| cm_pm_lo: common-mode loop | ≥ 45 deg | 80.0 / 75.2 deg (ff_cold) | 80.1 / 75.2 deg (ff_cold) | - (a) |
+| thd_lo: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -81.5 / -65.3 dB (ss_hot) | -81.4 / -65.3 dB (ss_hot) | - |
 | noise_lo: input current noise at 1 MHz | ≤ 20 pA/rtHz | 15.4 / 19.5 pA/rtHz (ss_hot) | 15.4 / 19.5 pA/rtHz (ss_hot) | - (e) |
-| vocm_lo: output common mode after a power-up with glo at vdd | within ±20 mV | -2.4 / -3.7 mV (ss_hot) | -2.4 / -3.7 mV (ss_hot) | - (g) |
-| model_lo: the model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | -0.010 / -0.047 dB (ss_hot) | +0.010 / -0.012 dB (ss_hot) | this row compares the two |
+| vocm_lo: output common mode after a power-up with glo at vdd | within ±20 mV | -2.5 / -3.7 mV (ss_hot) | -2.5 / -3.7 mV (ss_hot) | - (g) |
+| model_lo: the model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | +0.006 / +0.023 dB (ff_hot) | +0.029 / +0.060 dB (ff_hot) | this row compares the two |
 
 The same benches at the low step also give, where no row judges them (extracted, the same
-run): Zin 10.4 ohm at tt and 19.2 ohm at ss_hot, the 1 MHz fundamental within -0.27 % at tt
-and -0.49 % at ss_hot of Id·Rf, and 3.46 mW at tt. The low step keeps less main-loop margin
-than the high step because of its noise. The figures in this section were taken with the
-earlier compensation of the low step, 9.6 pF a side switched in at o1; the input network took
-its place after that run (design runs, tia_out extracted: pm_lo 58.3 / 57.5 / 57.2 deg at
-ff_cold / x_ss_cold_bcs / ff_hot, noise_lo 19.35 pA/rtHz at ss_hot, bw_lo 16.0 MHz at ss_hot;
-doc/failures.md). The model gives no THD at the low step, since `make sweeps` runs the high
-step only.
+run): Zin 7.9 ohm at tt and 14.4 ohm at ss_hot (the input network lowers it at 1 MHz), the
+1 MHz fundamental within -0.14 % at tt and -0.22 % at ss_hot of Id·Rf, and 3.50 mW at tt. The
+low step keeps less main-loop margin than the high step: its feedback factor is 0.167 against
+0.091, and the input network brings the crossover back down only above its zero, so the margin
+is thinnest where that zero sits lowest against the crossover, at ff_hot (54.3 deg) and at the
+crossing x_ff_hot_low (53.7 deg, `make crossings`, doc/crossings.md). The model gives no THD at
+the low step, since `make sweeps` runs the high step only.
 
 ## Mode change
 
@@ -196,9 +219,9 @@ peak of the tone, from high to low and back, and measures each edge (scripts/mod
 
 | figure | limit | tt | worst |
 |---|---|---|---|
-| settle: time until the output stays within 1 % of the new tone's amplitude | ≤ 1 us | 0.030 us | 0.050 us (ss_hot) |
+| settle: time until the output stays within 1 % of the new tone's amplitude | ≤ 1 us | 0.051 us | 0.072 us (ss_hot) |
 | glitch_dm (printed): differential DC step, the mean over the period after the edge less the period before | ±5 mV | +1.5 mV | +2.3 mV (ss_hot) |
-| glitch_cm (printed): largest excursion of the output common mode | ±50 mV | -24.6 mV | -33.8 mV (ff_cold) |
+| glitch_cm (printed): largest excursion of the output common mode | ±50 mV | -16.6 mV | -18.3 mV (ff_hot) |
 
 Figures are extracted (`signoff run signoff/tia.toml`), the worse of the two directions.
 
@@ -210,10 +233,10 @@ that sets the common-mode supply rejection.
 
 | row | limit | tt | worst |
 |---|---|---|---|
-| psrr_dm: supply to differential output at 1 MHz, 30 samples at tt | ≥ 40 dB | 53.8 dB (worst sample) | - |
-| psrr_cm: supply to output common mode at 1 MHz | ≥ 20 dB | 9.6 dB | 9.1 dB (ss_cold), unmet |
-| oip3: output intercept from two tones at 1.0 and 1.2 MHz, 0.5 Vpp each, the worse IM3 side | ≥ +15 dBV | +28.9 dBV | +21.3 dBV (ss_hot) |
-| recovery: from an input current twice full scale to within 10 mV of the final output | ≤ 1 us | 130 ns | 176 ns (ss_cold) |
+| psrr_dm: supply to differential output at 1 MHz, 30 samples at tt | ≥ 40 dB | 56.5 dB (worst sample) | - |
+| psrr_cm: supply to output common mode at 1 MHz | ≥ 20 dB | 9.7 dB | 9.2 dB (ss_cold), unmet |
+| oip3: output intercept from two tones at 1.0 and 1.2 MHz, 0.5 Vpp each, the worse IM3 side | ≥ +15 dBV | +28.0 dBV | +20.9 dBV (ss_hot) |
+| recovery: from an input current twice full scale to within 10 mV of the final output | ≤ 1 us | 130 ns | 180 ns (ss_hot) |
 
 The output common mode follows the supply at 1 MHz: the supply reaches it through the common
 mode of stage 1's outputs, as current in the stage-1 tail, and the common-mode loop, which
@@ -231,6 +254,7 @@ signoff/pending.
 | THD against output amplitude, 0.2 to 1.4 Vpp at 1 MHz, five corners, with the model's beside it | doc/thd_transistors.png | extracted; model dashed | make plots, make sweeps |
 | THD against output amplitude, 0.1 to 1.4 Vpp at 1 MHz | doc/thd_amplitude.png | model | make sweeps |
 | \|Zt\| and phase of the model, 1 kHz to 1 GHz | doc/model_zt.png | model | make sweeps |
+| Iq over the 30 fixed-seed mismatch samples at ss_cold 1.08 V and ff_hot 1.32 V | doc/iq_mismatch.png | extracted | make plots |
 | layout of tia_out | doc/tia_out_layout.png | layout | make layout-png |
 
 Every curve is at the high step. doc/curves.md lists the transistor curves with their runs and
@@ -241,17 +265,18 @@ tables, with their misses.
 ![Main loop gain](loop_gain.png)
 ![Input current noise](noise.png)
 ![Iq against temperature](iq_temp.png)
+![Iq over the mismatch run](iq_mismatch.png)
 ![THD against amplitude, transistors and model](thd_transistors.png)
 ![tia_out layout](tia_out_layout.png)
 
-THD from the transistors (extracted, `make plots`) rises from -115.8 dB at 0.2 Vpp to
--79.4 dB at 1.0 Vpp and -49.6 dB at 1.4 Vpp at tt, and from -110.3 to -63.5 and -40.4 dB at
+THD from the transistors (extracted, `make plots`) rises from -118.9 dB at 0.2 Vpp to
+-77.7 dB at 1.0 Vpp and -48.8 dB at 1.4 Vpp at tt, and from -106.7 to -62.6 and -40.0 dB at
 ss_hot. Above 1.0 Vpp the output stage nears its clip; the specification's -50 dB holds at
 1.0 Vpp. The model's distortion comes only from the output stage's clip, so it has no floor
-under the clip: it reads -143 to -168 dB at 0.2 Vpp, the numerical floor of its record, where
-the transistors read -110 to -135 dB. Near full scale it follows the transistors: at 1.0 Vpp it
-reads 1.0 to 5.5 dB more distortion, at 1.2 Vpp within 2.3 dB, and at 1.4 Vpp 2.3 to 4.2 dB
-less.
+under the clip: it reads -134 to -156 dB at 0.2 Vpp (`make sweeps`, 2026-12-26), the
+numerical floor of its record, where the transistors read -107 to -126 dB. Near full scale it
+follows the transistors: at 1.0 Vpp it reads 1.3 to 4.1 dB more distortion, at 1.2 Vpp within
+2.4 dB, and at 1.4 Vpp 2.5 to 5.1 dB less.
 
 ## Behavioural model
 
@@ -299,24 +324,26 @@ Fitted parameters at tt and ss_hot (extracted, `signoff run signoff/tia.toml`):
 |---|---|---|---|
 | rf | feedback resistance | 2000.5 ohm | 2238.1 ohm |
 | cf | feedback capacitance | 3.004 pF | 3.305 pF |
-| rf_lo, cf_lo | the low step's branch, its switch included | 2008.2 ohm, 2.980 pF | 2254.7 ohm, 3.253 pF |
-| cin | differential input capacitance | 5.74 pF | 5.25 pF |
-| gm1 | pair transconductance, per device | 12.29 mS | 9.25 mS |
-| f2 | next pole of stage 1 | 190 MHz | 144 MHz |
-| r1 | stage-1 output resistance, per side | 66.9 kohm | 67.9 kohm |
-| c1 | stage-1 output capacitance besides cc | 0.62 pF | 0.63 pF |
-| cc, rz | compensation, per side | 27.9 pF, 61.3 ohm | 30.7 pF, 67.2 ohm |
-| cn_lo, rn_lo | input network switched in at the low step, across the inputs (design run, `signoff sim signoff/tia.toml model`) | 25.8 pF, 417 ohm | 28.4 pF, 472 ohm |
-| gain_out | output stage's closed gain | 4.81 | 4.75 |
-| f_out | its pole | 66.0 MHz | 44.5 MHz |
-| rout, lout | output impedance | 141 ohm, 0.29 uH | 223 ohm, 0.28 uH |
-| swing_up, order_up | clip above the common mode | 0.552 V, 7.1 | 0.584 V, 6.3 |
-| swing_down, order_down | clip below the common mode | 0.465 V, 7.9 | 0.509 V, 5.7 |
-| idd | supply current | 2.88 mA | 2.71 mA |
+| rf_lo, cf_lo | the low step's branch, its switch included | 2008.2 ohm, 3.566 pF | 2254.7 ohm, 3.891 pF |
+| cin | differential input capacitance | 6.01 pF | 5.51 pF |
+| gm1 | pair transconductance, per device | 12.28 mS | 9.25 mS |
+| f2 | next pole of stage 1 | 189 MHz | 143 MHz |
+| r1 | stage-1 output resistance, per side | 66.6 kohm | 67.5 kohm |
+| c1 | stage-1 output capacitance besides cc | 0.46 pF | 0.47 pF |
+| cc, rz | compensation, per side | 27.9 pF, 61.3 ohm | 30.7 pF, 67.3 ohm |
+| cn_lo, rn_lo | input network switched in at the low step, across the inputs | 25.8 pF, 417 ohm | 28.4 pF, 472 ohm |
+| gain_out | output stage's closed gain | 4.79 | 4.71 |
+| f_out | its pole | 54.7 MHz | 38.0 MHz |
+| rout, lout | output impedance | 144 ohm, 0.25 uH | 219 ohm, 0.25 uH |
+| swing_up, order_up | clip above the common mode | 0.555 V, 7.1 | 0.590 V, 6.2 |
+| swing_down, order_down | clip below the common mode | 0.470 V, 7.2 | 0.520 V, 5.1 |
+| idd | supply current | 2.92 mA | 2.77 mA |
 
-The model's |Zt| at 10 MHz lies within 0.021 dB of the transistors' at every corner at the high
-step, and within 0.012 dB at the low step (extracted), against the specification's 0.5 dB.
+The model's |Zt| at 10 MHz lies within 0.062 dB of the transistors' at every corner at the high
+step, and within 0.060 dB at the low step (extracted, worst at ff_hot), against the
+specification's 0.5 dB.
 
 A planted fault shows that the model follows the cells: with each compensation capacitor
 drawn at the size of one capacitor for both sides (tests/faults/shared_cc.patch), the model's
-bandwidth at ss_hot falls to 6.7 MHz, and the model_bw row catches it.
+bandwidth at ss_hot falls to 6.9 MHz, and the model_bw row catches it (`signoff run
+signoff/tia.toml`, faults).

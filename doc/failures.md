@@ -335,6 +335,14 @@ near the nmos gate level (0.47 V at ss_cold, 0.32 V at ff_hot). Both terms then 
 right way at both ends: 172.5 and 229.7 uA at the two points, and over the 30 seeds 153.4 to
 193.1 and 215.8 to 242.1 uA (schematic).
 
+The stage, with the fixes of the notes below, was taken together with the low step's input
+network. Drawn and extracted, in `signoff run signoff/tia.toml` (2026-12-25, SIGNOFF PASS):
+Iq over the 30 seeds 140.6 to 220.0 uA at ss_cold 1.08 V and 208.5 to 260.5 uA at ff_hot
+1.32 V (row iq_mismatch_corners), and 141.5 to 211.1 uA at x_ss_cold_bcs 1.08 V (`make
+iqdesign`); pm_lo 55.7 deg at ff_cold and 54.3 deg at ff_hot, noise_lo 19.49 pA/rtHz at
+ss_hot, bw_lo 16.5 MHz at ss_hot, power 3.50 mW at tt; at the crossings pm_lo 55.2 deg at
+x_ss_cold_bcs and 53.7 deg at x_ff_hot_low, noise_lo 19.3 pA/rtHz there (`make crossings`).
+
 ## Shared pair: local loops at 43 deg and the pair out of saturation at ss_hot
 With 90 fF Miller capacitors and the nmos copies at 10.5 um by 1.4 um, the local loops read
 44.4 / 43.0 / 43.4 deg at ff_cold (idle, source, sink; `signoff sim signoff/tia.toml ealoop

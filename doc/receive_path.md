@@ -60,6 +60,15 @@ table gives all five.
 The upper product, 2 f2 - f1, is the worse at every corner. Over the seeds, psrr_cm stays
 within 8.3 to 13.9 dB.
 
+These runs were made on the output stage with one error amplifier a gate, before the shared
+error-amplifier pair and the low step's input network; they were not repeated since. The
+sign-off run after those changes (`signoff run signoff/tia.toml`, 2026-12-25, tia_out
+extracted, nominal at each corner and 30 seeds at tt for psrr_dm) reads, at tt / ss_cold /
+ss_hot / ff_cold / ff_hot: psrr_cm 9.7 / 9.2 / 10.5 / 11.7 / 10.6 dB, oip3 +28.0 / +28.2 /
++20.9 / +32.2 / +23.2 dBV, recovery 130 / 176 / 180 / 110 / 114 ns, and psrr_dm 56.5 dB for
+the worst of the 30 seeds at tt. The path below, and its split, were not rerun after the
+change.
+
 ## The supply's path to the output common mode
 
 psrr_cm misses its 20 dB at every corner. The supply reaches the output common mode through

@@ -6,7 +6,7 @@ that the model bench fits at each corner from block simulations (tia_out
 extracted, the other blocks from their schematics). These are model figures, not
 sign-off figures; the rows of the specification are signed off on the transistors.
 
-Made by `make sweeps` on 2026-12-25: `signoff sim signoff/tia.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/sweeps/fit`, then `scripts/sweeps.py`, which runs
+Made by `make sweeps` on 2026-12-26: `signoff sim signoff/tia.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/sweeps/fit`, then `scripts/sweeps.py`, which runs
 benches/thd.sp and benches/ac.sp with the model in place of the transistors, in the
 benches' own source and load, in one folder a run under build/sweeps/.
 
@@ -21,19 +21,19 @@ THD (dB):
 
 | corner | 0.1 Vpp | 0.2 Vpp | 0.4 Vpp | 0.6 Vpp | 0.8 Vpp | 1.0 Vpp | 1.2 Vpp | 1.4 Vpp |
 |---|---|---|---|---|---|---|---|---|
-| tt | -153.2 | -167.8 | -136.7 | -110.2 | -91.2 | -76.3 | -63.9 | -52.6 |
-| ss_cold | -150.7 | -151.3 | -147.5 | -120.1 | -98.9 | -82.1 | -67.9 | -55.2 |
-| ss_hot | -154.6 | -143.3 | -108.6 | -88.3 | -73.8 | -62.4 | -52.7 | -43.7 |
-| ff_cold | -154.1 | -154.5 | -151.3 | -123.8 | -102.9 | -86.2 | -72.2 | -59.5 |
-| ff_hot | -158.2 | -149.4 | -114.3 | -93.4 | -78.6 | -67.0 | -57.2 | -48.1 |
+| tt | -167.5 | -151.4 | -131.3 | -106.1 | -88.2 | -74.3 | -62.7 | -52.2 |
+| ss_cold | -169.1 | -155.2 | -145.0 | -116.6 | -96.0 | -80.0 | -66.6 | -54.7 |
+| ss_hot | -155.9 | -134.0 | -102.9 | -84.6 | -71.4 | -61.0 | -52.2 | -43.9 |
+| ff_cold | -159.8 | -155.9 | -149.2 | -121.1 | -100.4 | -84.2 | -70.8 | -58.7 |
+| ff_hot | -157.7 | -135.3 | -105.0 | -87.2 | -74.5 | -64.5 | -55.9 | -47.9 |
 
 Measured Vpp of the fundamental:
 
 | corner | 0.1 Vpp | 0.2 Vpp | 0.4 Vpp | 0.6 Vpp | 0.8 Vpp | 1.0 Vpp | 1.2 Vpp | 1.4 Vpp |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.100 | 0.199 | 0.398 | 0.597 | 0.797 | 0.996 | 1.195 | 1.394 |
+| tt | 0.100 | 0.199 | 0.398 | 0.598 | 0.797 | 0.996 | 1.195 | 1.394 |
 | ss_cold | 0.100 | 0.199 | 0.398 | 0.597 | 0.797 | 0.996 | 1.195 | 1.394 |
-| ss_hot | 0.099 | 0.198 | 0.397 | 0.595 | 0.794 | 0.992 | 1.190 | 1.388 |
+| ss_hot | 0.099 | 0.198 | 0.397 | 0.595 | 0.794 | 0.992 | 1.191 | 1.389 |
 | ff_cold | 0.100 | 0.199 | 0.399 | 0.598 | 0.798 | 0.997 | 1.197 | 1.396 |
 | ff_hot | 0.100 | 0.199 | 0.398 | 0.597 | 0.796 | 0.995 | 1.194 | 1.393 |
 
@@ -47,11 +47,11 @@ Measured Vpp of the fundamental:
 
 | corner | \|Zt\| 100 kHz (ohm) | \|Zt\| 10 MHz (ohm) | -3 dB bandwidth (MHz) |
 |---|---|---|---|
-| tt | 1993.8 | 1843.9 | 22.06 |
-| ss_cold | 2172.5 | 1894.1 | 17.29 |
-| ss_hot | 2226.0 | 1807.5 | 13.48 |
-| ff_cold | 1785.0 | 1736.3 | 33.22 |
-| ff_hot | 1828.7 | 1786.2 | 26.64 |
+| tt | 1993.7 | 1866.3 | 23.15 |
+| ss_cold | 2172.5 | 1914.5 | 18.00 |
+| ss_hot | 2225.9 | 1841.1 | 14.02 |
+| ff_cold | 1784.9 | 1749.1 | 35.20 |
+| ff_hot | 1828.5 | 1815.4 | 27.16 |
 
 ![Zt of the model](model_zt.png)
 
