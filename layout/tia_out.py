@@ -24,15 +24,11 @@ their own across the rows. The Miller capacitors are MIM over the output devices
 the gate, bottom plate vo. Units are um; every coordinate is snapped to the kit's 5 nm grid.
 """
 
-import os
 import sys
 
 import gdstk
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
-import pya  # noqa: E402  (klayout's module)
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the kit's SG13_dev library)
+from primitives import Sheet, g
 
 # ---- device sizes, as in cells/tia_out.spice: (kind, total w, l, fingers); resistors (w, l);
 # MIM (w, l). A size changes here and nowhere else.
@@ -55,114 +51,17 @@ RES = {name: (1.0, 15.3) for name in ("xr1a", "xr1b", "xr1c", "xr1d", "xr2")}
 RES.update({"xrmp": (1.0, 28.75), "xrmn": (1.0, 28.75)})
 CAP = {"xcff": (7.3, 7.3), "xcmp": (9.2, 9.2), "xcmn": (9.2, 9.2)}
 
-# ---- layers (GDS layer, datatype)
-LAYER = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
-    "tm1": (126, 0),
-}
-PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4", "m5": "topvia1"}
-CUT = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42}
-CUT_SPACE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29, "topvia1": 0.42}
-# enclosure of a cut by the metal below and above it (endcap values, used on every side)
-ENC_BELOW = {"via1": 0.05, "via2": 0.05, "via3": 0.05, "via4": 0.05, "topvia1": 0.1}
-ENC_ABOVE = {"via1": 0.05, "via2": 0.05, "via3": 0.05, "via4": 0.05, "topvia1": 0.42}
-
 TRACK = 0.28          # Metal2/Metal4 track width
 SPINE = 0.4           # Metal3 spine width
 SPINE_PITCH = 0.9     # centre to centre of two narrow spines
 BAR = 0.6             # gate bar centre beyond the active edge
 BELOW = 0.55          # a track under the active, for a finger too narrow for two inside
 STRAP = 8.0           # width of the vo, vddo and vss straps: 16 mA at 2 mA/um (Metal2-5)
-GRID = 0.005
 
-lib = gdstk.Library("tia_out", unit=1e-6, precision=1e-9)
-top = lib.new_cell("tia_out")
-
-
-def g(value):
-    """Snap to the 5 nm grid."""
-    return round(round(value / GRID) * GRID, 3)
-
-
-def rect(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((g(x0), g(x1)))
-    y0, y1 = sorted((g(y0), g(y1)))
-    top.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
-
-
-def cuts(cut, x0, y0, x1, y1):
-    """As many cuts as fit, centred, in the box (x0, y0, x1, y1)."""
-    size, space = CUT[cut], CUT_SPACE[cut]
-    nx = max(1, int((x1 - x0 - size) / (size + space) + 1e-9) + 1)
-    ny = max(1, int((y1 - y0 - size) / (size + space) + 1e-9) + 1)
-    sx = (x0 + x1 - (nx * size + (nx - 1) * space)) / 2
-    sy = (y0 + y1 - (ny * size + (ny - 1) * space)) / 2
-    # start on the grid, so that every cut keeps its size
-    sx, sy = g(sx), g(sy)
-    for i in range(nx):
-        for j in range(ny):
-            cx, cy = sx + i * (size + space), sy + j * (size + space)
-            rect(cut, cx, cy, cx + size, cy + size)
-
-
-def stack(low, high, x0, y0, x1, y1):
-    """Metal from level low to level high over one box, with cut arrays between."""
-    i, j = METALS.index(low), METALS.index(high)
-    for k in range(i, j):
-        below, cut = METALS[k], CUTS[METALS[k]]
-        rect(below, x0, y0, x1, y1)
-        inset = max(ENC_BELOW[cut], ENC_ABOVE[cut])
-        cuts(cut, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-    rect(high, x0, y0, x1, y1)
-
-
-def via_at(low, high, x, y, size=0.4):
-    """A small stack centred at (x, y)."""
-    h = size / 2
-    stack(low, high, x - h, y - h, x + h, y + h)
-
-
-def label(layer, net, x, y, box):
-    """A port: pin shape and text on the metal, in the top cell."""
-    x0, y0, x1, y1 = box
-    top.add(gdstk.rectangle((g(x0), g(y0)), (g(x1), g(y1)), *PIN[layer]))
-    top.add(gdstk.Label(net, (g(x), g(y)), layer=PIN[layer][0], texttype=PIN[layer][1]))
-
-
-# ---- the kit's PCells
-def kit_cell(kind, name, keep_substrate=False, **params):
-    """One PCell variant from the kit, copied into a gdstk cell (texts left out)."""
-    layout = pya.Layout()
-    pcell = layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
-    if pcell is None or pcell.bbox().empty():
-        sys.exit(f"tia_out: the kit drew no {kind} for {params}")
-    cell = gdstk.Cell(name)
-    shapes = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        # the MOS bulk pin is drawn on the substrate-cut layer, which would mark a tap
-        if info.layer == 40 and info.datatype == 0 and not keep_substrate:
-            continue
-        it = pcell.begin_shapes_rec(index)
-        while not it.at_end():
-            shape = it.shape()
-            if not shape.is_text():
-                polygon = shape.polygon.transformed(it.trans())
-                pieces = [polygon] if polygon.holes() == 0 else polygon.decompose_trapezoids()
-                for piece in pieces:
-                    points = [(p.x * layout.dbu, p.y * layout.dbu) for p in piece.each_point_hull()]
-                    cell.add(gdstk.Polygon(points, info.layer, info.datatype))
-                    box = piece.bbox()
-                    shapes.setdefault((info.layer, info.datatype), set()).add(
-                        (box.left * layout.dbu, box.bottom * layout.dbu,
-                         box.right * layout.dbu, box.top * layout.dbu))
-            it.next()
-    lib.add(cell)
-    return cell, {key: sorted(value) for key, value in shapes.items()}
+sheet = Sheet("tia_out")
+lib, top = sheet.lib, sheet.top
+rect, cuts, stack, via_at, label, kit_cell = (sheet.rect, sheet.cuts, sheet.stack, sheet.via_at,
+                                              sheet.label, sheet.kit_cell)
 
 
 # ---- routing to the spines: every net that leaves a device group has one vertical Metal3
@@ -316,11 +215,7 @@ def mos(name, kind, wf, l, strips, gates, x, y, side="left", tracks=None, keep_o
             "left": x + m1[0][0], "right": x + m1[-1][1], "ends": ends}
 
 
-def tap(kind, name, x, y, w, l):
-    """A substrate (ptap1) or well (ntap1) tie with its Metal1, active at (x, y)."""
-    cell, shapes = kit_cell(kind, name, keep_substrate=True, w=f"{w}u", l=f"{l}u")
-    top.add(gdstk.Reference(cell, (x, y)))
-    return [(x + b[0], y + b[1], x + b[2], y + b[3]) for b in shapes[(8, 0)]]
+tap = sheet.tap
 
 
 def tie_track(y, x_from, x_to, tap_x):
@@ -696,9 +591,7 @@ def draw():
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tia_out.gds"
     draw()
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    lib.write_gds(out)
-    print(f"# tia_out: {len(lib.cells)} cells -> {out}")
+    sheet.write(out)
 
 
 if __name__ == "__main__":
