@@ -11,7 +11,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCHES := ac loop ealoop cmloop noise thd idle iq modechange psrr oip3 recovery
 SIM := build/signoff/tia.sim
 
-.PHONY: all venv typical plots test model schematic signoff gmid budget headroom outblock layout layout-png signoff-out rules crossings iqdesign sweeps clean
+.PHONY: all venv typical plots test model schematic signoff gmid budget headroom outblock layout layout-png signoff-out signoff-fb rules crossings iqdesign sweeps clean
 
 # main job: every bench at typical, then the plots
 all: typical plots
@@ -45,12 +45,15 @@ model:
 	mkdir -p build/model
 	openvaf model/tia.va -o build/model/tia.osdi
 
-# what CI runs: the measurement tests, then the whole sign-off and the drawn output stage's
+# what CI runs: the measurement tests, the own rule check on both drawn blocks, then the whole
+# sign-off and each drawn block's own
 test: layout model venv
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out
+	$(PYTHON) scripts/layout_rules.py build/gds/tia_fb.gds tia_fb
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/tia_out.toml
+	$(SIGNOFF) run signoff/tia_fb.toml
 
 signoff: layout model
 	$(SIGNOFF) run $(CONFIG)
@@ -60,17 +63,24 @@ signoff: layout model
 schematic: model venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --schematic --samples 0 -j 4 --out $(SIM).schematic
 
-# the drawn output stage (gdstk and klayout from pip), always redrawn from its script;
-# its picture for the docs, and its own sign-off (DRC, LVS, the iq row on the extracted block)
+# the drawn blocks, the output stage and the feedback network (gdstk and klayout from pip),
+# always redrawn from their scripts; their pictures for the docs, and each block's own sign-off
+# (DRC, LVS, extraction; the iq row on the extracted output stage, the step row on the
+# extracted feedback network)
 layout: venv
 	mkdir -p build/gds
 	$(PYTHON) layout/tia_out.py build/gds/tia_out.gds
+	$(PYTHON) layout/tia_fb.py build/gds/tia_fb.gds
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/tia_out.gds doc/tia_out_layout.png
+	$(PYTHON) layout/plot.py build/gds/tia_fb.gds doc/tia_fb_layout.png
 
 signoff-out: layout
 	$(SIGNOFF) run signoff/tia_out.toml
+
+signoff-fb: layout
+	$(SIGNOFF) run signoff/tia_fb.toml
 
 # design aids
 gmid: venv
@@ -89,9 +99,12 @@ headroom: venv
 outblock: venv
 	$(SIGNOFF) sim $(CONFIG) outblock --corner $(CORNERS) --schematic
 
-# the project's own layout rule check (LU.b and the wide-line spacing) on the drawn block
+# the project's own layout rule check (LU.b and the wide-line spacing) on the drawn blocks;
+# both run, and a miss in either fails the target
 rules: layout
-	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out
+	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out; out=$$?; \
+	$(PYTHON) scripts/layout_rules.py build/gds/tia_fb.gds tia_fb; fb=$$?; \
+	exit $$((out || fb))
 
 # run once, outside CI: every bench at the crossings of the specification's ranges
 # (benches/crossings.toml adds their corners); the figures go to doc/crossings.md

@@ -375,6 +375,34 @@ def test_lines_in_instances_fail(tmp_path):
     assert_flags(tmp_path / "instances.gds", "M1.e")
 
 
+# a second drawn block: only the named top cell is judged
+def two_blocks(folder, bad):
+    """GDS of two top cells, tia_out and tia_fb, each with its tie; the cell named bad holds
+    a Metal1 pair 0.21 um apart, the other the same pair at 0.23 um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    for name in ("tia_out", "tia_fb"):
+        cell = layout.create_cell(name)
+        space = 0.21 if name == bad else 0.23
+        for layer, box in TIE + pair(METAL1, 1, space, 2):
+            cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    path = folder / "two.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("bad, good", [("tia_out", "tia_fb"), ("tia_fb", "tia_out")])
+def test_second_cell_judged_alone(tmp_path, bad, good):
+    path = two_blocks(tmp_path, bad)
+    code, counts, worst, last, output = check(path, bad)
+    assert code == 1 and counts["M1.e"] == 1 and last == "FAIL: 1 violation", output
+    assert f"top cell {bad}" in output
+    assert figure(worst["M1.e"], "space") == pytest.approx(0.21, abs=1e-6)
+    code, counts, _, last, output = check(path, good)
+    assert code == 0 and not any(counts.values()) and last == "PASS", output
+    assert f"top cell {good}" in output
+
+
 # the command line, as the Makefile calls it
 def test_command_line_passes(tmp_path):
     path = write_gds(tmp_path, pair(METAL1, 1, 0.23, 2))
