@@ -362,3 +362,13 @@ At ss_hot the high step reads 17.45 pA/rtHz against the 17.4 that the budget aim
 the shared pair's loads 3.5 % of the noise power (`noisesplit --corner ss_hot`). Loads and
 copies at L = 0.5 um (flicker) gave 17.40 but took the local loops to 51.0 deg at ff_cold,
 so they stay at 0.42 um. The row's limit is 20 pA/rtHz.
+
+## The narrow-Rf fault no longer reached the simulation
+With tia_fb extracted in signoff/tia.toml, every bench simulates the network from its
+drawing, so the planted slip in cells/tia_fb.spice (the high step's Rf at 1 um wide) left
+the figure untouched. In a patched copy, `signoff sim signoff/tia.toml ac --corner tt
+--samples 0` read 65.99 dBohm, function_typ met. The slip still shows as a mismatch in the
+network's own LVS (`signoff extract signoff/tia_fb.toml tia_fb`: rppd W=1 in the schematic,
+W=2 in the layout). The fault now runs the ac bench on the patched schematic by its own
+command (`--schematic`): 71.94 dBohm, function_typ missed and a non-zero exit, where the
+clean copy reads 65.99 dBohm and exits 0.
