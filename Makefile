@@ -11,7 +11,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCHES := ac loop ealoop cmloop noise thd idle iq modechange psrr oip3 recovery
 SIM := build/signoff/tia.sim
 
-.PHONY: all venv typical plots test model schematic signoff gmid budget headroom outblock layout layout-png signoff-out rules crossings iqdesign sweeps clean
+.PHONY: all venv typical plots test model schematic signoff gmid budget headroom outblock layout layout-png signoff-out signoff-inp rules crossings iqdesign sweeps clean
 
 # main job: every bench at typical, then the plots
 all: typical plots
@@ -45,12 +45,14 @@ model:
 	mkdir -p build/model
 	openvaf model/tia.va -o build/model/tia.osdi
 
-# what CI runs: the measurement tests, then the whole sign-off and the drawn output stage's
+# what CI runs: the measurement tests, the own rule check, then the whole sign-off and each drawn block's
 test: layout model venv
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out
+	$(PYTHON) scripts/layout_rules.py build/gds/tia_inp.gds tia_inp
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/tia_out.toml
+	$(SIGNOFF) run signoff/tia_inp.toml
 
 signoff: layout model
 	$(SIGNOFF) run $(CONFIG)
@@ -65,12 +67,17 @@ schematic: model venv
 layout: venv
 	mkdir -p build/gds
 	$(PYTHON) layout/tia_out.py build/gds/tia_out.gds
+	$(PYTHON) layout/tia_inp.py build/gds/tia_inp.gds
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/tia_out.gds doc/tia_out_layout.png
+	$(PYTHON) layout/plot.py build/gds/tia_inp.gds doc/tia_inp_layout.png
 
 signoff-out: layout
 	$(SIGNOFF) run signoff/tia_out.toml
+
+signoff-inp: layout
+	$(SIGNOFF) run signoff/tia_inp.toml
 
 # design aids
 gmid: venv
@@ -92,6 +99,7 @@ outblock: venv
 # the project's own layout rule check (LU.b and the wide-line spacing) on the drawn block
 rules: layout
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out
+	$(PYTHON) scripts/layout_rules.py build/gds/tia_inp.gds tia_inp
 
 # run once, outside CI: every bench at the crossings of the specification's ranges
 # (benches/crossings.toml adds their corners); the figures go to doc/crossings.md

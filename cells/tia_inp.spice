@@ -51,9 +51,17 @@ xcpt pt vdd cap_cmim w=57u l=57u
 * 28 pF per side sets the main-loop crossover near 25 MHz at tt and 38 MHz at ff_cold;
 * 61 ohm in series adds a zero near 93 MHz, which gives back the phase that the wider
 * pair's folding-node capacitance and input capacitance take
-xcc1 o1p z1 cap_cmim w=136.3u l=136.3u
+* each Cc is four 68.15 um units (the kit allows 5625 um2 a MIM device), the
+* area of one 136.3 um square
+xcc1a o1p z1 cap_cmim w=68.15u l=68.15u
+xcc1b o1p z1 cap_cmim w=68.15u l=68.15u
+xcc1c o1p z1 cap_cmim w=68.15u l=68.15u
+xcc1d o1p z1 cap_cmim w=68.15u l=68.15u
 xrz1 z1 vss vss rppd w=10u l=2.1u
-xcc2 o1n z2 cap_cmim w=136.3u l=136.3u
+xcc2a o1n z2 cap_cmim w=68.15u l=68.15u
+xcc2b o1n z2 cap_cmim w=68.15u l=68.15u
+xcc2c o1n z2 cap_cmim w=68.15u l=68.15u
+xcc2d o1n z2 cap_cmim w=68.15u l=68.15u
 xrz2 z2 vss vss rppd w=10u l=2.1u
 
 * input network switched in at the low step
@@ -64,8 +72,25 @@ xrz2 z2 vss vss rppd w=10u l=2.1u
 * inputs) adds 0.33 mS at 1 MHz to the 6 mS that refer the stage's noise to the input:
 * 19.35 pA/rtHz at ss_hot and 57 deg at the thinnest corner; 58 pF gives 19.39 for 0.4 to
 * 1.2 deg more. The input is the top plate
-xcn1 inp zn1 cap_cmim w=186u l=186u
-xcn2 inn zn2 cap_cmim w=186u l=186u
+* nine 62 um units a side, the area of one 186 um square
+xcn1a inp zn1 cap_cmim w=62u l=62u
+xcn1b inp zn1 cap_cmim w=62u l=62u
+xcn1c inp zn1 cap_cmim w=62u l=62u
+xcn1d inp zn1 cap_cmim w=62u l=62u
+xcn1e inp zn1 cap_cmim w=62u l=62u
+xcn1f inp zn1 cap_cmim w=62u l=62u
+xcn1g inp zn1 cap_cmim w=62u l=62u
+xcn1h inp zn1 cap_cmim w=62u l=62u
+xcn1i inp zn1 cap_cmim w=62u l=62u
+xcn2a inn zn2 cap_cmim w=62u l=62u
+xcn2b inn zn2 cap_cmim w=62u l=62u
+xcn2c inn zn2 cap_cmim w=62u l=62u
+xcn2d inn zn2 cap_cmim w=62u l=62u
+xcn2e inn zn2 cap_cmim w=62u l=62u
+xcn2f inn zn2 cap_cmim w=62u l=62u
+xcn2g inn zn2 cap_cmim w=62u l=62u
+xcn2h inn zn2 cap_cmim w=62u l=62u
+xcn2i inn zn2 cap_cmim w=62u l=62u
 
 * zero resistors
 * 200 ohm a side, as the source's: above the network's zero (15 MHz) the factor falls back
@@ -96,21 +121,4 @@ xi1p glob glo vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xi2n lo glob vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xi2p lo glob vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
-* estimated wire loads, until the block is drawn
-* inputs across the pair and out to the input network's top plates, folding nodes across
-* pair and sinks, outputs to tia_out
-cwip inp vss 120f
-cwin inn vss 120f
-cwf1 f1 vss 50f
-cwf2 f2 vss 50f
-cwo1p o1p vss 30f
-cwo1n o1n vss 30f
-* far plates: the Metal5 plate over the substrate, 7.1 aF/um2 and 28 aF/um of its edge
-* (the kit's extraction figures); switch nodes beside it, the select lines
-cwzn1 zn1 vss 270f
-cwzn2 zn2 vss 270f
-cwmn1 mn1 vss 20f
-cwmn2 mn2 vss 20f
-cwglob glob vss 10f
-cwlo lo vss 20f
 .ends tia_inp

@@ -62,14 +62,18 @@ def check_input_network(text):
     """The low step's input network of tia_inp: a capacitor from each input to its far plate,
     a resistor to the switch node, one nmos joining the switch nodes, on with glo through two
     inverters, each far plate tied to its own input; both sides of one size, nothing at o1
-    but Cc."""
+    but Cc. Each capacitor is a group of MIM units, xcn1a, xcn1b and so on."""
     cell = devices(text)
+    units = {side: sorted(name for name in cell if name.startswith(f"xcn{side}")) for side in "12"}
+    assert units["1"] and len(units["1"]) == len(units["2"]), f"capacitor units {units}"
     for side, pin in (("1", "inp"), ("2", "inn")):
-        assert cell[f"xcn{side}"][0] == [pin, f"zn{side}"], f"capacitor {side}"
+        for name in units[side]:
+            assert cell[name][0] == [pin, f"zn{side}"], f"capacitor {name}"
         assert cell[f"xrn{side}"][0] == [f"zn{side}", f"mn{side}", "vss"], f"resistor {side}"
         # nmos d g s b: the tie from the far plate to its own input, its gate at vdd
         assert cell[f"xtn{side}"][0] == [f"zn{side}", "vdd", pin, "vss"], f"tie {side}"
-    for first, second in (("xcn1", "xcn2"), ("xrn1", "xrn2"), ("xtn1", "xtn2")):
+    pairs = list(zip(units["1"], units["2"])) + [("xrn1", "xrn2"), ("xtn1", "xtn2")]
+    for first, second in pairs:
         assert cell[first][1:] == cell[second][1:], f"{first} and {second} differ"
     nodes, device, settings = cell["xsn"]
     assert device == "sg13_lv_nmos" and sorted(nodes[::2]) == ["mn1", "mn2"]
@@ -78,7 +82,7 @@ def check_input_network(text):
     assert cell["xi1n"][0][:2] == ["glob", "glo"] and cell["xi2n"][0][:2] == ["lo", "glob"]
     at_o1 = sorted(name for name, (nodes, device, _) in cell.items()
                    if device == "cap_cmim" and set(nodes) & {"o1p", "o1n"})
-    assert at_o1 == ["xcc1", "xcc2"], f"capacitors at o1: {at_o1}"
+    assert at_o1 and all(name.startswith(("xcc1", "xcc2")) for name in at_o1), f"capacitors at o1: {at_o1}"
     return settings
 
 
@@ -90,7 +94,8 @@ def test_input_network_wiring():
 
 @pytest.mark.parametrize("old, new", [
     ("xtn1 zn1 vdd inp vss", "xtn1 zn1 vdd inn vss"),   # a far plate tied to the other input
-    ("xcn2 inn zn2 cap_cmim w=186u", "xcn2 inn zn2 cap_cmim w=93u"),   # one side at a quarter
+    ("xcn2i inn zn2 cap_cmim w=62u", "xcn2i inn zn2 cap_cmim w=31u"),   # one unit at a quarter
+    ("xcn1i inp zn1", "xcn1i inn zn1"),   # one unit on the other input
     ("xsn mn1 lo mn2", "xsn mn1 glob mn2"),   # the switch on at the high step
     ("xrz2 z2 vss vss rppd", "xcs2 o1n z2 cap_cmim w=80u l=80u\nxrz2 z2 vss vss rppd"),   # Cc switched at o1 again
 ])
