@@ -12,17 +12,24 @@ the right. The plan, bottom to top:
     ntap strip            vdd, and the well tie of the rows below
     mu1 | mut | mu2       top sources, two rows, the reference diode amid them on one pt bar
     md1 | md2             pmos cascodes
+    ntap strip            the well's tie under the cascodes
     mc1 | mc2             nmos cascodes
     ptap strip
     sinks 1 | xmbt | 2    three rows a side (xms and xmk fingers mixed), the pt sink amid
     ptap strip
     [ pair ]              2 x 200 fingers, four rows of ABBA units (A = xm1, B = xm2); the rows
                           alternate ABBA... and BAAB..., so every column reads A B B A; a dummy
-                          at each row end; one ntap guard ring around the four rows
+                          at each row end; one ntap guard ring around the four rows, and a
+                          tie strip between the mirrored halves
     [ tail ]              five rows of 85 fingers, in the pair's well below the ring
+    ntap strip            the tail's well tie
     ptap strip
     rn1 xsn rn2, glo inverters, xtn1 and xtn2 (the input network's switch and ties)
     Cn1 | Cn2             the input network's capacitors, side by side (top plate the input)
+
+Every capacitor larger than the kit's 5625 um2 for one MIM device is a square of equal units
+(Cc 2 x 2, Cn 3 x 3), their plates joined on one Metal5 and one TopMetal1 sheet; the
+schematic lists the same units.
 
 Every source and drain net of a row runs on a Metal2 track inside its active; a net that
 leaves the row drops onto a vertical Metal3 spine. The side nets have spines near the pair
@@ -230,7 +237,6 @@ def pair_rows(y0):
             gates += [u, u]
         strips += ["ts"]
         gates += [None]
-        top_dev = order[0] if order is r0 else "B"
         top_dev = "A" if order == r0 else "B"
         for i, u in enumerate(gates):
             if u:
@@ -333,7 +339,7 @@ def sink_rows(y0):
     assert (kind_b, w_b / ng_b, l_b) == (kind, wf, l)
     yb = rows[0]["y"]
     xb = g(-span(l, 1) / 2)
-    db_ = device(kind, wf, l, 1, xb, yb)
+    xmbt = device(kind, wf, l, 1, xb, yb)
     for k in range(len(SINK_ROWS)):
         pair = [r for r in rows if r["k"] == k]
         y = pair[0]["y"]
@@ -351,17 +357,17 @@ def sink_rows(y0):
             bar_exit(yk, (r["gx"][edge][0] + r["gx"][edge][1]) / 2, "cmc@L")
         if k == 0:
             # xmbt's gate on its own bar, joined to side 1's nb bar on Metal1
-            yb_ = bar(db_["gx"], [0], y, wf, "bottom", l)
+            yb_ = bar(xmbt["gx"], [0], y, wf, "bottom", l)
             left = [r for r in pair if r["side"] == "L"][0]
             last = max(i for i, u in enumerate(left["gates"]) if u == "S")
             rect("m1", (left["gx"][last][0] + left["gx"][last][1]) / 2, yb_ - 0.145,
-                 (db_["gx"][0][0] + db_["gx"][0][1]) / 2, yb_ + 0.145)
+                 (xmbt["gx"][0][0] + xmbt["gx"][0][1]) / 2, yb_ + 0.145)
         # tracks: vss at 0.6, the folding node at 1.4 above the active's bottom edge
         for r in pair:
             side, sx, strips, f = r["side"], r["sx"], r["strips"], r["f"]
             vs = [sx[i] for i, n in enumerate(strips) if n == "vss"]
             if k == 0 and side == "L":
-                vs.append(db_["sx"][0])
+                vs.append(xmbt["sx"][0])
             x0, x1 = track(vs, y + 0.6, 0.3)
             if side == "L":
                 to_spine("vss@L", y + 0.6, x0, 0.3)
@@ -371,7 +377,7 @@ def sink_rows(y0):
             track(fs, y + 1.4, 0.3)
             on_spine(f, y + 1.4)
     # xmbt's drain: up to the pt spine
-    xp = db_["sx"][1]
+    xp = xmbt["sx"][1]
     spine_x["pt"] = xp
     rect("m1", xp - 0.125, yb + 1.4 - 0.17, xp + 0.125, yb + 1.4 + 0.17)
     rect("via1", xp - 0.095, yb + 1.4 - 0.095, xp + 0.095, yb + 1.4 + 0.095)
@@ -380,46 +386,24 @@ def sink_rows(y0):
     return rows
 
 
-def casc_n(y):
-    """The nmos cascodes, mirrored about the axis: sources f, drains o; gates ncas on one
-    Metal1 bar across the axis."""
-    kind, w, l, ng = MOS["xmc1"]
+def cascodes(name, gap, y, sources, key):
+    """One cascode row a side, mirrored about the axis and gap from it: sources on the given
+    nodes, drains on o; the gates of both on one Metal1 bar across the axis."""
+    kind, w, l, ng = MOS[name]
     wf = w / ng
     width = span(l, ng)
     gx_all = []
-    for side in ("L", "R"):
-        x = g(-9.0 - 31.0 - width) if side == "L" else 40.0
+    for side, source, o in (("L", sources[0], "o1p"), ("R", sources[1], "o1n")):
+        x = g(-gap - width) if side == "L" else gap
         d = device(kind, wf, l, ng, x, y)
-        f, o = ("f1", "o1p") if side == "L" else ("f2", "o1n")
-        strips = [f if i % 2 == 0 else o for i in range(ng + 1)]
-        for net, yt in ((o, y + 3.3), (f, y + 6.7)):
+        strips = [source if i % 2 == 0 else o for i in range(ng + 1)]
+        for net, yt in ((o, y + 3.3), (source, y + 6.7)):
             x0, x1 = track([d["sx"][i] for i, n in enumerate(strips) if n == net], yt, 0.6)
             to_spine(net, yt, x0 if side == "L" else x1, 0.6)
         yc = bar(d["gx"], list(range(ng)), y, wf, "top", l)
         gx_all.append(d["gx"])
     rect("m1", gx_all[0][0][0], yc - 0.145, gx_all[1][-1][1], yc + 0.145)
-    bar_exit(yc, (gx_all[0][0][0] + gx_all[0][0][1]) / 2, "ncas@L")
-
-
-def casc_p(y):
-    """The pmos cascodes, mirrored about the axis: sources t, drains o; gates pcas on one
-    Metal1 bar across the axis."""
-    kind, w, l, ng = MOS["xmd1"]
-    wf = w / ng
-    width = span(l, ng)
-    gx_all = []
-    for side in ("L", "R"):
-        x = g(-10.5 - width) if side == "L" else 10.5
-        d = device(kind, wf, l, ng, x, y)
-        t, o = ("t1", "o1p") if side == "L" else ("t2", "o1n")
-        strips = [t if i % 2 == 0 else o for i in range(ng + 1)]
-        for net, yt in ((o, y + 3.3), (t, y + 6.7)):
-            x0, x1 = track([d["sx"][i] for i, n in enumerate(strips) if n == net], yt, 0.6)
-            to_spine(net, yt, x0 if side == "L" else x1, 0.6)
-        yc = bar(d["gx"], list(range(ng)), y, wf, "top", l)
-        gx_all.append(d["gx"])
-    rect("m1", gx_all[0][0][0], yc - 0.145, gx_all[1][-1][1], yc + 0.145)
-    bar_exit(yc, (gx_all[0][0][0] + gx_all[0][0][1]) / 2, "pcas@L")
+    bar_exit(yc, (gx_all[0][0][0] + gx_all[0][0][1]) / 2, key)
 
 
 def top_sources(y0):
@@ -653,15 +637,15 @@ def draw():
     y_ptap2 = g(max(r["y"] for r in sinks) + 2.0 + 1.4)
     tap_row("ptap1", -150.0, 150.0, y_ptap2, "vss")
     y_mc = g(y_ptap2 + 2.5)
-    casc_n(y_mc)
+    cascodes("xmc1", 40.0, y_mc, ("f1", "f2"), "ncas@L")
 
     # ---- pmos rows in one well: cascodes, top sources, the tie strip over them
     y_well = g(y_mc + 10.0 + 2.0)
     tap_row("ntap1", -140.0, 140.0, g(y_well + 0.5), "vdd")
     y_md = g(y_well + 3.0)
-    casc_p(y_md)
+    cascodes("xmd1", 10.5, y_md, ("t1", "t2"), "pcas@L")
     y_mu = g(y_md + 10.0 + 2.5)
-    mx0, mx1, _ = top_sources(y_mu)
+    top_sources(y_mu)
     y_ntap = g(y_mu + MU_ROWS * 6.5 - 2.5 + 2.0 + 0.4)
     y_vdd_top = tap_row("ntap1", -140.0, 140.0, y_ntap, "vdd")
     rect("nwell", -141.0, y_well, 141.0, y_ntap + 1.24)
@@ -727,7 +711,7 @@ def draw():
         bottom_plate_down(x_r + 5.0, bottom, y_cn + c_n + 0.4)
         xv = g(-9.5) if side == "L" else 9.5
         rect("via1", xv - 0.095, upper - 0.095, xv + 0.095, upper + 0.095)
-        side_rn = {"L": upper, "R": upper}
+        y_rn = upper
     # the switch: 20 fingers, mn1 and mn2 alternating, gate lo on the top bar
     kind, w, l, ng = MOS["xsn"]
     wf = w / ng
@@ -737,10 +721,10 @@ def draw():
     y1, y2 = g(y_dev + 3.3), g(y_dev + 6.7)
     x0, _ = track([ds["sx"][i] for i, n in enumerate(strips) if n == "mn1"], y1, 0.28)
     rect("m2", -9.8, y1 - 0.14, x0, y1 + 0.14)
-    rect("m2", -9.8, y1 - 0.14, -9.2, side_rn["L"] + 0.15)
+    rect("m2", -9.8, y1 - 0.14, -9.2, y_rn + 0.15)
     _, x1 = track([ds["sx"][i] for i, n in enumerate(strips) if n == "mn2"], y2, 0.28)
     rect("m2", x1, y2 - 0.14, 9.8, y2 + 0.14)
-    rect("m2", 9.2, y2 - 0.14, 9.8, side_rn["R"] + 0.15)
+    rect("m2", 9.2, y2 - 0.14, 9.8, y_rn + 0.15)
     yc = bar(ds["gx"], list(range(ng)), y_dev, wf, "top", l)
     vx = (ds["gx"][-1][0] + ds["gx"][-1][1]) / 2
     rect("via1", vx - 0.095, yc - 0.095, vx + 0.095, yc + 0.095)
