@@ -362,3 +362,28 @@ At ss_hot the high step reads 17.45 pA/rtHz against the 17.4 that the budget aim
 the shared pair's loads 3.5 % of the noise power (`noisesplit --corner ss_hot`). Loads and
 copies at L = 0.5 um (flicker) gave 17.40 but took the local loops to 51.0 deg at ff_cold,
 so they stay at 0.42 um. The row's limit is 20 pA/rtHz.
+
+## The input stage's first drawing: three wiring slips
+The first script for tia_inp drew a GDS that KLayout could not read: the guard ring's two
+sides and the three substrate strips of one length each made a kit cell under one name. One
+cell is now made for each tie size and placed as often as needed. LVS (`signoff extract
+signoff/tia_inp.toml tia_inp`) then found three slips. The first sink row's cmc bar crossed
+the axis over the Metal1 ties of the dummies at the rows' inner ends, so cmc was shorted to
+vss. The sink rows' bars have been split, one pair of bars a side, and side 2's bars reach
+the left spines on Metal2. With that split, side 2's nb and cmc bars went to right-hand
+spines that no pin reached. The guard ring's cut to its vdd track lay beside the track's end,
+so the pair's well floated. Each of these was fixed in the script, and LVS then matched.
+
+## The input stage's first drawing: DRC
+The kit's deck (`signoff run signoff/tia_inp.toml --only drc`) found 20 errors in the
+drawing that LVS had matched. Each capacitor was one square MIM of up to 186 um a side, but
+MIM.g allows 5625 um2 for one device. Cc is now 2 x 2 units of 68.15 um and the input
+network's capacitor 3 x 3 units of 62 um. Their plates are joined on one Metal5 and one
+TopMetal1 sheet, and the schematic lists the same units, so the area is the same and the
+perimeter term (40 aF/um) adds 0.08 %. LU.a (every part of a pmos active within 20 um of a
+well tie) failed in the tail, amid the pair and under the pmos cascodes. Well tie strips
+were added under the tail, between the pair's two mirrored halves (which keeps the common
+centroid) and under the cascodes. The ring's corners had Metal1 notches and the ring's sides
+crowded the strips' contacts, so the sides now stop 0.6 um short and Metal1 bridges the gap.
+Two Metal1 pads under 0.09 um2 and an inverter's gate contact that stood out of its poly were
+also fixed. After these changes DRC was clean.
