@@ -200,6 +200,14 @@ def sizes():
     return found
 
 
+def plate_area(capacitor):
+    """Area (um2) of one capacitor drawn as MIM units, xcn1a, xcn1b and so on."""
+    units = [size for name, size in sizes().items() if name.startswith(capacitor)]
+    if not units:
+        raise KeyError(capacitor)
+    return sum(w * l for _, w, l in units)
+
+
 def ratio(instance):
     _, w, l = sizes()[instance]
     return w / l
@@ -580,7 +588,7 @@ def input_network(step, frequency=FREQUENCY):
     high step, where the switch is open."""
     if step != "low":
         return 0j
-    capacitance = CMIM_AREA * math.prod(sizes()["xinp.xcn1"][1:])
+    capacitance = CMIM_AREA * plate_area("xinp.xcn1")
     resistance = rppd(*sizes()["xinp.xrn1"][1:])
     return 1 / (resistance + 1 / (2j * math.pi * frequency * capacitance))
 
@@ -612,7 +620,7 @@ CAP_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 def compensation(corner=None):
     """Capacitance at each o1 (F): Cc, the same at both steps; at a corner's passives if given."""
     scale = CAP_CORNER[corners()[corner].get("cap", "typ")] if corner else 1.0
-    return scale * CMIM_AREA * math.prod(sizes()["xinp.xcc1"][1:])
+    return scale * CMIM_AREA * plate_area("xinp.xcc1")
 
 
 def noise_estimate(devices, corner, step="high"):

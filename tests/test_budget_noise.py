@@ -12,7 +12,7 @@ import budget  # noqa: E402
 
 
 def test_input_network_admittance():
-    # 51.9 pF (186 um square at 1.5 fF/um2) and 200 ohm a side: 21 uS + j 325 uS at 1 MHz;
+    # 51.9 pF (nine 62 um squares at 1.5 fF/um2) and 200 ohm a side: 21 uS + j 325 uS at 1 MHz;
     # nothing at the high step, where the switch is open
     found = budget.input_network("low")
     print(f"input network at 1 MHz: {1e6 * found.real:.1f} + j {1e6 * found.imag:.1f} uS")
@@ -48,7 +48,7 @@ def test_compensation_is_cc_at_both_steps():
     # the low step's compensation sits at the inputs: o1 carries Cc alone, 27.9 pF at 1.5 fF/um2
     found = budget.compensation()
     print(f"Cc {1e12 * found:.2f} pF")
-    assert found == pytest.approx(budget.CMIM_AREA * math.prod(budget.sizes()["xinp.xcc1"][1:]))
+    assert found == pytest.approx(budget.CMIM_AREA * 4 * math.prod(budget.sizes()["xinp.xcc1a"][1:]))
     assert found == pytest.approx(27.87e-12, rel=1e-3)
     assert "xinp.xcs1" not in budget.sizes()
 
