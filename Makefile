@@ -57,13 +57,13 @@ test: layout model venv
 signoff: layout model
 	$(SIGNOFF) run $(CONFIG)
 
-# the datasheet's schematic column: every row's bench with tia_out from its schematic too,
+# the datasheet's schematic column: every row's bench with the drawn blocks from their schematics too,
 # at the five corners, without mismatch
 schematic: model venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --schematic --samples 0 -j 4 --out $(SIM).schematic
 
-# the drawn output stage (gdstk and klayout from pip), always redrawn from its script;
-# its picture for the docs, and its own sign-off (DRC, LVS, the iq row on the extracted block)
+# the drawn blocks (gdstk and klayout from pip), always redrawn from their scripts; their
+# pictures for the docs, and each one's own sign-off (DRC, LVS, its row on the extracted block)
 layout: venv
 	mkdir -p build/gds
 	$(PYTHON) layout/tia_out.py build/gds/tia_out.gds
@@ -96,7 +96,7 @@ headroom: venv
 outblock: venv
 	$(SIGNOFF) sim $(CONFIG) outblock --corner $(CORNERS) --schematic
 
-# the project's own layout rule check (LU.b and the wide-line spacing) on the drawn block
+# the project's own layout rule check (LU.b and the wide-line spacing) on the drawn blocks
 rules: layout
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_inp.gds tia_inp
