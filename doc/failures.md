@@ -387,3 +387,16 @@ centroid) and under the cascodes. The ring's corners had Metal1 notches and the 
 crowded the strips' contacts, so the sides now stop 0.6 um short and Metal1 bridges the gap.
 Two Metal1 pads under 0.09 um2 and an inverter's gate contact that stood out of its poly were
 also fixed. After these changes DRC was clean.
+
+## The drawn input stage: pm_lo 0.14 deg under its design target
+With tia_inp extracted beside tia_out, the low step's loop reads 54.03 deg at ff_cold and
+52.86 deg at ff_hot (`signoff sim signoff/tia.toml loop --corner ff_cold,ff_hot --at lo=0,1
+--samples 0`). With tia_inp from its schematic (the same configuration without its layout
+key) it reads 56.18 and 54.69 deg. The row's limit is 50 deg and the design target 53.
+Design runs on edited copies of the ff_hot extraction show where the loss comes from. With
+all of tia_inp's wire capacitance struck the loop reads 54.39 deg. Striking f1 and f2 alone
+gives 54.21 deg, ts 53.38, inp and inn 53.30, the input network's far plates and switch
+nodes 52.96, and o1 52.82. The folding nodes carry most of the cost. Each holds 303 fF of
+wiring against the 50 fF that the schematic estimated, 126 fF of it to ts. By estimate most
+of that is the Metal1 that the kit's PCell draws over each of the pair's drain strips, beside
+its source strips and gates. No fix was kept, and the row holds 2.86 deg over its limit.
