@@ -11,7 +11,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCHES := ac loop ealoop cmloop noise thd idle iq modechange psrr oip3 recovery
 SIM := build/signoff/tia.sim
 
-.PHONY: all venv typical plots test model schematic signoff gmid budget headroom outblock layout layout-png signoff-out signoff-fb rules crossings iqdesign sweeps clean
+.PHONY: all venv typical plots test model schematic signoff gmid budget headroom outblock layout layout-png signoff-out signoff-fb signoff-inp rules crossings iqdesign sweeps clean
 
 # main job: every bench at typical, then the plots
 all: typical plots
@@ -45,42 +45,49 @@ model:
 	mkdir -p build/model
 	openvaf model/tia.va -o build/model/tia.osdi
 
-# what CI runs: the measurement tests, the own rule check on both drawn blocks, then the whole
-# sign-off and each drawn block's own
+# what CI runs: the measurement tests, the own rule check on the three drawn blocks, then the
+# whole sign-off and each drawn block's own
 test: layout model venv
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_fb.gds tia_fb
+	$(PYTHON) scripts/layout_rules.py build/gds/tia_inp.gds tia_inp
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/tia_out.toml
 	$(SIGNOFF) run signoff/tia_fb.toml
+	$(SIGNOFF) run signoff/tia_inp.toml
 
 signoff: layout model
 	$(SIGNOFF) run $(CONFIG)
 
-# the datasheet's schematic column: every row's bench with tia_out from its schematic too,
+# the datasheet's schematic column: every row's bench with the drawn blocks from their schematics too,
 # at the five corners, without mismatch
 schematic: model venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --schematic --samples 0 -j 4 --out $(SIM).schematic
 
-# the drawn blocks, the output stage and the feedback network (gdstk and klayout from pip),
-# always redrawn from their scripts; their pictures for the docs, and each block's own sign-off
-# (DRC, LVS, extraction; the iq row on the extracted output stage, the step row on the
-# extracted feedback network)
+# the drawn blocks, the output stage, the feedback network and the input stage (gdstk and
+# klayout from pip), always redrawn from their scripts; their pictures for the docs, and each
+# block's own sign-off (DRC, LVS, extraction; the iq row on the extracted output stage, the
+# step row on the extracted feedback network, the gm row on the extracted input stage)
 layout: venv
 	mkdir -p build/gds
 	$(PYTHON) layout/tia_out.py build/gds/tia_out.gds
 	$(PYTHON) layout/tia_fb.py build/gds/tia_fb.gds
+	$(PYTHON) layout/tia_inp.py build/gds/tia_inp.gds
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/tia_out.gds doc/tia_out_layout.png
 	$(PYTHON) layout/plot.py build/gds/tia_fb.gds doc/tia_fb_layout.png
+	$(PYTHON) layout/plot.py build/gds/tia_inp.gds doc/tia_inp_layout.png
 
 signoff-out: layout
 	$(SIGNOFF) run signoff/tia_out.toml
 
 signoff-fb: layout
 	$(SIGNOFF) run signoff/tia_fb.toml
+
+signoff-inp: layout
+	$(SIGNOFF) run signoff/tia_inp.toml
 
 # design aids
 gmid: venv
@@ -100,11 +107,12 @@ outblock: venv
 	$(SIGNOFF) sim $(CONFIG) outblock --corner $(CORNERS) --schematic
 
 # the project's own layout rule check (LU.b and the wide-line spacing) on the drawn blocks;
-# both run, and a miss in either fails the target
+# all three run, and a miss in any fails the target
 rules: layout
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out; out=$$?; \
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_fb.gds tia_fb; fb=$$?; \
-	exit $$((out || fb))
+	$(PYTHON) scripts/layout_rules.py build/gds/tia_inp.gds tia_inp; inp=$$?; \
+	exit $$((out || fb || inp))
 
 # run once, outside CI: every bench at the crossings of the specification's ranges
 # (benches/crossings.toml adds their corners); the figures go to doc/crossings.md

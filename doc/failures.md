@@ -382,3 +382,41 @@ network's own LVS (`signoff extract signoff/tia_fb.toml tia_fb`: rppd W=1 in the
 W=2 in the layout). The fault now runs the ac bench on the patched schematic by its own
 command (`--schematic`): 71.94 dBohm, function_typ missed and a non-zero exit, where the
 clean copy reads 65.99 dBohm and exits 0.
+
+## The input stage's first drawing: three wiring slips
+The first script for tia_inp drew a GDS that KLayout could not read: the guard ring's two
+sides and the three substrate strips of one length each made a kit cell under one name. One
+cell is now made for each tie size and placed as often as needed. LVS (`signoff extract
+signoff/tia_inp.toml tia_inp`) then found three slips. The first sink row's cmc bar crossed
+the axis over the Metal1 ties of the dummies at the rows' inner ends, so cmc was shorted to
+vss. The sink rows' bars have been split, one pair of bars a side, and side 2's bars reach
+the left spines on Metal2. With that split, side 2's nb and cmc bars went to right-hand
+spines that no pin reached. The guard ring's cut to its vdd track lay beside the track's end,
+so the pair's well floated. Each of these was fixed in the script, and LVS then matched.
+
+## The input stage's first drawing: DRC
+The kit's deck (`signoff run signoff/tia_inp.toml --only drc`) found 20 errors in the
+drawing that LVS had matched. Each capacitor was one square MIM of up to 186 um a side, but
+MIM.g allows 5625 um2 for one device. Cc is now 2 x 2 units of 68.15 um and the input
+network's capacitor 3 x 3 units of 62 um. Their plates are joined on one Metal5 and one
+TopMetal1 sheet, and the schematic lists the same units, so the area is the same and the
+perimeter term (40 aF/um) adds 0.08 %. LU.a (every part of a pmos active within 20 um of a
+well tie) failed in the tail, amid the pair and under the pmos cascodes. Well tie strips
+were added under the tail, between the pair's two mirrored halves (which keeps the common
+centroid) and under the cascodes. The ring's corners had Metal1 notches and the ring's sides
+crowded the strips' contacts, so the sides now stop 0.6 um short and Metal1 bridges the gap.
+Two Metal1 pads under 0.09 um2 and an inverter's gate contact that stood out of its poly were
+also fixed. After these changes DRC was clean.
+
+## The drawn input stage: pm_lo 0.14 deg under its design target
+With tia_inp extracted beside tia_out, the low step's loop reads 54.03 deg at ff_cold and
+52.86 deg at ff_hot (`signoff sim signoff/tia.toml loop --corner ff_cold,ff_hot --at lo=0,1
+--samples 0`). With tia_inp from its schematic (the same configuration without its layout
+key) it reads 56.18 and 54.69 deg. The row's limit is 50 deg and the design target 53.
+Design runs on edited copies of the ff_hot extraction show where the loss comes from. With
+all of tia_inp's wire capacitance struck the loop reads 54.39 deg. Striking f1 and f2 alone
+gives 54.21 deg, ts 53.38, inp and inn 53.30, the input network's far plates and switch
+nodes 52.96, and o1 52.82. The folding nodes carry most of the cost. Each holds 303 fF of
+wiring against the 50 fF that the schematic estimated, 126 fF of it to ts. By estimate most
+of that is the Metal1 that the kit's PCell draws over each of the pair's drain strips, beside
+its source strips and gates. No fix was kept, and the row holds 2.86 deg over its limit.
