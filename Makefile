@@ -11,7 +11,7 @@ CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCHES := ac loop ealoop cmloop noise thd idle iq modechange psrr oip3 recovery
 SIM := build/signoff/tia.sim
 
-.PHONY: all venv typical plots test model schematic signoff gmid budget headroom outblock layout layout-png signoff-out signoff-fb signoff-inp rules crossings iqdesign sweeps clean
+.PHONY: all venv typical plots test model schematic signoff gmid budget headroom outblock layout extract layout-png signoff-out signoff-fb signoff-inp rules crossings iqdesign sweeps clean
 
 # main job: every bench at typical, then the plots
 all: typical plots
@@ -24,7 +24,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-typical: layout model venv
+typical: extract model venv
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) model --corner tt
 
 # datasheet curves, tia_out extracted, nominal (no mismatch samples), two runs at once: ac, loop
@@ -32,7 +32,7 @@ typical: layout model venv
 # function_typ row at every corner), Iq at tt over temperature at both supplies, THD against
 # amplitude at the five corners beside the model's (doc/sweeps.md, from make sweeps); then Iq
 # over the 30 fixed seeds at ss_cold 1.08 V and ff_hot 1.32 V, drawn as histograms
-plots: layout venv
+plots: extract venv
 	$(SIGNOFF) sim $(CONFIG) ac loop noisespec --samples 0 -j 2 --out $(SIM).curves
 	$(SIGNOFF) sim $(CONFIG) iq --corner tt --at temp=-40,-12.5,15,42.5,70,97.5,125 --at vdd=1.08,1.32 --samples 0 -j 2 --out $(SIM).iqtemp
 	$(SIGNOFF) sim $(CONFIG) thdamp --corner $(CORNERS) --at vpp=0.2,0.5,1.0,1.2,1.4 --samples 0 -j 2 --out $(SIM).thdamp
@@ -47,7 +47,7 @@ model:
 
 # what CI runs: the measurement tests, the own rule check on the three drawn blocks, then the
 # whole sign-off and each drawn block's own
-test: layout model venv
+test: extract model venv
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_out.gds tia_out
 	$(PYTHON) scripts/layout_rules.py build/gds/tia_fb.gds tia_fb
@@ -57,7 +57,7 @@ test: layout model venv
 	$(SIGNOFF) run signoff/tia_fb.toml
 	$(SIGNOFF) run signoff/tia_inp.toml
 
-signoff: layout model
+signoff: extract model
 	$(SIGNOFF) run $(CONFIG)
 
 # the datasheet's schematic column: every row's bench with the drawn blocks from their schematics too,
@@ -75,6 +75,16 @@ layout: venv
 	$(PYTHON) layout/tia_fb.py build/gds/tia_fb.gds
 	$(PYTHON) layout/tia_inp.py build/gds/tia_inp.gds
 
+# the drawn input stage's extraction with its identical fingers written as one instance with a
+# multiplier: Magic gives every finger a device of its own (1,554 in tia_inp), which slows
+# every transient about six times; the kit's model multiplies each instance's currents and
+# charges by m, so the circuit is the same; signoff checks that this netlist matches the
+# schematic and holds Magic's capacitance, and simulates it in place of Magic's
+extract: layout
+	mkdir -p build/extracted
+	$(SIGNOFF) extract signoff/tia_inp.toml tia_inp -D fingers=""
+	$(PYTHON) scripts/merge_fingers.py build/extracted/tia_inp.spice build/extracted/tia_inp.m.spice
+
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/tia_out.gds doc/tia_out_layout.png
 	$(PYTHON) layout/plot.py build/gds/tia_fb.gds doc/tia_fb_layout.png
@@ -86,7 +96,7 @@ signoff-out: layout
 signoff-fb: layout
 	$(SIGNOFF) run signoff/tia_fb.toml
 
-signoff-inp: layout
+signoff-inp: extract
 	$(SIGNOFF) run signoff/tia_inp.toml
 
 # design aids
@@ -116,12 +126,12 @@ rules: layout
 
 # run once, outside CI: every bench at the crossings of the specification's ranges
 # (benches/crossings.toml adds their corners); the figures go to doc/crossings.md
-crossings: venv
+crossings: extract venv
 	$(SIGNOFF) sim benches/crossings.toml $(BENCHES) --corner x_ss_cold_bcs,x_ff_hot_low,x_ff_cold_wcs,x_sf,x_fs --samples 0
 
 # Iq design runs over the 30 fixed seeds at the corner of highest Iq, at that of lowest and at
 # the crossing below it with bcs passives (all three run, and a miss in any fails the target)
-iqdesign: venv
+iqdesign: extract venv
 	$(SIGNOFF) sim $(CONFIG) iq --corner ff_hot --at vdd=1.32 --samples 30 -j 2; high=$$?; \
 	$(SIGNOFF) sim $(CONFIG) iq --corner ss_cold --at vdd=1.08 --samples 30 -j 2; low=$$?; \
 	$(SIGNOFF) sim benches/crossings.toml iq --corner x_ss_cold_bcs --at vdd=1.08 --samples 30 -j 2; crossing=$$?; \
@@ -130,7 +140,7 @@ iqdesign: venv
 # run once, outside CI: long records on the behavioural model, THD against amplitude and Zt
 # from 1 kHz to 1 GHz at every corner, each on the card fitted at that corner; the fit runs
 # first, and the figures go to doc/sweeps.md, doc/thd_amplitude.png and doc/model_zt.png
-sweeps: layout model
+sweeps: extract model
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) -j 2 --out build/sweeps/fit; fit=$$?; \
 	$(PYTHON) scripts/sweeps.py build/sweeps/fit build/sweeps --doc doc; sweeps=$$?; \
 	exit $$((fit || sweeps))

@@ -420,3 +420,23 @@ nodes 52.96, and o1 52.82. The folding nodes carry most of the cost. Each holds 
 wiring against the 50 fF that the schematic estimated, 126 fF of it to ts. By estimate most
 of that is the Metal1 that the kit's PCell draws over each of the pair's drain strips, beside
 its source strips and gates. No fix was kept, and the row holds 2.86 deg over its limit.
+
+## Merged fingers hid the gates' outer fringe
+Magic extracts every finger of a kit MOS as a device of its own: the drawn input stage comes
+out as 1,554 transistors where its schematic has 26 multi-finger ones, and every transient on
+it ran about six times slower (`idle --corner tt`, 3 min 40 s against 37 s). A script that
+merged the parallel fingers back into one device with ng fingers, the junction areas and
+perimeters summed, ran as fast as the schematic but was not the same circuit: pm_lo at ff_hot
+read 54.64 deg merged against 52.79 deg finger by finger (`signoff sim signoff/tia.toml loop
+--corner ff_hot --at lo=1 --samples 0`, tia_out and tia_fb extracted too). A device-level run
+showed why: for 20 fingers of the pair's 10 um by 0.5 um pmos the kit's PSP model gives 19 fF
+less gate-drain overlap and fringe capacitance to one 200 um device with nf = 20 than to the 20
+fingers one by one (cgdol 49.4 against 68.4 fF; its outer fringe term lp_cfr falls from 1.0 fF
+a finger to 0.05 fF for the whole device). Each finger's gate has its fringe on both edges
+whatever the count, so the finger-by-finger netlist is the physical one, and the schematic's
+multi-finger devices carry the same shortfall. The merge was not kept. `make extract` now writes
+identical fingers as one instance with m equal to their count (scripts/merge_fingers.py: 1,554
+fingers as 42 instances), which the model multiplies finger for finger: the same loop reads
+57.044 / 52.794 deg at the high / low step both ways, and `idle --corner tt` takes 43 s. The
+drawing's cost against the schematic (the README's layout section) holds the fringe term as
+well as the wiring.
