@@ -7,7 +7,7 @@ under each bench; --iq that of the iq bench at tt swept over temperature and sup
 of the thdamp bench (benches/thd.sp) at each corner and amplitude, drawn beside the model's
 THD table in --model-thd (doc/sweeps.md, written by make sweeps); each --iq-mismatch that of the
 iq bench over the fixed-seed mismatch run at one corner and supply, drawn as one histogram. Each plot names the view of
-tia_out that its runs simulated, read from the cells beside each record. A record that is
+the drawn blocks that its runs simulated, read from the cells beside each record. A record that is
 missing or unreadable stops the script before its plot is drawn.
 """
 
@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from records import RecordError, lines_of, number, read_table  # noqa: E402
+from records import RecordError, cells_view, lines_of, number, read_table  # noqa: E402
 from thd import measure_folder  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -41,13 +41,8 @@ DPI = 80
 
 
 def run_view(folder):
-    """View of tia_out in one run folder: the comment signoff writes above its subcircuit."""
-    lines = [" ".join(fields) for _, fields in lines_of(folder / "cells.spice")]
-    for index, line in enumerate(lines):
-        if line.lower().startswith(".subckt tia_out "):
-            above = lines[index - 1].lower() if index else ""
-            return "tia_out extracted" if above.startswith("* tia_out, extracted") else "tia_out schematic"
-    raise RecordError(f"{folder / 'cells.spice'}: no subcircuit tia_out")
+    """View of the drawn blocks in one run folder (records.cells_view)."""
+    return cells_view(folder)
 
 
 def one_view(folders):

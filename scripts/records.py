@@ -25,6 +25,36 @@ def lines_of(path):
     return lines
 
 
+# the blocks that may run from their drawings, in the order a view names them
+DRAWN = ("tia_out", "tia_fb", "tia_inp")
+
+
+def cells_view(folder):
+    """Which drawn blocks one run simulated from their extraction and which from their
+    schematics, read from the comments that signoff writes above each subcircuit in the run's
+    cells.spice; tia_out must be there."""
+    path = os.path.join(folder, "cells.spice")
+    lines = [" ".join(fields) for _, fields in lines_of(path)]
+    extracted, schematic = [], []
+    for name in DRAWN:
+        start = next((index for index, line in enumerate(lines)
+                      if line.lower().startswith(f".subckt {name} ")), None)
+        if start is None:
+            if name == "tia_out":
+                raise RecordError(f"{path}: no subcircuit tia_out")
+            continue
+        # the comment lines right above the subcircuit
+        above, index = [], start - 1
+        while index >= 0 and lines[index].startswith("*"):
+            above.append(lines[index].lower())
+            index -= 1
+        drawn = any(line.startswith(f"* {name}, extracted") for line in above)
+        (extracted if drawn else schematic).append(name)
+    parts = [f"{', '.join(extracted)} extracted"] if extracted else []
+    parts += [f"{', '.join(schematic)} schematic"] if schematic else []
+    return "; ".join(parts)
+
+
 def number(path, line_number, text):
     """One finite number as ngspice prints it."""
     if text.lower() in NON_FINITE:

@@ -65,7 +65,7 @@ def model_table(path, date="2026-12-25"):
     wherever both have a point; a corner that these tests do not use has failed runs."""
     thd = {(corner, vpp): {"thd_db": h3_dbc(corner, vpp) - 3, "vpp": vpp}
            for corner in CORNERS for vpp in sweeps.AMPLITUDES}
-    path.write_text(sweeps.report(thd, {}, [], path.parent / "fit", date))
+    path.write_text(sweeps.report(thd, {}, [], path.parent / "fit", date, "tia_out extracted"))
 
 
 @pytest.fixture
@@ -223,6 +223,35 @@ def test_view_read_from_the_cells(tmp_path):
     (tmp_path / "cells.spice").write_text("* The cells of bench x\n.subckt tia_fb a b vss\n.ends\n")
     with pytest.raises(RecordError, match="no subcircuit tia_out"):
         plots.run_view(tmp_path)
+
+
+THREE = """* The cells of bench ac
+* tia_fb, extracted by Magic
+.subckt tia_fb ap bp an bn glo vdd vss
+.ends tia_fb
+* tia_inp, extracted by the project
+* tia_inp
+.subckt tia_inp inp inn o1p o1n cmc nb pb ncas pcas glo vdd vss
+.ends tia_inp
+* tia_out, extracted by Magic
+.subckt tia_out vi vo vs vr nb pb vdd vddo vss
+.ends tia_out
+* tia_bias
+.subckt tia_bias ibias nb pb vdd vss
+.ends tia_bias
+"""
+
+
+def test_view_of_three_drawn_blocks(tmp_path):
+    # the project's extraction carries a second comment line under signoff's
+    (tmp_path / "cells.spice").write_text(THREE)
+    assert plots.run_view(tmp_path) == "tia_out, tia_fb, tia_inp extracted"
+    # tia_fb from its schematic: its comment names no extraction
+    (tmp_path / "cells.spice").write_text(THREE.replace("* tia_fb, extracted by Magic", "* tia_fb"))
+    assert plots.run_view(tmp_path) == "tia_out, tia_inp extracted; tia_fb schematic"
+    # a block's extraction comment does not count for the block below it
+    (tmp_path / "cells.spice").write_text(THREE.replace("* tia_out, extracted by Magic\n", ""))
+    assert plots.run_view(tmp_path) == "tia_fb, tia_inp extracted; tia_out schematic"
 
 
 def test_mixed_views_fail(runs):

@@ -121,3 +121,8 @@ def test_run_of_a_deck(tmp_path):
 def test_run_refused(tmp_path, body, record, reason):
     error = sweeps.run((tmp_path / "bad", "divider", "", [], body, record))
     assert error and reason in error
+
+
+def test_report_names_the_view_of_the_fit():
+    text = sweeps.report({}, {}, [], pathlib.Path("fit"), "2026-12-26", "tia_out, tia_fb, tia_inp extracted")
+    assert "block simulations (tia_out, tia_fb, tia_inp extracted,\nthe other blocks" in text

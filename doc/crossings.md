@@ -3,7 +3,8 @@
 The specification's ranges (process, supply 1.08 to 1.32 V, -40 to 125 C, passives) allow
 corners that the five sign-off corners do not take. Each bench of the amplifier was run once,
 outside CI, at the crossings below, on 2026-12-25, before the second gain step; the runs after
-it and after the shared error-amplifier pair are the last two sections.
+it and after the shared error-amplifier pair are the sections that follow, and the last one
+gives the loop and noise benches after the input side was drawn.
 
 ```
 make crossings
@@ -194,3 +195,23 @@ x_ss_cold_bcs, the thinnest before (50.3 deg), reads 55.2 deg. The low step's no
 pA/rtHz at x_ff_hot_low, inside the 19.6 that the budget holds for the drawing of the input
 side. Iq is lowest at x_ss_cold_bcs (174.2 uA at 1.08 V); its 30-sample run, `make iqdesign` with
 tia_out extracted, reads 141.5 to 211.1 uA (sigma 14.6 uA), every sample inside 130 to 270 uA.
+
+## After the input side was drawn
+
+With tia_out, tia_fb and tia_inp extracted from their drawings, only the loop and noise
+benches were run again, at the two crossings where the low step's loop and noise are thinnest
+(not the whole list above):
+
+```
+signoff sim benches/crossings.toml loop noise --corner x_ss_cold_bcs,x_ff_hot_low --at lo=0,1 --samples 0
+```
+
+| figure | limit | x_ss_cold_bcs | x_ff_hot_low |
+|---|---|---|---|
+| pm, high step (deg) | ≥ 50 | 55.1 | 57.6 |
+| pm_lo (deg) | ≥ 50 | 53.3 | 52.2 |
+| noise, high step, at 1 MHz (pA/rtHz) | ≤ 20 | 11.68 | 17.03 |
+| noise_lo at 1 MHz (pA/rtHz) | ≤ 20 | 13.35 | 19.30 |
+
+The drawing took 1.9 deg of pm_lo at x_ss_cold_bcs and 1.5 deg at x_ff_hot_low against the run
+above; x_ff_hot_low stays the thinnest point of the low step's loop.

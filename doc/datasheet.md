@@ -51,7 +51,7 @@ analog cells, so no logic bench or digital flow belongs to it.
 | vss | ground | 0 V | ground and substrate |
 
 The levels and the supply current at tt are those of the model bench's stage-1 operating
-point (benches/model_stage1.sp, tia_out extracted, in `signoff run signoff/tia.toml`; the
+point (benches/model_stage1.sp, the three drawn blocks extracted, in `signoff run signoff/tia.toml`; the
 bench prints them as ibias_v, input_v, output_v and idd).
 
 ## Operating conditions
@@ -73,11 +73,12 @@ Each row of the specification, with its limit, at the high step (glo at vss), at
 worst corner. The three views are:
 - **schematic**: every block from its schematic (`make schematic`, that is
   `signoff sim signoff/tia.toml ... --schematic --samples 0`, 2026-12-26);
-- **extracted**: tia_out extracted from its drawing, the other blocks from their schematics
-  (`signoff run signoff/tia.toml`, 2026-12-25, which ends SIGNOFF PASS); signoff's own table
-  calls these rows "met on the schematic", because four of the five blocks are schematics;
+- **extracted**: tia_out, tia_fb and tia_inp extracted from their drawings, tia_bias and
+  tia_cmfb from their schematics (`signoff run signoff/tia.toml`, 2026-12-26, which ends
+  SIGNOFF PASS); signoff's own table calls these rows "met on the schematic", because two of
+  the five blocks are schematics;
 - **model**: the Verilog-A model with parameters fitted to block simulations at each corner,
-  tia_out extracted in them (the model bench in the same sign-off run, and `make sweeps` for
+  the three drawn blocks extracted in them (the model bench in the same sign-off run, and `make sweeps` for
   THD).
 
 Figures are tt / worst (corner). A dash means that the view does not give the figure; the
@@ -85,25 +86,25 @@ reason is under the table.
 
 | row | limit | schematic | extracted | model |
 |---|---|---|---|---|
-| zt: transimpedance at 100 kHz against Rf | within ±1 % | -0.34 / -0.55 % (ss_hot) | -0.34 / -0.55 % (ss_hot) | -0.34 / -0.54 % (ss_hot) |
+| zt: transimpedance at 100 kHz against Rf | within ±1 % | -0.34 / -0.54 % (ss_hot) | -0.34 / -0.54 % (ss_hot) | -0.34 / -0.54 % (ss_hot) |
 | function_typ: transimpedance at 100 kHz, tt | 65.8 to 66.2 dBohm | 65.99 dBohm | 65.99 dBohm | 65.99 dBohm |
-| bw: -3 dB bandwidth | ≥ 10 MHz | 22.8 / 13.9 MHz (ss_hot) | 23.1 / 14.1 MHz (ss_hot) | 23.1 / 14.0 MHz (ss_hot) |
-| pm: main-loop phase margin | ≥ 50 deg | 66.0 / 58.9 deg (ff_hot) | 65.3 / 58.1 deg (ff_hot) | - (a) |
+| bw: -3 dB bandwidth | ≥ 10 MHz | 22.7 / 13.9 MHz (ss_hot) | 23.6 / 14.4 MHz (ss_hot) | 23.6 / 14.3 MHz (ss_hot) |
+| pm: main-loop phase margin | ≥ 50 deg | 66.4 / 59.3 deg (ff_hot) | 64.1 / 57.0 deg (ff_hot) | - (a) |
 | iq: output-stage quiescent current, 1.08 / 1.32 V | 130 to 270 uA | 200.7 / 214.7, 177.6 to 234.9 uA | 200.7 / 214.7, 177.6 to 234.9 uA | - (b) |
 | iq_mismatch: the same over 30 samples at tt | 130 to 270 uA | - (c) | 174.7 to 244.4 uA | - (b) |
 | iq_mismatch_corners: the same over 30 samples at ss_cold 1.08 V and ff_hot 1.32 V | 130 to 270 uA | - (c) | 140.6 to 220.0 uA (ss_cold), 208.5 to 260.5 uA (ff_hot) | - (b) |
-| thd: THD at 1 MHz, 1.0 Vpp differential | ≤ -50 dB | -77.7 / -62.6 dB (ss_hot) | -77.7 / -62.6 dB (ss_hot) | -74.3 / -61.0 dB (ss_hot) |
-| function: 1 MHz fundamental against Id·Rf | within ±3 % | -0.42 / -0.78 % (ss_hot) | -0.41 / -0.77 % (ss_hot) | -0.4 / -0.8 % (ss_hot) (d) |
-| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 / 17.4 pA/rtHz (ss_hot) | 13.6 / 17.4 pA/rtHz (ss_hot) | - (e) |
+| thd: THD at 1 MHz, 1.0 Vpp differential | ≤ -50 dB | -77.7 / -62.7 dB (ss_hot) | -77.7 / -62.6 dB (ss_hot) | -74.3 / -61.0 dB (ss_hot) |
+| function: 1 MHz fundamental against Id·Rf | within ±3 % | -0.42 / -0.78 % (ss_hot) | -0.41 / -0.76 % (ss_hot) | -0.4 / -0.8 % (ss_hot) (d) |
+| noise: input current noise at 1 MHz | ≤ 20 pA/rtHz | 13.6 / 17.5 pA/rtHz (ss_hot) | 13.6 / 17.5 pA/rtHz (ss_hot) | - (e) |
 | power: supply power at tt | ≤ 3.6 mW | 3.50 mW | 3.50 mW | 3.50 mW (f) |
 | vocm: output common mode against vcm | within ±20 mV | -2.5 / -3.7 mV (ss_hot) | -2.5 / -3.7 mV (ss_hot) | - (g) |
-| ea_pm_idle: local loops at idle | ≥ 45 deg | 64.4 / 55.7 deg (ff_cold) | 62.9 / 54.3 deg (ff_cold) | - (a) |
-| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 62.1 / 54.3 deg (ff_cold) | 60.6 / 52.8 deg (ff_cold) | - (a) |
-| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 65.0 / 55.5 deg (ff_cold) | 63.7 / 54.5 deg (ff_cold) | - (a) |
-| cm_pm: common-mode loop | ≥ 45 deg | 84.9 / 81.3 deg (ff_cold) | 84.9 / 81.3 deg (ff_cold) | - (a) |
-| model: the model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | +0.005 / +0.023 dB (ff_hot) | +0.029 / +0.062 dB (ff_hot) | this row compares the two |
+| ea_pm_idle: local loops at idle | ≥ 45 deg | 64.4 / 55.6 deg (ff_cold) | 62.8 / 54.2 deg (ff_cold) | - (a) |
+| ea_pm_source: local loops sourcing 0.39 mA | ≥ 45 deg | 62.1 / 54.2 deg (ff_cold) | 60.5 / 52.7 deg (ff_cold) | - (a) |
+| ea_pm_sink: local loops sinking 0.39 mA | ≥ 45 deg | 64.9 / 55.5 deg (ff_cold) | 63.6 / 54.4 deg (ff_cold) | - (a) |
+| cm_pm: common-mode loop | ≥ 45 deg | 84.8 / 81.1 deg (ff_cold) | 84.4 / 80.8 deg (ff_cold) | - (a) |
+| model: the model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | +0.006 / +0.024 dB (ff_hot) | +0.021 / +0.051 dB (ff_hot) | this row compares the two |
 | thd_typ (stretch): THD at tt | ≤ -60 dB | -77.7 dB | -77.7 dB | -74.3 dB |
-| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.8 / 26.7 ohm (ss_hot) | 14.8 / 26.7 ohm (ss_hot) | 14.8 / 26.6 ohm (ss_hot) |
+| zin (stretch): input impedance at 1 MHz | ≤ 30 ohm | 14.8 / 26.6 ohm (ss_hot) | 14.9 / 26.7 ohm (ss_hot) | 14.8 / 26.6 ohm (ss_hot) |
 
 The project's own rows at the high step, in the same runs:
 
@@ -111,11 +112,11 @@ The project's own rows at the high step, in the same runs:
 |---|---|---|---|---|
 | iq_ratio: Iq over its mismatch-free typical value (208.3 uA) | 0.65 to 1.35 | 0.85 to 1.13 | 0.85 to 1.13 | - (b) |
 | iq_ratio_mismatch: the same over 30 samples at tt | 0.65 to 1.35 | - (c) | 0.84 to 1.17 | - (b) |
-| thd_mismatch: THD, each of 30 samples at tt | ≤ -50 dB | - (c) | -79.4 to -75.5 dB | - |
-| vocm_mismatch: output common mode, each of 30 samples at tt | within ±20 mV | - (c) | -7.5 to +2.3 mV | - (g) |
-| offset_mean (printed): untrimmed output offset, mean of 30 samples | ±5 mV | - (c) | +0.001 mV | - |
-| offset_sigma (printed): the same, sigma of 30 samples | ≤ 5 mV | - (c) | 2.41 mV | - |
-| model_bw: the model's -3 dB bandwidth | ≥ 10 MHz | 22.7 / 13.8 MHz (ss_hot) | not a transistor figure | 23.1 / 14.0 MHz (ss_hot) |
+| thd_mismatch: THD, each of 30 samples at tt | ≤ -50 dB | - (c) | -79.1 to -75.5 dB | - |
+| vocm_mismatch: output common mode, each of 30 samples at tt | within ±20 mV | - (c) | -5.6 to +1.8 mV | - (g) |
+| offset_mean (printed): untrimmed output offset, mean of 30 samples | ±5 mV | +0.01 mV (h) | +0.81 mV | - |
+| offset_sigma (printed): the same, sigma of 30 samples | ≤ 5 mV | 2.40 mV (h) | 2.99 mV | - |
+| model_bw: the model's -3 dB bandwidth | ≥ 10 MHz | 22.5 / 13.7 MHz (ss_hot) | not a transistor figure | 23.6 / 14.3 MHz (ss_hot) |
 
 Notes on the tables:
 - (a) The model holds Rf and the output stages inside one module, so no probe can open its
@@ -129,11 +130,15 @@ Notes on the tables:
 - (f) The model's supply current is the one measured in its stage-1 block simulation, so it
   equals the transistors' by construction.
 - (g) The model places its outputs on vcm: its common mode is ideal.
+- (h) The same 30 seeds with every block from its schematic (`signoff sim signoff/tia.toml idle
+  --corner tt --schematic --samples 30`).
 
 The noise comes from ngspice's `.noise` with the source and load resistors noiseless
 (noisy=0), referred to the mixer's Norton current Id. The offset is untrimmed. Over the 30
-fixed-seed mismatch samples at tt its mean is +0.001 mV and its sigma 2.41 mV (extracted,
-`signoff run signoff/tia.toml`).
+fixed-seed mismatch samples at tt its mean is +0.81 mV and its sigma 2.99 mV (extracted,
+`signoff run signoff/tia.toml`); in tia_inp's extraction each group of identical fingers draws
+one mismatch sample (the README's layout section), and with every block from its schematic the
+same seeds give +0.01 and 2.40 mV.
 
 ## Quiescent current over mismatch
 
@@ -146,7 +151,10 @@ loop takes out, so Iq no longer moves with the offset between two amplifiers (ab
 mV in the stage with one amplifier a gate); what remains is the mismatch of the copies of each
 kind, of the replicas and of the ratio devices.
 Iq over the 30 fixed-seed mismatch samples (extracted, `signoff run signoff/tia.toml`, rows
-iq_mismatch and iq_mismatch_corners; at x_ss_cold_bcs `make iqdesign`):
+iq_mismatch and iq_mismatch_corners; at x_ss_cold_bcs `make iqdesign` of 2026-12-25, with
+tia_out extracted and the input side then from its schematics; the iq rows read the same to
+the digit before and after the input side was drawn, 177.64 uA at ss_cold 1.08 V in both
+sign-off runs):
 
 | corner, supply | nominal | 30 samples | mean, sigma |
 |---|---|---|---|
@@ -191,24 +199,25 @@ from the model bench in that run):
 |---|---|---|---|---|
 | zt_lo: Zt at 100 kHz against a tia_fb instance with glo at vdd | within ±1 % | -0.20 / -0.33 % (ss_hot) | -0.20 / -0.33 % (ss_hot) | -0.20 / -0.32 % (ss_hot) |
 | step: Zt(high) over Zt(low) at 100 kHz, one run | 6.02 ± 0.10 dB | 5.99 / 5.967 dB (ss_cold) | 5.99 / 5.967 dB (ss_cold) | - |
-| bw_lo: -3 dB bandwidth | ≥ 10 MHz | 23.5 / 16.3 MHz (ss_hot) | 23.8 / 16.5 MHz (ss_hot) | 23.7 / 16.3 MHz (ss_hot) |
-| pm_lo: main-loop phase margin | ≥ 50 deg | 65.0 / 55.1 deg (ff_hot) | 64.0 / 54.3 deg (ff_hot) | - (a) |
-| ea_pm_idle_lo: local loops at idle | ≥ 45 deg | 66.5 / 58.2 deg (ff_cold) | 65.0 / 56.8 deg (ff_cold) | - (a) |
-| ea_pm_source_lo: local loops sourcing 0.52 mA | ≥ 45 deg | 61.9 / 55.0 deg (ff_cold) | 60.8 / 53.7 deg (ff_cold) | - (a) |
-| ea_pm_sink_lo: local loops sinking 0.52 mA | ≥ 45 deg | 67.1 / 57.9 deg (ff_cold) | 65.8 / 56.9 deg (ff_cold) | - (a) |
-| cm_pm_lo: common-mode loop | ≥ 45 deg | 80.0 / 75.2 deg (ff_cold) | 80.1 / 75.2 deg (ff_cold) | - (a) |
-| thd_lo: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -81.5 / -65.3 dB (ss_hot) | -81.4 / -65.3 dB (ss_hot) | - |
+| bw_lo: -3 dB bandwidth | ≥ 10 MHz | 23.3 / 16.3 MHz (ss_hot) | 24.5 / 17.0 MHz (ss_hot) | 24.3 / 16.8 MHz (ss_hot) |
+| pm_lo: main-loop phase margin | ≥ 50 deg | 65.5 / 55.5 deg (ff_hot) | 62.3 / 52.8 deg (ff_hot) | - (a) |
+| ea_pm_idle_lo: local loops at idle | ≥ 45 deg | 66.4 / 58.1 deg (ff_cold) | 64.9 / 56.7 deg (ff_cold) | - (a) |
+| ea_pm_source_lo: local loops sourcing 0.52 mA | ≥ 45 deg | 61.9 / 54.9 deg (ff_cold) | 60.7 / 53.6 deg (ff_cold) | - (a) |
+| ea_pm_sink_lo: local loops sinking 0.52 mA | ≥ 45 deg | 67.0 / 57.9 deg (ff_cold) | 65.8 / 56.8 deg (ff_cold) | - (a) |
+| cm_pm_lo: common-mode loop | ≥ 45 deg | 80.0 / 75.1 deg (ff_cold) | 79.5 / 74.8 deg (ff_cold) | - (a) |
+| thd_lo: THD at 1 MHz, 1.0 Vpp | ≤ -50 dB | -81.5 / -65.3 dB (ss_hot) | -81.4 / -65.2 dB (ss_hot) | - |
 | noise_lo: input current noise at 1 MHz | ≤ 20 pA/rtHz | 15.4 / 19.5 pA/rtHz (ss_hot) | 15.4 / 19.5 pA/rtHz (ss_hot) | - (e) |
 | vocm_lo: output common mode after a power-up with glo at vdd | within ±20 mV | -2.5 / -3.7 mV (ss_hot) | -2.5 / -3.7 mV (ss_hot) | - (g) |
-| model_lo: the model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | +0.006 / +0.023 dB (ff_hot) | +0.029 / +0.060 dB (ff_hot) | this row compares the two |
+| model_lo: the model's \|Zt\| at 10 MHz less the transistors' | within ±0.5 dB | +0.007 / +0.023 dB (ff_hot) | +0.025 / +0.054 dB (ff_hot) | this row compares the two |
 
 The same benches at the low step also give, where no row judges them (extracted, the same
 run): Zin 7.9 ohm at tt and 14.4 ohm at ss_hot (the input network lowers it at 1 MHz), the
-1 MHz fundamental within -0.14 % at tt and -0.22 % at ss_hot of Id·Rf, and 3.50 mW at tt. The
+1 MHz fundamental within -0.14 % at tt and -0.21 % at ss_hot of Id·Rf, and 3.50 mW at tt. The
 low step keeps less main-loop margin than the high step: its feedback factor is 0.167 against
 0.091, and the input network brings the crossover back down only above its zero, so the margin
-is thinnest where that zero sits lowest against the crossover, at ff_hot (54.3 deg) and at the
-crossing x_ff_hot_low (53.7 deg, `make crossings`, doc/crossings.md). The model gives no THD at
+is thinnest where that zero sits lowest against the crossover, at ff_hot (52.8 deg) and at the
+crossing x_ff_hot_low (52.2 deg, `signoff sim benches/crossings.toml loop --corner
+x_ff_hot_low --at lo=1 --samples 0`, the three drawn blocks extracted). The model gives no THD at
 the low step, since `make sweeps` runs the high step only.
 
 ## Mode change
@@ -220,8 +229,8 @@ peak of the tone, from high to low and back, and measures each edge (scripts/mod
 | figure | limit | tt | worst |
 |---|---|---|---|
 | settle: time until the output stays within 1 % of the new tone's amplitude | ≤ 1 us | 0.051 us | 0.072 us (ss_hot) |
-| glitch_dm (printed): differential DC step, the mean over the period after the edge less the period before | ±5 mV | +1.5 mV | +2.3 mV (ss_hot) |
-| glitch_cm (printed): largest excursion of the output common mode | ±50 mV | -16.6 mV | -18.3 mV (ff_hot) |
+| glitch_dm (printed): differential DC step, the mean over the period after the edge less the period before | ±5 mV | +1.6 mV | +2.3 mV (ss_hot) |
+| glitch_cm (printed): largest excursion of the output common mode | ±50 mV | -18.1 mV | -19.5 mV (ff_hot) |
 
 Figures are extracted (`signoff run signoff/tia.toml`), the worse of the two directions.
 
@@ -233,10 +242,10 @@ that sets the common-mode supply rejection.
 
 | row | limit | tt | worst |
 |---|---|---|---|
-| psrr_dm: supply to differential output at 1 MHz, 30 samples at tt | ≥ 40 dB | 56.5 dB (worst sample) | - |
-| psrr_cm: supply to output common mode at 1 MHz | ≥ 20 dB | 9.7 dB | 9.2 dB (ss_cold), unmet |
+| psrr_dm: supply to differential output at 1 MHz, 30 samples at tt | ≥ 40 dB | 57.5 dB (worst sample) | - |
+| psrr_cm: supply to output common mode at 1 MHz | ≥ 20 dB | 9.6 dB | 9.3 dB (ss_cold), unmet |
 | oip3: output intercept from two tones at 1.0 and 1.2 MHz, 0.5 Vpp each, the worse IM3 side | ≥ +15 dBV | +28.0 dBV | +20.9 dBV (ss_hot) |
-| recovery: from an input current twice full scale to within 10 mV of the final output | ≤ 1 us | 130 ns | 180 ns (ss_hot) |
+| recovery: from an input current twice full scale to within 10 mV of the final output | ≤ 1 us | 140 ns | 180 ns (ss_hot) |
 
 The output common mode follows the supply at 1 MHz: the supply reaches it through the common
 mode of stage 1's outputs, as current in the stage-1 tail, and the common-mode loop, which
@@ -256,6 +265,8 @@ signoff/pending.
 | \|Zt\| and phase of the model, 1 kHz to 1 GHz | doc/model_zt.png | model | make sweeps |
 | Iq over the 30 fixed-seed mismatch samples at ss_cold 1.08 V and ff_hot 1.32 V | doc/iq_mismatch.png | extracted | make plots |
 | layout of tia_out | doc/tia_out_layout.png | layout | make layout-png |
+| layout of tia_fb | doc/tia_fb_layout.png | layout | make layout-png |
+| layout of tia_inp | doc/tia_inp_layout.png | layout | make layout-png |
 
 Every curve is at the high step. doc/curves.md lists the transistor curves with their runs and
 the THD table behind doc/thd_transistors.png, and doc/sweeps.md holds the model's records in
@@ -268,15 +279,17 @@ tables, with their misses.
 ![Iq over the mismatch run](iq_mismatch.png)
 ![THD against amplitude, transistors and model](thd_transistors.png)
 ![tia_out layout](tia_out_layout.png)
+![tia_fb layout](tia_fb_layout.png)
+![tia_inp layout](tia_inp_layout.png)
 
-THD from the transistors (extracted, `make plots`) rises from -118.9 dB at 0.2 Vpp to
--77.7 dB at 1.0 Vpp and -48.8 dB at 1.4 Vpp at tt, and from -106.7 to -62.6 and -40.0 dB at
+THD from the transistors (extracted, `make plots`) rises from -118.8 dB at 0.2 Vpp to
+-77.7 dB at 1.0 Vpp and -48.8 dB at 1.4 Vpp at tt, and from -105.8 to -62.6 and -40.0 dB at
 ss_hot. Above 1.0 Vpp the output stage nears its clip; the specification's -50 dB holds at
 1.0 Vpp. The model's distortion comes only from the output stage's clip, so it has no floor
-under the clip: it reads -134 to -156 dB at 0.2 Vpp (`make sweeps`, 2026-12-26), the
-numerical floor of its record, where the transistors read -107 to -126 dB. Near full scale it
+under the clip: it reads -134 to -157 dB at 0.2 Vpp (`make sweeps`, 2026-12-26), the
+numerical floor of its record, where the transistors read -106 to -126 dB. Near full scale it
 follows the transistors: at 1.0 Vpp it reads 1.3 to 4.1 dB more distortion, at 1.2 Vpp within
-2.4 dB, and at 1.4 Vpp 2.5 to 5.1 dB less.
+2.4 dB, and at 1.4 Vpp 2.4 to 5.1 dB less.
 
 ## Behavioural model
 
@@ -322,16 +335,16 @@ Fitted parameters at tt and ss_hot (extracted, `signoff run signoff/tia.toml`):
 
 | parameter | meaning | tt | ss_hot |
 |---|---|---|---|
-| rf | feedback resistance | 2000.5 ohm | 2238.1 ohm |
-| cf | feedback capacitance | 3.004 pF | 3.305 pF |
-| rf_lo, cf_lo | the low step's branch, its switch included | 2008.2 ohm, 3.566 pF | 2254.7 ohm, 3.891 pF |
-| cin | differential input capacitance | 6.01 pF | 5.51 pF |
+| rf | feedback resistance | 2000.6 ohm | 2230.7 ohm |
+| cf | feedback capacitance | 3.032 pF | 3.333 pF |
+| rf_lo, cf_lo | the low step's branch, its switch included | 2008.3 ohm, 3.543 pF | 2247.3 ohm, 3.868 pF |
+| cin | differential input capacitance | 5.65 pF | 5.14 pF |
 | gm1 | pair transconductance, per device | 12.28 mS | 9.25 mS |
-| f2 | next pole of stage 1 | 189 MHz | 143 MHz |
+| f2 | next pole of stage 1 | 152 MHz | 112 MHz |
 | r1 | stage-1 output resistance, per side | 66.6 kohm | 67.5 kohm |
-| c1 | stage-1 output capacitance besides cc | 0.46 pF | 0.47 pF |
-| cc, rz | compensation, per side | 27.9 pF, 61.3 ohm | 30.7 pF, 67.3 ohm |
-| cn_lo, rn_lo | input network switched in at the low step, across the inputs | 25.8 pF, 417 ohm | 28.4 pF, 472 ohm |
+| c1 | stage-1 output capacitance besides cc | 0.66 pF | 0.67 pF |
+| cc, rz | compensation, per side | 27.8 pF, 62.1 ohm | 30.6 pF, 68.0 ohm |
+| cn_lo, rn_lo | input network switched in at the low step, across the inputs | 25.8 pF, 418 ohm | 28.5 pF, 473 ohm |
 | gain_out | output stage's closed gain | 4.79 | 4.71 |
 | f_out | its pole | 54.7 MHz | 38.0 MHz |
 | rout, lout | output impedance | 144 ohm, 0.25 uH | 219 ohm, 0.25 uH |
@@ -339,11 +352,12 @@ Fitted parameters at tt and ss_hot (extracted, `signoff run signoff/tia.toml`):
 | swing_down, order_down | clip below the common mode | 0.470 V, 7.2 | 0.520 V, 5.1 |
 | idd | supply current | 2.92 mA | 2.77 mA |
 
-The model's |Zt| at 10 MHz lies within 0.062 dB of the transistors' at every corner at the high
-step, and within 0.060 dB at the low step (extracted, worst at ff_hot), against the
+The model's |Zt| at 10 MHz lies within 0.051 dB of the transistors' at every corner at the high
+step, and within 0.054 dB at the low step (extracted, worst at ff_hot), against the
 specification's 0.5 dB.
 
 A planted fault shows that the model follows the cells: with each compensation capacitor
 drawn at the size of one capacitor for both sides (tests/faults/shared_cc.patch), the model's
-bandwidth at ss_hot falls to 6.9 MHz, and the model_bw row catches it (`signoff run
-signoff/tia.toml`, faults).
+bandwidth at ss_hot falls to 6.8 MHz, and the model_bw row catches it (`signoff run
+signoff/tia.toml`, faults; the command runs the model bench on the patched schematic, since
+tia_inp is simulated from its drawing).

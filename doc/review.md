@@ -5,7 +5,8 @@ closed, and its figure. Runs, all of 2026-12-25:
 - "sign-off run" is `signoff run signoff/tia.toml`: tia_out extracted from its drawing, the
   other blocks from their schematics, five corners, 30 fixed seeds at tt for the mismatch rows.
 - "tia_out sign-off" is `signoff run signoff/tia_out.toml`: DRC, LVS and the iq row of the
-  drawn block, extracted.
+  drawn block, extracted; "tia_fb sign-off" and "tia_inp sign-off" are the same for the
+  feedback network (the step row) and the input stage (the gm row), 2026-12-26.
 - "budget" is `make budget` (`scripts/budget.py`, which runs the headroom, gain, ealoop, ac and
   noisesplit benches at each corner, noisesplit and headroom at x_ff_hot_low too, iq at each
   corner and supply with 30 fixed seeds at tt, ss_cold 1.08 V and ff_hot 1.32 V, and the power
@@ -52,11 +53,11 @@ where the configuration asks for it.
 | R4-2 | plots: the thd bench at 0.2, 0.5, 1.0, 1.2 and 1.4 Vpp at five corners (`doc/thd_transistors.png`, `doc/curves.md`) | transistors -115.8 / -101.9 / -79.4 / -64.3 / -49.6 dB at tt, -110.3 / -95.9 / -63.5 / -51.6 / -40.4 dB at ss_hot; the model reads 1.0 to 5.5 dB more at 1.0 Vpp and 2.3 to 4.2 dB less at 1.4 Vpp; the model has no floor under its clip (-143 to -168 dB at 0.2 Vpp), which the datasheet states | closed |
 | R4-3 | psrr_dm, psrr_cm, oip3 and recovery rows (sign-off run); `doc/receive_path.md` | psrr_dm 56.5 dB (worst of 30 samples at tt); psrr_cm 9.7 dB at tt, 9.2 dB at ss_cold against the printed 20 dB; oip3 +28.0 dBV at tt, +20.9 dBV at ss_hot; recovery 130 ns at tt, 180 ns at ss_hot; the supply reaches the output common mode through the stage-1 tail on the pbi line (0.42 mA per volt), which the common-mode loop, crossing at 0.6 to 1.5 MHz, does not remove at 1 MHz | figures closed; psrr_cm printed unmet, on signoff/pending |
 | G1 | pm_lo at every corner (sign-off run); loop at x_ss_cold_bcs and x_ff_hot_low (crossings) | Cf2 = 3.6 pF across Rf2, and a switched series RC across the inputs (52 pF and 200 ohm a side) in place of the switched Cc at o1: pm_lo 64.0 deg at tt, 55.7 at ff_cold, 54.3 at ff_hot, 55.2 at x_ss_cold_bcs, 53.7 at x_ff_hot_low | closed, with less margin than the high step (58.1 deg at ff_hot) |
-| G2 | the inpgm bench with the input stage's own sign-off | not built: it belongs to the drawing of tia_inp (signoff/pending, tia_inp_drawn) | open |
+| G2 | the inpgm bench with the input stage's own sign-off (tia_inp sign-off) | the stage's delivered transconductance on the extracted stage: 12.29 mS at tt, 13.65 at ss_cold, 9.26 at ss_hot (the lowest), 15.66 at ff_cold, 10.40 at ff_hot, against 8.5 mS; `signoff run signoff/tia_inp.toml` SIGNOFF PASS with DRC, LVS, the gm row and the planted layout fault | closed |
 | G3 | zt_lo and step rows (sign-off run); fbstep design bench | zt_lo -0.20 % at tt, -0.33 % at ss_hot against a tia_fb instance with glo at vdd and its a side at 0.4 V; step 5.967 (ss_cold) to 6.001 dB; switch Ron 22.4 ohm at ss_cold, 16.6 ohm at ss_hot (fbstep, 200u/0.13u nmos) | closed |
 | G4 | noise_lo at every corner (sign-off run); budget noise table at ss_hot and x_ff_hot_low for both steps (`make budget`, schematic) | noise_lo 15.4 pA/rtHz at tt, 19.49 at ss_hot, 18.9 at ff_hot; at x_ff_hot_low 19.30; at ss_hot .noise 17.45 at the high step against a budget of 17.4 (hand 17.41), and 19.49 at the low step (hand 19.58) against 19.6 | closed, 0.51 pA/rtHz inside the row; the high step 0.05 pA/rtHz over its budget (`doc/failures.md`) |
 | R5-1 | budget noise table at ss_hot and x_ff_hot_low for both steps; power table (budget); noise_lo at every corner (sign-off run) and at the crossings | the low step's compensation moved from o1 to the inputs; the output stage's term at ss_hot is 4.14 pA/rtHz at the high step and 4.52 at the low step (3.54 with two amplifiers), the input network's 1.15; totals 17.45 / 19.49 at ss_hot and 17.02 / 19.30 at x_ff_hot_low (high / low); power 3.50 mW at tt, the stage-1 tail 52.5 %, each output stage's gate copies 3.5 %, its amplifier's loads 2.3 % | closed |
-| R5-2 | loop at the low step at ff_cold, ff_hot (sign-off run) and x_ss_cold_bcs, x_ff_hot_low (crossings) | the series RC across the inputs, its zero near the crossover: pm_lo 55.7 deg at ff_cold, 54.3 at ff_hot, 55.2 at x_ss_cold_bcs, 53.7 at x_ff_hot_low, at or above the 53 deg target; a plain capacitor lost 8 to 18 deg (tia_inp's comment) | closed |
+| R5-2 | loop at the low step at ff_cold, ff_hot (sign-off run) and x_ss_cold_bcs, x_ff_hot_low (crossings) | the series RC across the inputs, its zero near the crossover: pm_lo 55.7 deg at ff_cold, 54.3 at ff_hot, 55.2 at x_ss_cold_bcs, 53.7 at x_ff_hot_low, at or above the 53 deg target; a plain capacitor lost 8 to 18 deg (tia_inp's comment) ; with the input side drawn as well (sign-off run of 2026-12-26, three blocks extracted) 52.8 deg at ff_hot, and at the crossings 53.3 at x_ss_cold_bcs and 52.2 at x_ff_hot_low, 0.2 to 0.8 deg under the target and 2.2 deg or more over the 50 deg row | closed for the row; the drawing's cost is stated in README.md |
 | R5-3 | headroom table at ff_hot and x_ff_hot_low (budget); iq_mismatch_corners at ff_hot (sign-off run) | copies at gm/ID 12.7 (pmos) and 12.5 (nmos), no lower than the loads; at idle the near nmos copy keeps 44 and 43 mV over vdss, the pmos copies 41 and 39 mV or more at every peak, the cascodes 238 mV or more; at the high swing peak the near nmos copy falls to -17 mV at ff_hot and -21 mV at x_ff_hot_low, where its gate is pulled up by the far copy; Iq at ff_hot 208.5 to 260.5 uA over 30 seeds | idle met; the swing peak open, on signoff/pending (gate_stack_headroom) with the stacks at ss_cold |
 | R5-4 | signoff run signoff/tia.toml | SIGNOFF PASS: iq_mismatch_corners met (140.6 to 260.5 uA over both corners), and signoff/pending holds no pm_lo, noise_lo or Iq row | closed |
 
@@ -70,7 +71,8 @@ where the configuration asks for it.
 - DR7: vr is fed by a diode and a resistor, and its impedance rose with the stage-1 rework.
 - R4-3: psrr_cm is a printed row at 9.2 to 11.7 dB against 20 dB; `doc/receive_path.md`
   names the path and the levers.
+- R5-2: with the input side drawn, pm_lo is 0.2 to 0.8 deg under its 53 deg design target
+  (52.8 deg at ff_hot, 52.2 deg at x_ff_hot_low); the row's 50 deg holds.
 - R5-3: the near nmos copy leaves saturation at the high swing peak at ff_hot and
   x_ff_hot_low, and the cascode-gate stacks sit under vdss at ss_cold; gate_stack_headroom in
   `signoff/pending`.
-- G2: comes with the drawing of tia_inp.

@@ -2,8 +2,8 @@
 # Long records on the behavioural model
 
 View: **model**: the Verilog-A model (model/tia.va, module tia_model) with the card
-that the model bench fits at each corner from block simulations (tia_out
-extracted, the other blocks from their schematics). These are model figures, not
+that the model bench fits at each corner from block simulations (tia_out, tia_fb, tia_inp extracted,
+the other blocks from their schematics). These are model figures, not
 sign-off figures; the rows of the specification are signed off on the transistors.
 
 Made by `make sweeps` on 2026-12-26: `signoff sim signoff/tia.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/sweeps/fit`, then `scripts/sweeps.py`, which runs
@@ -21,11 +21,11 @@ THD (dB):
 
 | corner | 0.1 Vpp | 0.2 Vpp | 0.4 Vpp | 0.6 Vpp | 0.8 Vpp | 1.0 Vpp | 1.2 Vpp | 1.4 Vpp |
 |---|---|---|---|---|---|---|---|---|
-| tt | -167.5 | -151.4 | -131.3 | -106.1 | -88.2 | -74.3 | -62.7 | -52.2 |
-| ss_cold | -169.1 | -155.2 | -145.0 | -116.6 | -96.0 | -80.0 | -66.6 | -54.7 |
-| ss_hot | -155.9 | -134.0 | -102.9 | -84.6 | -71.4 | -61.0 | -52.2 | -43.9 |
-| ff_cold | -159.8 | -155.9 | -149.2 | -121.1 | -100.4 | -84.2 | -70.8 | -58.7 |
-| ff_hot | -157.7 | -135.3 | -105.0 | -87.2 | -74.5 | -64.5 | -55.9 | -47.9 |
+| tt | -155.2 | -153.2 | -131.3 | -106.1 | -88.2 | -74.3 | -62.6 | -52.1 |
+| ss_cold | -151.7 | -152.4 | -145.4 | -116.6 | -96.0 | -79.9 | -66.6 | -54.6 |
+| ss_hot | -149.7 | -134.0 | -102.9 | -84.5 | -71.4 | -61.0 | -52.1 | -43.9 |
+| ff_cold | -153.9 | -156.9 | -150.0 | -121.0 | -100.3 | -84.2 | -70.8 | -58.7 |
+| ff_hot | -158.0 | -135.2 | -105.0 | -87.2 | -74.5 | -64.4 | -55.9 | -47.9 |
 
 Measured Vpp of the fundamental:
 
@@ -33,7 +33,7 @@ Measured Vpp of the fundamental:
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.100 | 0.199 | 0.398 | 0.598 | 0.797 | 0.996 | 1.195 | 1.394 |
 | ss_cold | 0.100 | 0.199 | 0.398 | 0.597 | 0.797 | 0.996 | 1.195 | 1.394 |
-| ss_hot | 0.099 | 0.198 | 0.397 | 0.595 | 0.794 | 0.992 | 1.191 | 1.389 |
+| ss_hot | 0.099 | 0.199 | 0.397 | 0.596 | 0.794 | 0.992 | 1.191 | 1.389 |
 | ff_cold | 0.100 | 0.199 | 0.399 | 0.598 | 0.798 | 0.997 | 1.197 | 1.396 |
 | ff_hot | 0.100 | 0.199 | 0.398 | 0.597 | 0.796 | 0.995 | 1.194 | 1.393 |
 
@@ -47,11 +47,11 @@ Measured Vpp of the fundamental:
 
 | corner | \|Zt\| 100 kHz (ohm) | \|Zt\| 10 MHz (ohm) | -3 dB bandwidth (MHz) |
 |---|---|---|---|
-| tt | 1993.7 | 1866.3 | 23.15 |
-| ss_cold | 2172.5 | 1914.5 | 18.00 |
-| ss_hot | 2225.9 | 1841.1 | 14.02 |
-| ff_cold | 1784.9 | 1749.1 | 35.20 |
-| ff_hot | 1828.5 | 1815.4 | 27.16 |
+| tt | 1993.8 | 1867.2 | 23.60 |
+| ss_cold | 2171.7 | 1914.3 | 18.17 |
+| ss_hot | 2218.6 | 1846.6 | 14.32 |
+| ff_cold | 1791.0 | 1752.5 | 35.81 |
+| ff_hot | 1828.2 | 1817.8 | 27.74 |
 
 ![Zt of the model](model_zt.png)
 
