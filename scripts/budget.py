@@ -16,7 +16,7 @@ import numpy
 import gmid
 import headroom
 import power
-from records import RecordError, number, read_table
+from records import RecordError, number, read_table, spice_value
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/tia.toml"
@@ -176,11 +176,10 @@ def rppd(w_um, l_um):
 # netlist and gm/ID tables
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?", text)
-    if not match:
-        raise BudgetError(f"not a SPICE number: {text!r}")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    try:
+        return spice_value(text)
+    except RecordError as error:
+        raise BudgetError(str(error)) from None
 
 
 @functools.lru_cache

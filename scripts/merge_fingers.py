@@ -14,10 +14,9 @@ import argparse
 import re
 import sys
 
+from records import RecordError, spice_value
+
 MOS = re.compile(r"^sg13_(lv|hv)_(n|p)mos$", re.I)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
 # drain-side parameter and its source-side twin
 SIDES = (("ad", "as"), ("pd", "ps"))
 
@@ -28,10 +27,10 @@ class NetlistError(Exception):
 
 def value(text):
     """A SPICE number with its scale suffix, as a float."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise NetlistError(f"not a number: {text!r}")
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    try:
+        return spice_value(text)
+    except RecordError as error:
+        raise NetlistError(str(error)) from None
 
 
 def logical_lines(text):

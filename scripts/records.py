@@ -25,6 +25,20 @@ def lines_of(path):
     return lines
 
 
+# a SPICE number with its scale suffix, as netlists write sizes: 0.38p, 4.38u, 2meg
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix, as a float."""
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise RecordError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
 # the blocks that may run from their drawings, in the order a view names them
 DRAWN = ("tia_out", "tia_fb", "tia_inp")
 

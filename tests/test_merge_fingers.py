@@ -102,7 +102,7 @@ def test_other_lines_pass_unchanged_and_continuations_join():
     ("X0 a g b vdd sg13_lv_pmos w=4u l=1u m=2\n", "already multiplied"),
     ("X0 a g b vdd sg13_lv_pmos w=4u\n", "no l"),
     ("X0 a g b vdd sg13_lv_pmos w=4u l=1u pre_layout\n", "without a value"),
-    ("X0 a g b vdd sg13_lv_pmos w=4u l=1um\n", "not a number"),
+    ("X0 a g b vdd sg13_lv_pmos w=4u l=1um\n", "not a SPICE number"),
     ("Cw0 a b 2.4e-14\n", "no kit MOS"),
 ])
 def test_garbled_input_fails(body, reason):
