@@ -32,6 +32,7 @@ def expected(edges):
     ("modechange_first", make_modechange.FIRST),
     ("modechange_second", make_modechange.SECOND),
     ("modechange_third", make_modechange.THIRD),
+    ("modechange_spike", make_modechange.SPIKE),
 ])
 def test_known_edges(case, edges):
     # each direction within 2 % of its settling time, DC step and common-mode peak
@@ -48,6 +49,8 @@ def test_known_edges(case, edges):
     ("modechange_second", "to_low", "to_low", "to_high"),
     # from the low step: the falling edge comes first and is the worse in all but common mode
     ("modechange_third", "to_high", "to_high", "to_low"),
+    # uneven instants: as the first, with the common mode in spikes about 1 ns wide
+    ("modechange_spike", "to_high", "to_high", "to_low"),
 ])
 def test_worst_of_both_directions(case, settle, dm, cm):
     result = figures(run(case))
@@ -62,6 +65,15 @@ def test_signs_kept():
     assert result["glitch_dm_mv"] < 0 < result["glitch_dm_to_low_mv"]
     assert result["glitch_cm_mv"] == pytest.approx(-30, rel=0.02)
     assert result["glitch_cm_to_high_mv"] == pytest.approx(12, rel=0.02)
+
+
+def test_narrow_spike():
+    # a common-mode spike about 1 ns wide, at instants 5 ps apart at the edge and 7 to 13 ns
+    # apart elsewhere, as a simulator writes them: its height, with its sign, in each direction
+    result = figures(run("modechange_spike"))
+    assert result["glitch_cm_mv"] == pytest.approx(24, rel=0.02)
+    assert result["glitch_cm_to_low_mv"] == pytest.approx(24, rel=0.02)
+    assert result["glitch_cm_to_high_mv"] == pytest.approx(-12, rel=0.02)
 
 
 @pytest.mark.parametrize("case, reason", [

@@ -43,10 +43,23 @@ class Edge:
                                      for sign, time in ((1, self.decay), (-1, ONSET)))
 
 
-def record(start_amplitude, edges, stop, offset=3e-3, shelf=None):
+def simulator_times(edges, stop):
+    """Uneven instants as a simulator writes them: steps of 7 and 13 ns, a breakpoint 1 ns
+    before each edge and one on it, and after it steps that start at 5 ps and grow by a
+    quarter each until they reach 10 ns."""
+    time = numpy.cumsum(numpy.tile([7e-9, 13e-9], int(stop / (2 * STEP)) + 1)) - 7e-9
+    for edge in edges:
+        steps = 5e-12 * 1.25 ** numpy.arange(numpy.ceil(numpy.log(STEP / 5e-12) / numpy.log(1.25)))
+        time = numpy.union1d(time, edge.time + numpy.concatenate(([-1e-9, 0], numpy.cumsum(steps))))
+    return time[time <= stop]
+
+
+def record(start_amplitude, edges, stop, offset=3e-3, shelf=None, time=None):
     """Lines of a mode-change record with these edges, glo starting at the level before the first;
-    shelf (start, stop, volts) adds a constant to vod over that span."""
-    time = numpy.arange(0, stop + STEP / 2, STEP)
+    shelf (start, stop, volts) adds a constant to vod over that span; time, the instants, is a
+    uniform grid of STEP unless given."""
+    if time is None:
+        time = numpy.arange(0, stop + STEP / 2, STEP)
     amplitude = numpy.full_like(time, start_amplitude)
     error = numpy.zeros_like(time)
     vocm = numpy.full_like(time, 0.4)
@@ -75,6 +88,10 @@ SECOND = (Edge(3.25e-6, True, 0.125, -40e-3, 250e-9, 8e-3),
 # falling first, from the low step
 THIRD = (Edge(3.25e-6, False, 0.25, 30e-3, 200e-9, -15e-3),
          Edge(7.25e-6, True, 0.125, -10e-3, 50e-9, 20e-3))
+# the bench's order, with common-mode spikes about 1 ns wide (half height from 0.09 to
+# 1.07 ns after the edge, peak at 0.4 ns): the record must be read at its own instants
+SPIKE = (Edge(3.25e-6, True, 0.125, 20e-3, 100e-9, 24e-3, rise=0.4e-9),
+         Edge(7.25e-6, False, 0.25, -40e-3, 150e-9, -12e-3, rise=0.4e-9))
 
 
 def main():
@@ -84,6 +101,8 @@ def main():
         "modechange_first": (good, reference),
         "modechange_second": (record(0.25, SECOND, 11.25e-6), reference),
         "modechange_third": (record(0.125, THIRD, 11.25e-6), reference),
+        "modechange_spike": (record(0.25, SPIKE, 11.25e-6, time=simulator_times(SPIKE, 11.25e-6)),
+                             reference),
         # still moving in the steady-state window
         "modechange_slow": (record(0.25, (FIRST[0], Edge(7.25e-6, False, 0.25, -40e-3, 1.5e-6, 12e-3)),
                                    11.25e-6), reference),
