@@ -42,7 +42,7 @@ analog cells, so no logic bench or digital flow belongs to it.
 
 | pin | direction | level | connects to |
 |---|---|---|---|
-| inp, inn | input, current | virtual ground at the output common mode, 0.398 V at tt | the passive mixer's outputs; characterised with 200 ohm and 20 pF per side to a floating midpoint |
+| inp, inn | input, current | virtual ground at the output common mode, 0.398 V at tt | the passive mixer's outputs; characterised with 200 ohm from each input to a floating midpoint and 20 pF from each input to ground |
 | outp, outn | output, voltage | 0.40 V common mode, 1.0 Vpp differential full scale | the next stage; characterised with 2 kohm between them and 2 pF from each to ground |
 | vcm | input, voltage | 0.40 V | the common-mode reference; it drives only gates of tia_cmfb, characterised through 1 kohm |
 | ibias | input, current | 20 uA into the pin from vdd; the pin sits at 0.42 V at tt | a current reference that follows vdd at power-up |
@@ -60,7 +60,7 @@ bench prints them as ibias_v, input_v, output_v and idd).
 |---|---|
 | supply vdd | 1.08 to 1.32 V (1.20 V typical) |
 | temperature | -40 to 125 C |
-| source, per side | 200 ohm and 20 pF (a passive mixer's Norton equivalent) |
+| source | 200 ohm to a floating midpoint and 20 pF to ground, per side (a passive mixer's Norton equivalent) |
 | load | 2 kohm differential and 2 pF from each output to ground |
 | vcm | 0.40 V |
 | ibias | 20 uA |
@@ -132,6 +132,9 @@ Notes on the tables:
 - (g) The model places its outputs on vcm: its common mode is ideal.
 - (h) The same 30 seeds with every block from its schematic (`signoff sim signoff/tia.toml idle
   --corner tt --schematic --samples 30`).
+- cm_pm and the ea_pm rows, at both steps: the common-mode figures hold with the source's
+  20 pF to ground; a source whose capacitance lies only between the inputs leaves their common
+  mode undamped, and the glo-edge excursion and the common-mode loop margins are then worse.
 
 The noise comes from ngspice's `.noise` with the source and load resistors noiseless
 (noisy=0), referred to the mixer's Norton current Id. The offset is untrimmed. Over the 30
