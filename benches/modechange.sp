@@ -48,10 +48,11 @@ set ipeak_value = $&ipeak_a
 alterparam ipeak = $ipeak_value
 reset
 
-* record from 7 us, three periods before the first edge, to five periods after the second
+* record from 7 us, three periods before the first edge, to five periods after the second,
+* at the simulator's own instants: the output common mode spikes for under 2 ns at the
+* high-to-low edge, and a resampled grid would cut it
 save outp outn glo
 tran 1n 21.25u 7u 1n
-linearize v(outp) v(outn) v(glo)
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let vglo = v(glo)

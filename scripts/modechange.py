@@ -17,6 +17,9 @@ gain step, falling from the low to the high step.
 - glitch_cm: the common-mode excursion, the largest deviation of vocm after the edge from its
   mean over the last whole period before it, with its sign.
 
+The record is read at its own time points, uneven as the simulator writes them: the common
+mode's spike at an edge can be under 2 ns wide.
+
 Each figure is printed for each direction, and as the worst over both (the longest settling,
 the glitch of largest magnitude, with its sign).
 """

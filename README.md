@@ -91,11 +91,16 @@ The project's own rows, in the same run:
 | step: Zt(high) over Zt(low) at 100 kHz | 6.02 ± 0.10 dB | 5.99 / 5.967 dB (ss_cold) | met |
 | settle: glo moved during a 1 MHz, 0.5 Vpp tone, both directions | ≤ 1 us | 0.051 / 0.072 us (ss_hot) | met |
 | glitch_dm (printed): differential DC step at the glo edge | ±5 mV | +1.6 / +2.3 mV (ss_hot) | printed |
-| glitch_cm (printed): common-mode excursion at the glo edge | ±50 mV | -18.1 / -19.5 mV (ff_hot) | printed |
+| glitch_cm (printed): common-mode excursion at the glo edge | ±50 mV | +22.9 / +24.6 mV (ff_cold), a rise at the high-to-low edge (*) | printed |
 | psrr_dm (printed): supply to differential output at 1 MHz, worst of 30 samples at tt | ≥ 40 dB | 57.5 dB | printed |
 | psrr_cm (printed): supply to output common mode at 1 MHz | ≥ 20 dB | 9.6 / 9.3 dB (ss_cold) | printed, unmet (signoff/pending) |
 | oip3 (printed): two tones at 1.0 and 1.2 MHz, 0.5 Vpp each | ≥ +15 dBV | +28.0 / +20.9 dBV (ss_hot) | printed |
 | recovery (printed): from twice full scale to within 1 % | ≤ 1 us | 140 / 180 ns (ss_hot) | printed |
+
+(*) From the modechange bench at the five corners, with the three drawn blocks extracted as in
+the sign-off run (`signoff sim signoff/tia.toml modechange --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, 2026-12-26), which reads the output common mode
+at the simulator's own time points; the same run gives the settle and glitch_dm figures above.
 
 The specification's Iq limit is relative to the typical value; the lock holds it as 130 to
 270 uA, which is that only at 200 uA, so iq_ratio holds the ratio itself. The gates of the

@@ -4,7 +4,10 @@ The specification's ranges (process, supply 1.08 to 1.32 V, -40 to 125 C, passiv
 corners that the five sign-off corners do not take. Each bench of the amplifier was run once,
 outside CI, at the crossings below, on 2026-12-25, before the second gain step; the runs after
 it and after the shared error-amplifier pair are the sections that follow, and the last one
-gives the loop and noise benches after the input side was drawn.
+gives the loop and noise benches after the input side was drawn. The mode change's
+common-mode excursion (glitch_cm) is not given at the crossings: the two runs that took it read
+it on a 1 ns grid, which cuts its spike of under 2 ns at the glo edge, and they were not run
+again.
 
 ```
 make crossings
@@ -127,7 +130,6 @@ inside -50 dB. The low step's rows and the mode change:
 | vocm_lo (mV) | ±20 | -1.1 | -4.0 | -2.9 | -1.8 | -2.9 |
 | settle (us) | ≤ 1 | 0.031 | 0.037 | 0.037 | 0.030 | 0.030 |
 | glitch_dm (mV, printed) | ±5 | +1.2 | +1.5 | +1.6 | +1.5 | +1.5 |
-| glitch_cm (mV, printed) | ±50 | -25.1 | -20.2 | -33.3 | -24.9 | -24.3 |
 
 Every row holds at every crossing. The thinnest is pm_lo at x_ss_cold_bcs, 50.3 deg, against
 63.8 deg at ss_cold with wcs passives (sign-off run), so the bcs passives take about 13 deg
@@ -185,7 +187,6 @@ The low step and the mode change:
 | vocm_lo (mV) | ±20 | -1.1 | -4.0 | -2.9 | -1.8 | -3.0 |
 | settle (us) | ≤ 1 | 0.043 | 0.047 | 0.055 | 0.052 | 0.051 |
 | glitch_dm (mV, printed) | ±5 | +1.2 | +1.5 | +1.6 | +1.5 | +1.5 |
-| glitch_cm (mV, printed) | ±50 | -17.3 | -15.0 | -17.0 | -16.3 | -17.0 |
 
 Every row that holds at every corner holds at every crossing, at both steps; the run exits
 non-zero only for the rows read at typical alone (power, function_typ, as above) and for the

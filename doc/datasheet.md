@@ -233,9 +233,17 @@ peak of the tone, from high to low and back, and measures each edge (scripts/mod
 |---|---|---|---|
 | settle: time until the output stays within 1 % of the new tone's amplitude | ≤ 1 us | 0.051 us | 0.072 us (ss_hot) |
 | glitch_dm (printed): differential DC step, the mean over the period after the edge less the period before | ±5 mV | +1.6 mV | +2.3 mV (ss_hot) |
-| glitch_cm (printed): largest excursion of the output common mode | ±50 mV | -18.1 mV | -19.5 mV (ff_hot) |
+| glitch_cm (printed): largest excursion of the output common mode, with its sign | ±50 mV | +22.9 mV | +24.6 mV (ff_cold) |
 
-Figures are extracted (`signoff run signoff/tia.toml`), the worse of the two directions.
+Figures are the worse of the two directions, from the modechange bench at the five corners
+with tia_out, tia_fb and tia_inp extracted, as in the sign-off run (`signoff sim
+signoff/tia.toml modechange --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`,
+2026-12-26). The output common mode is read at the simulator's own time points. Its largest
+excursion is a rise under 2 ns wide at the high-to-low edge (glo rising): +22.9 mV at tt and
++24.6 mV at ff_cold. At the low-to-high edge it dips, -18.1 mV at tt and -21.1 mV at ff_cold.
+The common-mode figures hold with the source's 20 pF to ground; a source whose capacitance
+lies only between the inputs leaves their common mode undamped, and the glo-edge excursion and
+the common-mode loop margins are then worse.
 
 ## Receive-path figures
 

@@ -214,8 +214,8 @@ output common mode fell to 0 V for about 60 ns (glitch_cm -394 mV at tt, `signof
 signoff/tia.toml modechange --corner tt`). The switched capacitors now meet at one pmos
 switch between their far ends, which is ground to the differential signal, and each far
 plate is tied to its own o1 through a few Mohm. Each capacitor holds about 0 V in both
-steps, and the common mode sees no switched capacitance: glitch_cm is -17 to -34 mV and
-the output settles within 50 ns at every corner.
+steps, the common mode sees no switched capacitance, and the output settles within 50 ns at
+every corner.
 
 ## Noise over the low step's budget with 60 % more Cc
 With 60 % more Cc switched in (16.7 pF a side, its own zero resistor), the low step read
